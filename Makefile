@@ -1,0 +1,36 @@
+CELLS := reference input_stage summing_stage output_stage
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+.PHONY: all netlist typical test clean
+
+all: typical
+
+netlist: $(NETLISTS)
+
+# the top cell must come out as a real .subckt for the buffer to instantiate it
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+SHELL := bash
+
+# the whole buffer at the typical corner
+typical: netlist
+	signoff sim signoff/buffer.toml follow --corner tt | grep -E '^(error_mv|glitch_mv|recovery_us) ='
+	signoff sim signoff/buffer.toml supply --corner tt | grep -E '^idd_(low|high)_ua ='
+
+test: netlist
+	python3 -m pytest -q tests
+	@set -o pipefail; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
+	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "$$config: not signed off"; exit 1; }; \
+	done

@@ -1,0 +1,51 @@
+* follow: 1 Vpp 100 Hz sine at unity gain, RANGE raised and lowered at sine peaks
+.include ../cells/buffer.spice
+
+.param ton=12.5m toff=27.5m guard=100u
+
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vmid mid 0 pwl(0 0 10u {vdd/2})
+vsignal signal mid sin(0 0.5 100)
+rsource signal inp 10k
+vrange range 0 pwl(0 0 {ton} 0 {ton+100n} {vdd} {toff} {vdd} {toff+100n} 0)
+
+xdut vdd 0 inp out out range buffer
+
+rload out mid 1meg
+cload out mid 10p
+
+.control
+save v(inp) v(out)
+tran 2u 40m 0 10u
+let err = abs(v(out) - v(inp))
+
+* judged windows: after start-up, outside 100 us of each RANGE change
+meas tran err_before max err from=2m to=12.5m
+meas tran err_high max err from=12.6m to=27.5m
+meas tran err_after max err from=27.6m to=40m
+compose judged values $&err_before $&err_high $&err_after
+let error_mv = 1000 * maximum(judged)
+print error_mv
+
+* range changes
+meas tran glitch_up max err from=12.5m to=12.6m
+meas tran glitch_down max err from=27.5m to=27.6m
+compose glitches values $&glitch_up $&glitch_down
+let glitch_mv = 1000 * maximum(glitches)
+print glitch_mv
+
+* recovery: last time the error leaves 5 mV within 1 ms of the change
+let recovery_up = 0
+let recovery_down = 0
+if glitch_up > 5m
+  meas tran back_up when err=5m cross=last from=12.5m to=13.5m
+  let recovery_up = back_up - 12.5m
+end
+if glitch_down > 5m
+  meas tran back_down when err=5m cross=last from=27.5m to=28.5m
+  let recovery_down = back_down - 27.5m
+end
+compose recoveries values $&recovery_up $&recovery_down
+let recovery_us = 1e6 * maximum(recoveries)
+print recovery_us
+.endc

@@ -1,0 +1,48 @@
+* startup: supply ramps of 10 us and 1 ms in both ranges, INP held 0.4 V above mid-supply
+.include ../cells/buffer.spice
+
+* the input sits away from mid-supply, so a buffer that never starts leaves OUT at the load's level and fails
+.param high=0 ramp=1m
+.param rl={high > 0.5 ? 5k : 1meg}
+
+vsupply vdd 0 pwl(0 0 {ramp} {vdd})
+vmid mid 0 pwl(0 0 {ramp} {vdd/2})
+vsignal signal 0 pwl(0 0 {ramp} {vdd/2 + 0.4})
+rsource signal inp 10k
+vrange range 0 pwl(0 0 {ramp} {high*vdd})
+
+xdut vdd 0 inp out out range buffer
+
+rload out mid {rl}
+cload out mid 10p
+
+.control
+save v(vdd) v(inp) v(out) vsupply#branch
+foreach high 0 1
+  foreach ramp 10u 1m
+    alterparam high=$high
+    alterparam ramp=$ramp
+    reset
+    tran 100n 3m 0 2u
+    let supply = v(vdd)[length(v(vdd)) - 1]
+    let err = abs(v(out) - v(inp))
+    meas tran supply_up when v(vdd)=0.9*supply rise=1
+    meas tran err_end find err at=3m
+    meas tran idd_end avg i(vsupply) from=2.9m to=3m
+
+    * a start-up that never happens gives no value: OUT must end within 10 mV of INP and the bias must flow
+    meas tran err_max max err from=supply_up to=3m
+    if err_end < 0.01 & -idd_end > 0.2u
+      if err_max < 0.01
+        let start_us = 0
+      else
+        meas tran last_out when err=0.01 cross=last from=supply_up to=3m
+        let start_us = 1e6 * (last_out - supply_up)
+      end
+      print start_us
+    else
+      echo "start_us = failed"
+    end
+  end
+end
+.endc

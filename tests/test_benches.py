@@ -1,0 +1,135 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
+
+
+def run(tmp_path, bench, case, vdd=1.8):
+    """Run a bench deck with a test case standing in for the buffer, without the kit's models."""
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "benches" / f"{bench}.sp", tmp_path / "benches")
+    if case:
+        shutil.copy(CASES / f"{case}.spice", tmp_path / "cells" / "buffer.spice")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"* {bench} with {case}\n.param vdd={vdd}\n.include benches/{bench}.sp\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=600, env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
+    figures = {}
+    for name, value in FIGURE.findall(done.stdout):
+        try:
+            figures.setdefault(name, []).append(float(value))
+        except ValueError:
+            figures.setdefault(name, []).append(math.nan)
+    return done, figures
+
+
+def one(figures, name):
+    assert name in figures, f"{name} was not printed"
+    assert len(figures[name]) == 1, f"{name} printed {len(figures[name])} times"
+    return figures[name][0]
+
+
+# follow
+
+@pytest.mark.parametrize("case, error", [("offset_plus_2mv", 2.0), ("offset_minus_3mv", 3.0)])
+def test_follow_error_is_the_offset(tmp_path, case, error):
+    _, figures = run(tmp_path, "follow", case)
+    assert one(figures, "error_mv") == pytest.approx(error, abs=0.05)
+
+
+@pytest.mark.parametrize("case, glitch, recovery", [("glitch_up", 14.0, 46.05), ("glitch_down", 12.0, 13.86)])
+def test_follow_takes_the_worse_range_and_edge(tmp_path, case, glitch, recovery):
+    # glitch_up: 4 mV + 10 mV on the rising edge; glitch_down: 4 mV - 16 mV on the falling one
+    _, figures = run(tmp_path, "follow", case)
+    assert one(figures, "error_mv") == pytest.approx(4.0, abs=0.1)
+    assert one(figures, "glitch_mv") == pytest.approx(glitch, abs=0.3)
+    assert one(figures, "recovery_us") == pytest.approx(recovery, abs=1.0)
+
+
+# error sweep and tracking
+
+@pytest.mark.parametrize("case", ["bow_linear_plus", "bow_linear_minus"])
+def test_error_sweep_peak_to_peak(tmp_path, case):
+    # 2 mV/V2 x^2 +- 1 mV/V x over x = -0.8 .. 0.8 V: 2.08 mV at one end, -0.125 mV at the vertex
+    _, figures = run(tmp_path, "error_sweep", case)
+    assert one(figures, "error_pp_mv") == pytest.approx(2.205, abs=0.03)
+
+
+@pytest.mark.parametrize("case", ["bow_linear_plus", "bow_linear_minus"])
+def test_tracking_takes_the_worse_end(tmp_path, case):
+    # x = +-0.75 V: 1.125 mV + 0.75 mV on one side, 1.125 mV - 0.75 mV on the other
+    _, figures = run(tmp_path, "tracking", case)
+    assert one(figures, "error_mv") == pytest.approx(1.875, abs=0.03)
+
+
+# stability
+
+def test_stability_phase_margin_of_two_poles(tmp_path):
+    _, figures = run(tmp_path, "stability", "two_pole")
+    assert len(figures["pm_low_deg"]) == 3 and len(figures["pm_high_deg"]) == 3
+    for value in figures["pm_low_deg"] + figures["pm_high_deg"]:
+        assert value == pytest.approx(84.4, abs=0.3)
+    for value in figures["fu_khz"]:
+        assert value == pytest.approx(158.4, rel=0.02)
+
+
+# settling
+
+@pytest.mark.parametrize("case", ["slow_rise", "slow_fall"])
+def test_settling_takes_the_slower_edge(tmp_path, case):
+    # 2 us time constant: ln(100) x 2 us to 1%
+    _, figures = run(tmp_path, "settling", case)
+    assert one(figures, "settle_high_us") == pytest.approx(9.21, abs=0.15)
+    assert one(figures, "settle_low_us") == pytest.approx(9.21, abs=0.15)
+
+
+# supply and offset
+
+def test_supply_currents(tmp_path):
+    _, figures = run(tmp_path, "supply", "offset_plus_2mv")
+    assert one(figures, "idd_low_ua") == pytest.approx(0.8, rel=0.01)
+    assert one(figures, "idd_high_ua") == pytest.approx(10.8, rel=0.01)
+
+
+@pytest.mark.parametrize("case, offset", [("offset_plus_2mv", 2.0), ("offset_minus_3mv", -3.0)])
+def test_offset_keeps_its_sign(tmp_path, case, offset):
+    _, figures = run(tmp_path, "offset", case)
+    assert one(figures, "offset_mv") == pytest.approx(offset, abs=0.01)
+
+
+# start-up
+
+def test_startup_times_a_late_start(tmp_path):
+    # the follower wakes 100 us after VDD passes 1.6 V; 90% of 1.8 V comes 11 us (1 ms ramp) or 0.1 us (10 us ramp) later
+    _, figures = run(tmp_path, "startup", "late_start")
+    assert len(figures["start_us"]) == 4
+    expected = [89.0, 99.9, 89.0, 99.9]
+    # the bench's 2 us time step bounds the resolution
+    for value, wanted in zip(sorted(figures["start_us"]), sorted(expected)):
+        assert value == pytest.approx(wanted, abs=3)
+
+
+def test_startup_that_never_happens_gives_no_value(tmp_path):
+    _, figures = run(tmp_path, "startup", "dead")
+    assert len(figures["start_us"]) == 4
+    assert all(math.isnan(value) for value in figures["start_us"])
+
+
+# missing and garbled inputs
+
+@pytest.mark.parametrize("bench, figure", [("follow", "error_mv"), ("stability", "pm_low_deg"), ("startup", "start_us")])
+@pytest.mark.parametrize("case", [None, "garbled"])
+def test_missing_or_garbled_buffer_gives_no_figure(tmp_path, bench, figure, case):
+    done, figures = run(tmp_path, bench, case)
+    assert re.search(r"(?i)error", done.stdout + done.stderr)
+    assert not [value for value in figures.get(figure, []) if not math.isnan(value)]
