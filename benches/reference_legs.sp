@@ -1,0 +1,103 @@
+* reference output legs: start-up, range ratio and range edges
+
+.param tramp=1m rhigh=0
+.include ../build/netlist/reference.spice
+
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vrange rangesrc 0 pwl(0 0 {tramp} {vdd*rhigh} 1.5m {vdd*rhigh} 1.5001m {vdd} 2.2m {vdd} 2.2001m {vdd*rhigh})
+rrange rangesrc range 1k
+xref vdd 0 range tail shift fold casp abn abp reference
+
+* receiving pmos diodes on the sunk ports
+vmtail tail_d tail 0
+xdtail tail_d tail_d vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vmabp abp_d abp 0
+xdabp abp_d abp_d vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* receiving nmos diodes on the sourced ports
+vmshift shift shift_d 0
+xdshift shift_d shift_d 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vmfold fold fold_d 0
+xdfold fold_d fold_d 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vmcasp casp casp_d 0
+xdcasp casp_d casp_d 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vmabn abn abn_d 0
+xdabn abn_d abn_d 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+save i(vdd) i(vmtail) i(vmshift) i(vmfold) i(vmcasp) i(vmabn) i(vmabp)
+
+* 1 ms ramp with range low, then a range edge each way
+tran 0.2u 2.8m
+let low = vector(6)
+let high = vector(6)
+let errmax = 0 * time
+let dead = 0
+let k = 0
+foreach port vmtail vmshift vmfold vmcasp vmabn vmabp
+  meas tran lo_$port avg i($port) from=1.3m to=1.45m
+  meas tran hi_$port avg i($port) from=2.0m to=2.15m
+  let low[k] = lo_$port
+  let high[k] = hi_$port
+  let dead = dead + (lo_$port lt 5n)
+  let err = abs(i($port) / lo_$port - 1) + 10 * dead
+  let errmax = (errmax + err + abs(errmax - err)) / 2
+  let k = k + 1
+end
+* the window keeps the range edges out of the start-up search, and a leg
+* that never reaches 5 nA (100 nA in the high range) never counts as settled
+let errwin = errmax * (time lt 1.45m) + 10 * dead * (time ge 1.45m)
+meas tran tstart trig at=0.9m targ errwin val=0.02 cross=last
+
+let lofold = lo_vmfold
+let hifold = hi_vmfold
+let rise10 = lofold + 0.1 * (hifold - lofold)
+let rise90 = lofold + 0.9 * (hifold - lofold)
+meas tran tr10 when i(vmfold)=$&rise10 rise=1 td=1.5m
+meas tran tr90 when i(vmfold)=$&rise90 rise=1 td=1.5m
+meas tran tf90 when i(vmfold)=$&rise90 fall=1 td=2.2m
+meas tran tf10 when i(vmfold)=$&rise10 fall=1 td=2.2m
+
+let supply = -i(vdd) - i(vmtail) - i(vmshift) - i(vmfold) - i(vmcasp) - i(vmabn) - i(vmabp)
+meas tran coreavg avg supply from=1.3m to=1.45m
+
+let k = 0
+while k < 6
+  let value = low[k] * 1e9
+  echo "ib_low_na = $&value"
+  let value = high[k] * 1e9
+  echo "ib_high_na = $&value"
+  let k = k + 1
+end
+let ratio = high / low
+let value = vecmin(ratio)
+echo "ratio_min = $&value"
+let value = vecmax(ratio)
+echo "ratio_max = $&value"
+let core_na = coreavg * 1e9
+echo "core_na = $&core_na"
+let start_slow = tstart * 1e6
+echo "start_us = $&start_slow"
+let edge_rise = (tr90 - tr10) * 1e6
+echo "edge_rise_us = $&edge_rise"
+let edge_fall = (tf10 - tf90) * 1e6
+echo "edge_fall_us = $&edge_fall"
+
+* 10 us ramp with range high from the start
+alterparam tramp=10u
+alterparam rhigh=1
+reset
+save i(vmtail) i(vmshift) i(vmfold) i(vmcasp) i(vmabn) i(vmabp)
+tran 0.05u 0.4m
+let errmax = 0 * time
+foreach port vmtail vmshift vmfold vmcasp vmabn vmabp
+  meas tran fast_$port avg i($port) from=0.3m to=0.39m
+  let err = abs(i($port) / fast_$port - 1) + 10 * (fast_$port lt 100n)
+  let errmax = (errmax + err + abs(errmax - err)) / 2
+end
+meas tran tfast trig at=9u targ errmax val=0.02 cross=last
+let start_fast = tfast * 1e6
+echo "start_us = $&start_fast"
+.endc
+
+.end

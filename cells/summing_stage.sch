@@ -1,0 +1,217 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 20 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 40 0 0 {name=p3 lab=FOLDP}
+C {ipin.sym} -400 60 0 0 {name=p4 lab=FOLDN}
+C {ipin.sym} -400 80 0 0 {name=p5 lab=IB_FOLD}
+C {ipin.sym} -400 100 0 0 {name=p6 lab=IB_CASP}
+C {ipin.sym} -400 120 0 0 {name=p7 lab=IB_ABN}
+C {ipin.sym} -400 140 0 0 {name=p8 lab=IB_ABP}
+C {ipin.sym} -400 160 0 0 {name=p9 lab=RANGE}
+C {opin.sym} -400 180 0 0 {name=p10 lab=GP}
+C {opin.sym} -400 200 0 0 {name=p11 lab=GN}
+T {range inverter} -20 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MINVP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RANGE}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RANGEB}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+T {static logic, minimum size} -20 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MINVN L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l5 lab=RANGEB}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=RANGE}
+C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
+T {static logic, minimum size} -20 250 0 0 0.2 0.2 {}
+T {class-ab bias inputs} 220 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=MABP L=4 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 220 0 0 0 {name=l10 lab=IB_ABP}
+C {lab_pin.sym} 260 30 0 1 {name=l11 lab=IB_ABP}
+C {lab_pin.sym} 260 0 0 1 {name=l12 lab=VDD}
+T {receiving diode, l=4, wide for low vsg} 220 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=MABN L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 170 0 1 {name=l13 lab=IB_ABN}
+C {lab_pin.sym} 220 200 0 0 {name=l14 lab=IB_ABN}
+C {lab_pin.sym} 260 230 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 260 200 0 1 {name=l16 lab=VSS}
+T {receiving diode, l=4, wide for low vdsat} 220 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MSS L=4 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 460 0 0 0 {name=l18 lab=IB_ABP}
+C {lab_pin.sym} 500 30 0 1 {name=l19 lab=VBN}
+C {lab_pin.sym} 500 0 0 1 {name=l20 lab=VDD}
+T {1 i_b into the nmos stack} 460 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 200 0 0 {name=MSK L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 170 0 1 {name=l21 lab=VBP}
+C {lab_pin.sym} 460 200 0 0 {name=l22 lab=IB_ABN}
+C {lab_pin.sym} 500 230 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 500 200 0 1 {name=l24 lab=VSS}
+T {1 i_b out of the pmos stack} 460 250 0 0 0.2 0.2 {}
+T {pmos stack} 700 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MRP1 L=0.5 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 700 0 0 0 {name=l26 lab=PM}
+C {lab_pin.sym} 740 30 0 1 {name=l27 lab=PM}
+C {lab_pin.sym} 740 0 0 1 {name=l28 lab=VDD}
+T {one output pmos finger} 700 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MRP19 L=0.5 W=10.45 nf=19 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 940 0 0 0 {name=l30 lab=PM19}
+C {lab_pin.sym} 980 30 0 1 {name=l31 lab=PM}
+C {lab_pin.sym} 980 0 0 1 {name=l32 lab=VDD}
+T {19 fingers: high-range part} 940 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MSWP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=PM}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=RANGEB}
+C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=PM19}
+C {lab_pin.sym} 1220 0 0 1 {name=l36 lab=VDD}
+T {switch, pm near vdd-0.7} 1180 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MPKP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1420 0 0 0 {name=l38 lab=RANGE}
+C {lab_pin.sym} 1460 30 0 1 {name=l39 lab=PM19}
+C {lab_pin.sym} 1460 0 0 1 {name=l40 lab=VDD}
+T {parks the 19 part at vdd} 1420 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 200 0 0 {name=MRPF L=0.25 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 170 0 1 {name=l41 lab=PM}
+C {lab_pin.sym} 700 200 0 0 {name=l42 lab=VBP}
+C {lab_pin.sym} 740 230 0 1 {name=l43 lab=VBP}
+C {lab_pin.sym} 740 200 0 1 {name=l44 lab=PM}
+T {copy of mfpo, own well} 700 250 0 0 0.2 0.2 {}
+T {nmos stack} 940 140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 200 0 0 {name=MRNF L=0.5 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 170 0 1 {name=l45 lab=VBN}
+C {lab_pin.sym} 940 200 0 0 {name=l46 lab=VBN}
+C {lab_pin.sym} 980 230 0 1 {name=l47 lab=NM}
+C {lab_pin.sym} 980 200 0 1 {name=l48 lab=VSS}
+T {copy of mfno} 940 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MRN1 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 170 0 1 {name=l49 lab=NM}
+C {lab_pin.sym} 1180 200 0 0 {name=l50 lab=NM}
+C {lab_pin.sym} 1220 230 0 1 {name=l51 lab=VSS}
+C {lab_pin.sym} 1220 200 0 1 {name=l52 lab=VSS}
+T {one output nmos finger} 1180 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 200 0 0 {name=MRN19 L=1 W=9.5 nf=19 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 170 0 1 {name=l53 lab=NM}
+C {lab_pin.sym} 1420 200 0 0 {name=l54 lab=NM19}
+C {lab_pin.sym} 1460 230 0 1 {name=l55 lab=VSS}
+C {lab_pin.sym} 1460 200 0 1 {name=l56 lab=VSS}
+T {19 fingers: high-range part} 1420 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=MSWN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 170 0 1 {name=l57 lab=NM}
+C {lab_pin.sym} 1660 200 0 0 {name=l58 lab=RANGE}
+C {lab_pin.sym} 1700 230 0 1 {name=l59 lab=NM19}
+C {lab_pin.sym} 1700 200 0 1 {name=l60 lab=VSS}
+T {switch, nm near 0.3} 1660 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=MPKN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 170 0 1 {name=l61 lab=NM19}
+C {lab_pin.sym} 1900 200 0 0 {name=l62 lab=RANGEB}
+C {lab_pin.sym} 1940 230 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1940 200 0 1 {name=l64 lab=VSS}
+T {parks the 19 part at vss} 1900 250 0 0 0.2 0.2 {}
+T {cascode bias} 1660 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MCPD L=2 W=0.55 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 -30 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 1660 0 0 0 {name=l66 lab=VCP}
+C {lab_pin.sym} 1700 30 0 1 {name=l67 lab=VCP}
+C {lab_pin.sym} 1700 0 0 1 {name=l68 lab=VDD}
+T {narrow, long diode: 0.15 v of mirror vsd} 1660 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCD L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l69 lab=IB_CASP}
+C {lab_pin.sym} -20 600 0 0 {name=l70 lab=IB_CASP}
+C {lab_pin.sym} 20 630 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l72 lab=VSS}
+T {receiving diode, narrow: sets the folding nodes} -20 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 600 0 0 {name=MCM L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 570 0 1 {name=l73 lab=VCP}
+C {lab_pin.sym} 220 600 0 0 {name=l74 lab=IB_CASP}
+C {lab_pin.sym} 260 630 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 260 600 0 1 {name=l76 lab=VSS}
+T {copy of the diode: 1 i_b} 220 650 0 0 0.2 0.2 {}
+T {pmos mirror} 1900 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=MM1 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1940 -30 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 1900 0 0 0 {name=l78 lab=X}
+C {lab_pin.sym} 1940 30 0 1 {name=l79 lab=PA}
+C {lab_pin.sym} 1940 0 0 1 {name=l80 lab=VDD}
+T {cascoded, so l=1; narrow fingers for low vsg} 1900 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 0 {name=MM2 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 -30 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} 2140 0 0 0 {name=l82 lab=X}
+C {lab_pin.sym} 2180 30 0 1 {name=l83 lab=PB}
+C {lab_pin.sym} 2180 0 0 1 {name=l84 lab=VDD}
+T {matches mm1} 2140 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1440 400 0 0 {name=MK1 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 370 0 1 {name=l85 lab=PA}
+C {lab_pin.sym} 1420 400 0 0 {name=l86 lab=VCP}
+C {lab_pin.sym} 1460 430 0 1 {name=l87 lab=X}
+C {lab_pin.sym} 1460 400 0 1 {name=l88 lab=VDD}
+T {cascode, narrow fingers for low vsg} 1420 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 400 0 0 {name=MK2 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1700 370 0 1 {name=l89 lab=PB}
+C {lab_pin.sym} 1660 400 0 0 {name=l90 lab=VCP}
+C {lab_pin.sym} 1700 430 0 1 {name=l91 lab=GP}
+C {lab_pin.sym} 1700 400 0 1 {name=l92 lab=VDD}
+T {matches mk1} 1660 450 0 0 0.2 0.2 {}
+T {floating class-ab sources} 460 340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 400 0 0 {name=MFPD L=0.25 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 370 0 1 {name=l93 lab=X}
+C {lab_pin.sym} 460 400 0 0 {name=l94 lab=VBP}
+C {lab_pin.sym} 500 430 0 1 {name=l95 lab=NB}
+C {lab_pin.sym} 500 400 0 1 {name=l96 lab=X}
+T {matches mfpo, diode branch} 460 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 400 0 0 {name=MFND L=0.5 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 370 0 1 {name=l97 lab=X}
+C {lab_pin.sym} 700 400 0 0 {name=l98 lab=VBN}
+C {lab_pin.sym} 740 430 0 1 {name=l99 lab=NB}
+C {lab_pin.sym} 740 400 0 1 {name=l100 lab=VSS}
+T {matches mfno, diode branch} 700 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 400 0 0 {name=MFPO L=0.25 W=20 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 370 0 1 {name=l101 lab=GP}
+C {lab_pin.sym} 940 400 0 0 {name=l102 lab=VBP}
+C {lab_pin.sym} 980 430 0 1 {name=l103 lab=GN}
+C {lab_pin.sym} 980 400 0 1 {name=l104 lab=GP}
+T {floating pmos, own well, l=0.25: low vsg for the loop headroom} 940 450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=MFNO L=0.5 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 370 0 1 {name=l105 lab=GP}
+C {lab_pin.sym} 1180 400 0 0 {name=l106 lab=VBN}
+C {lab_pin.sym} 1220 430 0 1 {name=l107 lab=GN}
+C {lab_pin.sym} 1220 400 0 1 {name=l108 lab=VSS}
+T {floating nmos: weak inversion} 1180 450 0 0 0.2 0.2 {}
+T {folding sinks and cascodes} 460 540 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 600 0 0 {name=MCCP L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 570 0 1 {name=l109 lab=GN}
+C {lab_pin.sym} 460 600 0 0 {name=l110 lab=IB_CASP}
+C {lab_pin.sym} 500 630 0 1 {name=l111 lab=FOLDP}
+C {lab_pin.sym} 500 600 0 1 {name=l112 lab=VSS}
+T {cascode, wide: low folding node} 460 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 600 0 0 {name=MCCN L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 570 0 1 {name=l113 lab=NB}
+C {lab_pin.sym} 700 600 0 0 {name=l114 lab=IB_CASP}
+C {lab_pin.sym} 740 630 0 1 {name=l115 lab=FOLDN}
+C {lab_pin.sym} 740 600 0 1 {name=l116 lab=VSS}
+T {matches mccp} 700 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MFD L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 570 0 1 {name=l117 lab=IB_FOLD}
+C {lab_pin.sym} 940 600 0 0 {name=l118 lab=IB_FOLD}
+C {lab_pin.sym} 980 630 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 980 600 0 1 {name=l120 lab=VSS}
+T {receiving diode, one sink finger} 940 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MFSP L=4 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 570 0 1 {name=l121 lab=FOLDP}
+C {lab_pin.sym} 1180 600 0 0 {name=l122 lab=IB_FOLD}
+C {lab_pin.sym} 1220 630 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 1220 600 0 1 {name=l124 lab=VSS}
+T {4 fingers: 4 i_b, 24 um2 for flicker} 1180 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=MFSN L=4 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 570 0 1 {name=l125 lab=FOLDN}
+C {lab_pin.sym} 1420 600 0 0 {name=l126 lab=IB_FOLD}
+C {lab_pin.sym} 1460 630 0 1 {name=l127 lab=VSS}
+C {lab_pin.sym} 1460 600 0 1 {name=l128 lab=VSS}
+T {matches mfsp} 1420 650 0 0 0.2 0.2 {}
