@@ -17,7 +17,7 @@ rload out mid {rl}
 cload out mid 10p
 
 .control
-save v(vdd) v(inp) v(out) vsupply#branch
+save v(vdd) v(inp) v(out) v(xdut.ib_fold) vsupply#branch
 foreach high 0 1
   foreach ramp 10u 1m
     alterparam high=$high
@@ -29,10 +29,12 @@ foreach high 0 1
     meas tran supply_up when v(vdd)=0.9*supply rise=1
     meas tran err_end find err at=3m
     meas tran idd_end avg i(vsupply) from=2.9m to=3m
+    meas tran bias_end find v(xdut.ib_fold) at=3m
 
-    * a start-up that never happens gives no value: OUT must end within 10 mV of INP and the bias must flow
+    * a start-up that never happens gives no value: OUT must end within 10 mV of INP, supply current must flow,
+    * and the reference must feed the folding diode (about 0.45 V live, near 0 V with the reference off)
     meas tran err_max max err from=supply_up to=3m
-    if err_end < 0.01 & -idd_end > 0.2u
+    if err_end < 0.01 & -idd_end > 0.2u & bias_end > 0.25
       if err_max < 0.01
         let start_us = 0
       else

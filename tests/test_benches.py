@@ -119,8 +119,9 @@ def test_startup_times_a_late_start(tmp_path):
         assert value == pytest.approx(wanted, abs=3)
 
 
-def test_startup_that_never_happens_gives_no_value(tmp_path):
-    _, figures = run(tmp_path, "startup", "dead")
+@pytest.mark.parametrize("case", ["dead", "no_bias"])
+def test_startup_that_never_happens_gives_no_value(tmp_path, case):
+    _, figures = run(tmp_path, "startup", case)
     assert len(figures["start_us"]) == 4
     assert all(math.isnan(value) for value in figures["start_us"])
 

@@ -1,4 +1,5 @@
-* test case: a buffer that never starts, its output open and no bias flowing
+* test case: a buffer that never starts, its output open, no supply current and its folding bias line at 0 V
 .subckt buffer VDD VSS INP INN OUT RANGE
 rleak OUT VSS 1g
+rbias ib_fold VSS 1meg
 .ends buffer
