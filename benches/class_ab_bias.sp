@@ -1,4 +1,4 @@
-* class_ab_bias: folding, class-AB and output bias of the whole buffer at unity gain, in each range
+* class_ab_bias: folding and class-AB bias of the whole buffer at unity gain, in each range
 .include ../cells/buffer.spice
 
 * low range at mid-supply until 2 ms, at 100 mV (the low end of the error sweep) until 3 ms,
@@ -17,20 +17,7 @@ cload out mid 10p
 
 .control
 save v(xdut.gn) v(xdut.foldp) v(xdut.xsumming.vbp)
-save @m.xdut.xoutput.xmpo1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xoutput.xmpo19.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xoutput.xmno1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xoutput.xmno19.msky130_fd_pr__nfet_01v8[id]
 tran 1u 4m 0 10u
-
-* output quiescent current, the mean of the PMOS and NMOS sides
-let ipmos = abs(@m.xdut.xoutput.xmpo1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xoutput.xmpo19.msky130_fd_pr__pfet_01v8[id])
-let inmos = abs(@m.xdut.xoutput.xmno1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xoutput.xmno19.msky130_fd_pr__nfet_01v8[id])
-meas tran iq_p_low find ipmos at=1.9m
-meas tran iq_n_low find inmos at=1.9m
-meas tran iq_p_high find ipmos at=4m
-meas tran iq_n_high find inmos at=4m
-let iq_low_na = 1e9 * (iq_p_low + iq_n_low) / 2
-let iq_high_ua = 1e6 * (iq_p_high + iq_n_high) / 2
-print iq_low_na iq_high_ua
 
 * GN, the folding sink and its cascode, and the PMOS stack's sink: each range at mid-supply, low range at 100 mV
 let cascode = v(xdut.gn) - v(xdut.foldp)

@@ -95,10 +95,12 @@ def test_settling_takes_the_slower_edge(tmp_path, case):
 
 # supply and offset
 
-def test_supply_currents(tmp_path):
-    _, figures = run(tmp_path, "supply", "offset_plus_2mv")
-    assert one(figures, "idd_low_ua") == pytest.approx(0.8, rel=0.01)
-    assert one(figures, "idd_high_ua") == pytest.approx(10.8, rel=0.01)
+def test_supply_and_quiescent_currents(tmp_path):
+    _, figures = run(tmp_path, "supply", "quiescent_probe")
+    assert one(figures, "idd_low_ua") == pytest.approx(7.3, rel=0.01)
+    assert one(figures, "idd_high_ua") == pytest.approx(13.8, rel=0.01)
+    assert one(figures, "iq_low_na") == pytest.approx(3250, rel=0.01)
+    assert one(figures, "iq_high_ua") == pytest.approx(6.5, rel=0.01)
 
 
 @pytest.mark.parametrize("case, offset", [("offset_plus_2mv", 2.0), ("offset_minus_3mv", -3.0)])

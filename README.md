@@ -40,7 +40,7 @@ Every figure below was printed by `signoff run signoff/buffer.toml` on the schem
 | offset_sigma (stretch): 20 mismatch samples | at most 2 mV | 1.98 | not run | not run | met, schematic |
 | settling_low (stretch): 100 mV step to 1% | at most 60 us | 20.5 | 31.8 | 14.2 | met, schematic |
 
-The rows marked not run at ss_cold and ff_hot are set at typical alone by the specification. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low-range supply current breaks down as 0.60 uA in all at typical, and the high range draws 11.6 uA (supply bench, tt). The output devices idle at 169 nA in the low range and 3.09 uA in the high range (class_ab_bias bench, tt).
+The rows marked not run at ss_cold and ff_hot are set at typical alone by the specification. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.60 uA and the high range 11.6 uA at typical (supply bench, tt). The output devices idle at 169 nA in the low range and 3.09 uA in the high range (supply bench, tt).
 
 A RANGE change at a sine peak while driving 1 MOhm and 10 pF gives a glitch of 55 to 68 mV, which recovers to within 5 mV in 12 to 21 us (follow bench, every corner). The glitch is above the 20 mV that the plan aims at and is kept as a stretch row of the project's own configuration.
 
