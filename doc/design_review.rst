@@ -46,7 +46,7 @@ The plan was reviewed before design work by working concrete cases through it: h
      - Supply current at typical. The table left out the reference's output legs, counted the tail twice, and took the output quiescent current as exact.
      - serious
      - Corrected budget, and every translinear replica drawn from the finger width and length of the device it copies, ratios by finger count.
-     - supply bench, rows supply_low (0.599 uA at tt), output_quiescent_low (126 to 249 nA) and output_quiescent_high (2.0 to 5.0 uA, every corner). Its spread over mismatch samples is not run yet.
+     - supply bench, rows supply_low (0.599 uA at tt), output_quiescent_low (126 to 249 nA) and output_quiescent_high (2.0 to 5.0 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 122 to 224 nA (row output_quiescent_mismatch).
    * - DR8
      - Any input above the hand-over. With the follower body at VSS its gain is about 0.77, and gm fell 23%.
      - minor
