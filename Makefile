@@ -24,13 +24,13 @@ SHELL := bash
 
 # the whole buffer at the typical corner
 typical: netlist
-	signoff sim signoff/buffer.toml follow --corner tt | grep -E '^(error_mv|glitch_mv|recovery_us) ='
-	signoff sim signoff/buffer.toml supply --corner tt | grep -E '^idd_(low|high)_ua ='
+	signoff sim signoff/buffer.toml follow --corner tt
+	signoff sim signoff/buffer.toml supply --corner tt
 
 test: netlist
 	python3 -m pytest -q tests
 	@set -o pipefail; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
-	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "$$config: not signed off"; exit 1; }; \
+	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config: not signed off"; exit 1; }; \
 	done
