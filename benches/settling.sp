@@ -1,4 +1,4 @@
-* settling: 1 V step in the high range into 5 kOhm and 10 pF, then a 100 mV step in the low range into 10 pF
+* settling: 1 V step in the high range into 5 kOhm and 10 pF, then a 100 mV step in the low range into 1 MOhm and 10 pF
 .include ../cells/buffer.spice
 
 * high = 1: 1 V step, 5 kOhm; high = 0: 100 mV step, 1 MOhm
