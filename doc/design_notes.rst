@@ -82,7 +82,7 @@ Placement short in a schematic
    Two devices placed on the same grid point shorted their pins, and xschem exited with code 10. Its ``-l`` log names such faults.
 
 RANGE glitch above the aim
-   A RANGE change while driving 1 MOhm and 10 pF moves OUT by 55 to 68 mV, against the 20 mV that the plan aims at, and it recovers within 21 us. The cause is charge sharing from the parked 133-finger gates onto GP and GN as the transmission gates close, with the stack switches adding to it. This is not fixed yet. It stands as the stretch row range_glitch.
+   A RANGE change while driving 1 MOhm and 10 pF moves OUT by 55 to 68 mV on the rising edge and 5 to 11 mV on the falling one, against the 20 mV that the plan aims at, and it recovers within 21 us (follow bench). Runs of the follow deck with ideal control sources in place of the switch gates, outside the repository, located it. Holding the output stage in the low range removes the fast glitch, while holding the summing stage leaves 67 mV. When the transmission gates close, charge sharing from the parked 133-finger gates lifts GP by only 77 mV, but the loaded output device, in moderate inversion in its 7 fingers, needs more than n VT ln 20 (about 105 mV) to keep its current at 20 times the width. For 0.2 us the PMOS carries 3.5 uA against 1.3 uA in the NMOS, and the difference drives OUT. The bias ramp alone, with the 19 parts never joined, already gives 17 to 21 mV, partly because the PMOS stack fed from IB_ABN lags the NMOS stack fed from IB_ABP by several microseconds. Joining the output parts about 20 us after the edge and the stack parts a few microseconds later gave 19 to 25 mV with ideal control. A 200 fF kick capacitor from RANGE to GP helped the rising edge but raised the falling one to 41 mV, because the right kick depends on which device carries the load, so it was not kept. A delayed, break-before-make join in each cell and aligned stack bias ramps are the next step. The glitch stands as the stretch row range_glitch.
 
 Testbench faults
 ----------------
