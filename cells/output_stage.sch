@@ -38,13 +38,13 @@ C {lab_pin.sym} 500 0 0 1 {name=l16 lab=VDD}
 T {133 fingers: 19x mpo1, high range} 460 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=MTPN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l17 lab=GP}
-C {lab_pin.sym} 700 0 0 0 {name=l18 lab=RANGE}
+C {lab_pin.sym} 700 0 0 0 {name=l18 lab=JOIN}
 C {lab_pin.sym} 740 30 0 1 {name=l19 lab=GP19}
 C {lab_pin.sym} 740 0 0 1 {name=l20 lab=VSS}
 T {transmission gate, wide: low r into the gate load} 700 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 0 0 0 {name=MTPP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l21 lab=GP}
-C {lab_pin.sym} 940 0 0 0 {name=l22 lab=RANGEB}
+C {lab_pin.sym} 940 0 0 0 {name=l22 lab=JOINB}
 C {lab_pin.sym} 980 30 0 1 {name=l23 lab=GP19}
 C {lab_pin.sym} 980 0 0 1 {name=l24 lab=VDD}
 T {transmission gate, gp up to vdd-0.3} 940 50 0 0 0.2 0.2 {}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 500 200 0 1 {name=l36 lab=VSS}
 T {133 fingers: 19x mno1, high range} 460 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 0 {name=MTNN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 740 170 0 1 {name=l37 lab=GN}
-C {lab_pin.sym} 700 200 0 0 {name=l38 lab=RANGE}
+C {lab_pin.sym} 700 200 0 0 {name=l38 lab=JOIN}
 C {lab_pin.sym} 740 230 0 1 {name=l39 lab=GN19}
 C {lab_pin.sym} 740 200 0 1 {name=l40 lab=VSS}
 T {transmission gate, wide: low r into the gate load} 700 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=MTNP L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l41 lab=GN}
-C {lab_pin.sym} 940 200 0 0 {name=l42 lab=RANGEB}
+C {lab_pin.sym} 940 200 0 0 {name=l42 lab=JOINB}
 C {lab_pin.sym} 980 230 0 1 {name=l43 lab=GN19}
 C {lab_pin.sym} 980 200 0 1 {name=l44 lab=VDD}
 T {transmission gate, gn up to vdd-0.6} 940 250 0 0 0.2 0.2 {}
@@ -94,3 +94,117 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 480 400 0 0 {name=CCN model=cap_mim_m3_1 W=35 
 C {lab_pin.sym} 480 370 0 1 {name=l51 lab=GN}
 C {lab_pin.sym} 480 430 0 1 {name=l52 lab=OUT}
 T {2.5 pf, bottom plate on out} 500 390 0 0 0.2 0.2 {}
+T {range join delay} 0 580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MDC1 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 670 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} -20 700 0 0 {name=l54 lab=RANGEB}
+C {lab_pin.sym} 20 730 0 1 {name=l55 lab=DC1}
+C {lab_pin.sym} 20 700 0 1 {name=l56 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 700 0 0 {name=MDC2 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 670 0 1 {name=l57 lab=DC1}
+C {lab_pin.sym} 180 700 0 0 {name=l58 lab=RANGEB}
+C {lab_pin.sym} 220 730 0 1 {name=l59 lab=DC2}
+C {lab_pin.sym} 220 700 0 1 {name=l60 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MDC3 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 670 0 1 {name=l61 lab=DC2}
+C {lab_pin.sym} 380 700 0 0 {name=l62 lab=RANGEB}
+C {lab_pin.sym} 420 730 0 1 {name=l63 lab=DC3}
+C {lab_pin.sym} 420 700 0 1 {name=l64 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MDC4 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 670 0 1 {name=l65 lab=DC3}
+C {lab_pin.sym} 580 700 0 0 {name=l66 lab=RANGEB}
+C {lab_pin.sym} 620 730 0 1 {name=l67 lab=DC4}
+C {lab_pin.sym} 620 700 0 1 {name=l68 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MDC5 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 670 0 1 {name=l69 lab=DC4}
+C {lab_pin.sym} 780 700 0 0 {name=l70 lab=RANGEB}
+C {lab_pin.sym} 820 730 0 1 {name=l71 lab=DC5}
+C {lab_pin.sym} 820 700 0 1 {name=l72 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=MDC6 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 670 0 1 {name=l73 lab=DC5}
+C {lab_pin.sym} 980 700 0 0 {name=l74 lab=RANGEB}
+C {lab_pin.sym} 1020 730 0 1 {name=l75 lab=DC6}
+C {lab_pin.sym} 1020 700 0 1 {name=l76 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=MDC7 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 1 {name=l77 lab=DC6}
+C {lab_pin.sym} 1180 700 0 0 {name=l78 lab=RANGEB}
+C {lab_pin.sym} 1220 730 0 1 {name=l79 lab=DC7}
+C {lab_pin.sym} 1220 700 0 1 {name=l80 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=MDC8 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 1 {name=l81 lab=DC7}
+C {lab_pin.sym} 1380 700 0 0 {name=l82 lab=RANGEB}
+C {lab_pin.sym} 1420 730 0 1 {name=l83 lab=DC8}
+C {lab_pin.sym} 1420 700 0 1 {name=l84 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MDC9 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l85 lab=DC8}
+C {lab_pin.sym} -20 900 0 0 {name=l86 lab=RANGEB}
+C {lab_pin.sym} 20 930 0 1 {name=l87 lab=DC9}
+C {lab_pin.sym} 20 900 0 1 {name=l88 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MDC10 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 870 0 1 {name=l89 lab=DC9}
+C {lab_pin.sym} 180 900 0 0 {name=l90 lab=RANGEB}
+C {lab_pin.sym} 220 930 0 1 {name=l91 lab=DC10}
+C {lab_pin.sym} 220 900 0 1 {name=l92 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MDC11 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l93 lab=DC10}
+C {lab_pin.sym} 380 900 0 0 {name=l94 lab=RANGEB}
+C {lab_pin.sym} 420 930 0 1 {name=l95 lab=DC11}
+C {lab_pin.sym} 420 900 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MDC12 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 870 0 1 {name=l97 lab=DC11}
+C {lab_pin.sym} 580 900 0 0 {name=l98 lab=RANGEB}
+C {lab_pin.sym} 620 930 0 1 {name=l99 lab=DC12}
+C {lab_pin.sym} 620 900 0 1 {name=l100 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MDC13 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l101 lab=DC12}
+C {lab_pin.sym} 780 900 0 0 {name=l102 lab=RANGEB}
+C {lab_pin.sym} 820 930 0 1 {name=l103 lab=DC13}
+C {lab_pin.sym} 820 900 0 1 {name=l104 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=MDC14 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 1 {name=l105 lab=DC13}
+C {lab_pin.sym} 980 900 0 0 {name=l106 lab=RANGEB}
+C {lab_pin.sym} 1020 930 0 1 {name=l107 lab=DC14}
+C {lab_pin.sym} 1020 900 0 1 {name=l108 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MDC15 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l109 lab=DC14}
+C {lab_pin.sym} 1180 900 0 0 {name=l110 lab=RANGEB}
+C {lab_pin.sym} 1220 930 0 1 {name=l111 lab=DC15}
+C {lab_pin.sym} 1220 900 0 1 {name=l112 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=MDC16 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 1 {name=l113 lab=DC15}
+C {lab_pin.sym} 1380 900 0 0 {name=l114 lab=RANGEB}
+C {lab_pin.sym} 1420 930 0 1 {name=l115 lab=SLOW}
+C {lab_pin.sym} 1420 900 0 1 {name=l116 lab=VDD}
+T {16 in series, l=20: weak pull-up, joins the 19 parts about 24 us after range rises} 0 950 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MDD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l117 lab=SLOW}
+C {lab_pin.sym} -20 1200 0 0 {name=l118 lab=RANGEB}
+C {lab_pin.sym} 20 1230 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 20 1200 0 1 {name=l120 lab=VSS}
+T {fast release on range low} -40 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1200 0 0 {name=CDL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 220 1170 0 1 {name=l121 lab=SLOW}
+C {lab_pin.sym} 220 1230 0 1 {name=l122 lab=VSS}
+T {20x20 mim sets the delay} 180 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MDI1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1170 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 380 1200 0 0 {name=l124 lab=SLOW}
+C {lab_pin.sym} 420 1230 0 1 {name=l125 lab=JOINB}
+C {lab_pin.sym} 420 1200 0 1 {name=l126 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MDI1N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 1 {name=l127 lab=JOINB}
+C {lab_pin.sym} 580 1200 0 0 {name=l128 lab=SLOW}
+C {lab_pin.sym} 620 1230 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 620 1200 0 1 {name=l130 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MDI2P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1170 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 780 1200 0 0 {name=l132 lab=JOINB}
+C {lab_pin.sym} 820 1230 0 1 {name=l133 lab=JOIN}
+C {lab_pin.sym} 820 1200 0 1 {name=l134 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MDI2N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 1 {name=l135 lab=JOIN}
+C {lab_pin.sym} 980 1200 0 0 {name=l136 lab=JOINB}
+C {lab_pin.sym} 1020 1230 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 1020 1200 0 1 {name=l138 lab=VSS}
+T {l=0.5: threshold of the delay} 360 1260 0 0 0.2 0.2 {}
+T {sharpens the join edge} 760 1260 0 0 0.2 0.2 {}

@@ -68,7 +68,7 @@ C {lab_pin.sym} 980 0 0 1 {name=l32 lab=VDD}
 T {19 fingers: high-range part} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MSWP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l33 lab=PM}
-C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=RANGEB}
+C {lab_pin.sym} 1180 0 0 0 {name=l34 lab=JOINB}
 C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=PM19}
 C {lab_pin.sym} 1220 0 0 1 {name=l36 lab=VDD}
 T {switch, pm near vdd-0.7} 1180 50 0 0 0.2 0.2 {}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 1460 200 0 1 {name=l56 lab=VSS}
 T {19 fingers: high-range part} 1420 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=MSWN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 1 {name=l57 lab=NM}
-C {lab_pin.sym} 1660 200 0 0 {name=l58 lab=RANGE}
+C {lab_pin.sym} 1660 200 0 0 {name=l58 lab=JOIN}
 C {lab_pin.sym} 1700 230 0 1 {name=l59 lab=NM19}
 C {lab_pin.sym} 1700 200 0 1 {name=l60 lab=VSS}
 T {switch, nm near 0.3} 1660 250 0 0 0.2 0.2 {}
@@ -215,3 +215,117 @@ C {lab_pin.sym} 1420 600 0 0 {name=l126 lab=IB_FOLD}
 C {lab_pin.sym} 1460 630 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 1460 600 0 1 {name=l128 lab=VSS}
 T {matches mfsp} 1420 650 0 0 0.2 0.2 {}
+T {range join delay} 0 780 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MDC1 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} -20 900 0 0 {name=l130 lab=RANGEB}
+C {lab_pin.sym} 20 930 0 1 {name=l131 lab=DC1}
+C {lab_pin.sym} 20 900 0 1 {name=l132 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 900 0 0 {name=MDC2 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 870 0 1 {name=l133 lab=DC1}
+C {lab_pin.sym} 180 900 0 0 {name=l134 lab=RANGEB}
+C {lab_pin.sym} 220 930 0 1 {name=l135 lab=DC2}
+C {lab_pin.sym} 220 900 0 1 {name=l136 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MDC3 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 870 0 1 {name=l137 lab=DC2}
+C {lab_pin.sym} 380 900 0 0 {name=l138 lab=RANGEB}
+C {lab_pin.sym} 420 930 0 1 {name=l139 lab=DC3}
+C {lab_pin.sym} 420 900 0 1 {name=l140 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=MDC4 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 870 0 1 {name=l141 lab=DC3}
+C {lab_pin.sym} 580 900 0 0 {name=l142 lab=RANGEB}
+C {lab_pin.sym} 620 930 0 1 {name=l143 lab=DC4}
+C {lab_pin.sym} 620 900 0 1 {name=l144 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 900 0 0 {name=MDC5 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 870 0 1 {name=l145 lab=DC4}
+C {lab_pin.sym} 780 900 0 0 {name=l146 lab=RANGEB}
+C {lab_pin.sym} 820 930 0 1 {name=l147 lab=DC5}
+C {lab_pin.sym} 820 900 0 1 {name=l148 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 900 0 0 {name=MDC6 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 870 0 1 {name=l149 lab=DC5}
+C {lab_pin.sym} 980 900 0 0 {name=l150 lab=RANGEB}
+C {lab_pin.sym} 1020 930 0 1 {name=l151 lab=DC6}
+C {lab_pin.sym} 1020 900 0 1 {name=l152 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=MDC7 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 870 0 1 {name=l153 lab=DC6}
+C {lab_pin.sym} 1180 900 0 0 {name=l154 lab=RANGEB}
+C {lab_pin.sym} 1220 930 0 1 {name=l155 lab=DC7}
+C {lab_pin.sym} 1220 900 0 1 {name=l156 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 900 0 0 {name=MDC8 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 1 {name=l157 lab=DC7}
+C {lab_pin.sym} 1380 900 0 0 {name=l158 lab=RANGEB}
+C {lab_pin.sym} 1420 930 0 1 {name=l159 lab=DC8}
+C {lab_pin.sym} 1420 900 0 1 {name=l160 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MDC9 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l161 lab=DC8}
+C {lab_pin.sym} -20 1100 0 0 {name=l162 lab=RANGEB}
+C {lab_pin.sym} 20 1130 0 1 {name=l163 lab=DC9}
+C {lab_pin.sym} 20 1100 0 1 {name=l164 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MDC10 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1070 0 1 {name=l165 lab=DC9}
+C {lab_pin.sym} 180 1100 0 0 {name=l166 lab=RANGEB}
+C {lab_pin.sym} 220 1130 0 1 {name=l167 lab=DC10}
+C {lab_pin.sym} 220 1100 0 1 {name=l168 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1100 0 0 {name=MDC11 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1070 0 1 {name=l169 lab=DC10}
+C {lab_pin.sym} 380 1100 0 0 {name=l170 lab=RANGEB}
+C {lab_pin.sym} 420 1130 0 1 {name=l171 lab=DC11}
+C {lab_pin.sym} 420 1100 0 1 {name=l172 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1100 0 0 {name=MDC12 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1070 0 1 {name=l173 lab=DC11}
+C {lab_pin.sym} 580 1100 0 0 {name=l174 lab=RANGEB}
+C {lab_pin.sym} 620 1130 0 1 {name=l175 lab=DC12}
+C {lab_pin.sym} 620 1100 0 1 {name=l176 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1100 0 0 {name=MDC13 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1070 0 1 {name=l177 lab=DC12}
+C {lab_pin.sym} 780 1100 0 0 {name=l178 lab=RANGEB}
+C {lab_pin.sym} 820 1130 0 1 {name=l179 lab=DC13}
+C {lab_pin.sym} 820 1100 0 1 {name=l180 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MDC14 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1070 0 1 {name=l181 lab=DC13}
+C {lab_pin.sym} 980 1100 0 0 {name=l182 lab=RANGEB}
+C {lab_pin.sym} 1020 1130 0 1 {name=l183 lab=DC14}
+C {lab_pin.sym} 1020 1100 0 1 {name=l184 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1100 0 0 {name=MDC15 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1070 0 1 {name=l185 lab=DC14}
+C {lab_pin.sym} 1180 1100 0 0 {name=l186 lab=RANGEB}
+C {lab_pin.sym} 1220 1130 0 1 {name=l187 lab=DC15}
+C {lab_pin.sym} 1220 1100 0 1 {name=l188 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1100 0 0 {name=MDC16 L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1070 0 1 {name=l189 lab=DC15}
+C {lab_pin.sym} 1380 1100 0 0 {name=l190 lab=RANGEB}
+C {lab_pin.sym} 1420 1130 0 1 {name=l191 lab=SLOW}
+C {lab_pin.sym} 1420 1100 0 1 {name=l192 lab=VDD}
+T {16 in series, l=20: weak pull-up, joins the stack copies a few us after the output} 0 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MDD L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l193 lab=SLOW}
+C {lab_pin.sym} -20 1400 0 0 {name=l194 lab=RANGEB}
+C {lab_pin.sym} 20 1430 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 20 1400 0 1 {name=l196 lab=VSS}
+T {fast release on range low} -40 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1400 0 0 {name=CDL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 220 1370 0 1 {name=l197 lab=SLOW}
+C {lab_pin.sym} 220 1430 0 1 {name=l198 lab=VSS}
+T {22x22 mim sets the delay} 180 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MDI1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1370 0 1 {name=l199 lab=VDD}
+C {lab_pin.sym} 380 1400 0 0 {name=l200 lab=SLOW}
+C {lab_pin.sym} 420 1430 0 1 {name=l201 lab=JOINB}
+C {lab_pin.sym} 420 1400 0 1 {name=l202 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MDI1N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1370 0 1 {name=l203 lab=JOINB}
+C {lab_pin.sym} 580 1400 0 0 {name=l204 lab=SLOW}
+C {lab_pin.sym} 620 1430 0 1 {name=l205 lab=VSS}
+C {lab_pin.sym} 620 1400 0 1 {name=l206 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=MDI2P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 780 1400 0 0 {name=l208 lab=JOINB}
+C {lab_pin.sym} 820 1430 0 1 {name=l209 lab=JOIN}
+C {lab_pin.sym} 820 1400 0 1 {name=l210 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MDI2N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 1 {name=l211 lab=JOIN}
+C {lab_pin.sym} 980 1400 0 0 {name=l212 lab=JOINB}
+C {lab_pin.sym} 1020 1430 0 1 {name=l213 lab=VSS}
+C {lab_pin.sym} 1020 1400 0 1 {name=l214 lab=VSS}
+T {l=0.5: threshold of the delay} 360 1460 0 0 0.2 0.2 {}
+T {sharpens the join edge} 760 1460 0 0 0.2 0.2 {}

@@ -44,9 +44,9 @@ A list of every pole with its frequency is not available yet. ngspice's pole-zer
 Crossings of the ranges
 -----------------------
 
-The block benches and the whole buffer's follow, startup and stability benches were run once outside CI at two crossings of the specification's ranges, with ``signoff sim signoff/buffer.toml BENCH --corner C --at vdd=V``: ss transistors at 0 C and 1.95 V, and ff transistors at 70 C and 1.7 V. Every binding row held. The closest were the reference's high-to-low ratio of 21.78 at ss and 1.95 V (bound 22), the follow error of 2.04 mV at ff and 1.7 V, and the low-range phase margin of 67.9 degrees at ff and 1.7 V. The glitch on a RANGE change was 64 and 79 mV there.
+The block benches and the whole buffer's follow, startup and stability benches were run once outside CI at two crossings of the specification's ranges, with ``signoff sim signoff/buffer.toml BENCH --corner C --at vdd=V``: ss transistors at 0 C and 1.95 V, and ff transistors at 70 C and 1.7 V. Every binding row held. The closest were the reference's high-to-low ratio of 21.78 at ss and 1.95 V (bound 22), the follow error of 2.04 mV at ff and 1.7 V, and the low-range phase margin of 67.9 degrees at ff and 1.7 V. The glitch on a RANGE change was 16 and 26 mV there, after the delayed join described below.
 
-Passives were then set against the transistors with a scratch configuration outside the repository: ss transistors at 1.7 V and 0 C with low resistors and capacitors, and ff transistors at 1.95 V and 70 C with high ones. The follow error was 2.16 and 1.89 mV, the low-range phase margin 67.3 and 69.6 degrees, the high-range margin 84.6 and 84.0 degrees, the 1 V settling 5.61 and 4.73 us, and the reference's rising edge 8.4 and 8.9 us.
+Passives were then set against the transistors with a scratch configuration outside the repository: ss transistors at 1.7 V and 0 C with low resistors and capacitors, and ff transistors at 1.95 V and 70 C with high ones. The follow error was 2.16 and 1.89 mV, the low-range phase margin 67.3 and 69.6 degrees, the high-range margin 84.6 and 84.0 degrees, the 1 V settling 5.61 and 4.73 us, the reference's rising edge 8.4 and 8.9 us, and the glitch 22 and 19 mV.
 
 Design failures
 ---------------
@@ -81,8 +81,10 @@ Output quiescent current high
 Placement short in a schematic
    Two devices placed on the same grid point shorted their pins, and xschem exited with code 10. Its ``-l`` log names such faults.
 
-RANGE glitch above the aim
-   A RANGE change while driving 1 MOhm and 10 pF moves OUT by 55 to 68 mV on the rising edge and 5 to 11 mV on the falling one, against the 20 mV that the plan aims at, and it recovers within 21 us (follow bench). Runs of the follow deck with ideal control sources in place of the switch gates, outside the repository, located it. Holding the output stage in the low range removes the fast glitch, while holding the summing stage leaves 67 mV. When the transmission gates close, charge sharing from the parked 133-finger gates lifts GP by only 77 mV, but the loaded output device, in moderate inversion in its 7 fingers, needs more than n VT ln 20 (about 105 mV) to keep its current at 20 times the width. For 0.2 us the PMOS carries 3.5 uA against 1.3 uA in the NMOS, and the difference drives OUT. The bias ramp alone, with the 19 parts never joined, already gives 17 to 21 mV, partly because the PMOS stack fed from IB_ABN lags the NMOS stack fed from IB_ABP by several microseconds. Joining the output parts about 20 us after the edge and the stack parts a few microseconds later gave 19 to 25 mV with ideal control. A 200 fF kick capacitor from RANGE to GP helped the rising edge but raised the falling one to 41 mV, because the right kick depends on which device carries the load, so it was not kept. A delayed, break-before-make join in each cell and aligned stack bias ramps are the next step. The glitch stands as the stretch row range_glitch.
+RANGE glitch
+   A RANGE change while driving 1 MOhm and 10 pF first moved OUT by 55 to 68 mV on the rising edge, against the 20 mV that the plan aims at. Runs of the follow deck with ideal control sources in place of the switch gates, outside the repository, located it. Holding the output stage in the low range removed the fast glitch, while holding the summing stage left 67 mV. When the transmission gates closed on the RANGE logic edge, charge sharing from the parked 133-finger gates lifted GP by only 77 mV, but the loaded output device, in moderate inversion in its 7 fingers, needs more than n VT ln 20 (about 105 mV) to keep its current at 20 times the width, so for 0.2 us the PMOS carried 3.5 uA against 1.3 uA in the NMOS. A 200 fF kick capacitor from RANGE to GP helped the rising edge but raised the falling one to 41 mV, because the right kick depends on which device carries the load, so it was not kept.
+
+   The fix joins the 19 parts late, once the reference has moved its bias. In each of the output and summing stages a chain of 16 pfet_01v8 (0.5/20 um) charges a MIM capacitor when RANGE rises, and two inverters turn that slow node into the join signal of the transmission gates and stack switches, while the parks still release on RANGE itself. A strong nfet_01v8 empties the capacitor when RANGE falls, so the join opens at once. The output joins 17 to 34 us after the edge (20 um capacitor) and the stacks 2 to 5 us later (22 um capacitor). The glitch is now 18 to 22 mV and recovers within 35 us. Note that the order matters: a stack that joins before the output gave 50 mV, and one that joins more than about 8 us after it left an error of 11 to 13 mV that took 240 to 340 us to recover, so the two delays are drawn alike and differ only in their capacitors. The remaining glitch comes mostly from the bias ramp itself (17 to 21 mV with the 19 parts never joined), partly because the PMOS stack fed from IB_ABN lags the NMOS stack fed from IB_ABP by several microseconds. It stands as the stretch row range_glitch.
 
 Testbench faults
 ----------------

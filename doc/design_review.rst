@@ -21,7 +21,7 @@ The plan was reviewed before design work by working concrete cases through it: h
      - Error sweep above about 1.15 V. A steering gate at a fixed VDD-0.55 V passed about 1e-5 of the tail, so pair 2 never took over.
      - serious
      - The steering gate is held by a pfet_01v8 diode of the same L at 1 I_B, and the steering device is 250 fingers of the diode's finger.
-     - input_share bench, rows pair2_share_high_end (worst 0.9976, ff_hot) and steer_headroom (worst 220 mV, ss_cold); error_span_low (worst 0.093 mV).
+     - input_share bench, rows pair2_share_high_end (worst 0.9976, ff_hot) and steer_headroom (worst 220 mV, ss_cold); error_span_low (worst 0.091 mV).
    * - DR3
      - High range at ss_cold. The PMOS class-AB loop needed 1.67 to 1.82 V against a 1.7 V supply.
      - serious
@@ -35,8 +35,8 @@ The plan was reviewed before design work by working concrete cases through it: h
    * - DR5
      - RANGE from high to low at a sine peak into 1 MOhm and 10 pF. The bias legs fell twenty times at once and the output moved about 60 mV.
      - serious
-     - The reference shapes its switched legs over about 10 us with a MIM capacitor and a boosted feed.
-     - follow bench, function_typical (1.95 mV) and function_corners (worst 2.73 mV, ss_cold); reference_legs rows range_edge_rise (6.5 to 10.6 us) and range_edge_fall (10.2 to 15.0 us); range_recovery (worst 20.6 us). The glitch is still 55 to 68 mV, above the 20 mV aim (stretch row range_glitch).
+     - The reference shapes its switched legs over about 10 us with a MIM capacitor and a boosted feed. The 19 parts of the output devices join about 24 us after RANGE rises and the stack copies a few microseconds later, each through a delay of its own cell (16 series pfet_01v8 of L = 20 um into a MIM capacitor).
+     - follow bench, function_typical (1.95 mV) and function_corners (worst 2.73 mV, ss_cold); reference_legs rows range_edge_rise (6.5 to 10.6 us) and range_edge_fall (10.2 to 15.0 us); range_recovery (worst 34.6 us). The glitch is 18 to 22 mV, against 55 to 68 mV without the delayed join, and still above the 20 mV aim at tt and ss_cold (stretch row range_glitch).
    * - DR6
      - Model agreement at 150 mV from either rail in the high range. The model had no front-end gain and ran the output stage without its class-AB control.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed before design work by working concrete cases through it: h
      - Supply current at typical. The table left out the reference's output legs, counted the tail twice, and took the output quiescent current as exact.
      - serious
      - Corrected budget, and every translinear replica drawn from the finger width and length of the device it copies, ratios by finger count.
-     - supply bench, rows supply_low (0.599 uA at tt), output_quiescent_low (126 to 249 nA) and output_quiescent_high (2.0 to 5.0 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 122 to 224 nA (row output_quiescent_mismatch).
+     - supply bench, rows supply_low (0.600 uA at tt), output_quiescent_low (126 to 249 nA) and output_quiescent_high (2.0 to 5.0 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 123 to 228 nA (row output_quiescent_mismatch).
    * - DR8
      - Any input above the hand-over. With the follower body at VSS its gain is about 0.77, and gm fell 23%.
      - minor
@@ -56,7 +56,7 @@ The plan was reviewed before design work by working concrete cases through it: h
      - Low range at ff_hot with the input at 100 mV. Pair 1 kept only 50 to 70 mV of drain voltage and the loop gain fell about 20 dB.
      - minor
      - Folding nodes held near 0.1 V (3.5 VT) by the cascode bias, so pair 1 keeps its drain voltage at the 100 mV end.
-     - error_span_low at ff_hot (0.093 mV); folding_sink_vds includes the 100 mV end.
+     - error_span_low at ff_hot (0.086 mV); folding_sink_vds includes the 100 mV end.
    * - R1
      - Start-up with the reference stuck at zero current, high range, 1 ms ramp, INP at mid-supply. The load holds OUT at mid-supply, which is also its final value, so the row times about 0 us and passes.
      - serious

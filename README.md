@@ -27,22 +27,22 @@ Every figure below was printed by `signoff run signoff/buffer.toml` on the schem
 |---|---|---|---|---|---|
 | function_typical: 1 Vpp 100 Hz follow, both ranges | at most 5 mV | 1.95 | not run | not run | met, schematic |
 | function_corners: the same at every corner | at most 5 mV | 1.95 | 2.73 | 1.50 | met, schematic |
-| error_span_low: error change, 100 mV to VDD-100 mV, low range | at most 1.5 mV | 0.079 | 0.093 | 0.093 | met on the schematic; pending the extracted input stage |
+| error_span_low: error change, 100 mV to VDD-100 mV, low range | at most 1.5 mV | 0.074 | 0.091 | 0.086 | met on the schematic; pending the extracted input stage |
 | tracking_high: 150 mV to VDD-150 mV, 5 kOhm | at most 3 mV | 0.22 | 0.31 | 0.19 | met, schematic |
 | phase_margin_low: 10 pF and 1 MOhm | at least 50 deg | 68.5 | 70.3 | 66.1 | met, schematic |
 | phase_margin_high: 10 pF and 5 kOhm | at least 50 deg | 84.5 | 85.5 | 83.2 | met, schematic |
 | settling_high: 1 V step to 1% | at most 10 us | 5.11 | 6.96 | 3.81 | met, schematic |
-| supply_low: low-range supply current | at most 0.8 uA | 0.599 | not run | not run | met, schematic |
-| startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 59.4 | 86.3 | 44.8 | met, schematic |
+| supply_low: low-range supply current | at most 0.8 uA | 0.600 | not run | not run | met, schematic |
+| startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 59.9 | 86.3 | 42.3 | met, schematic |
 | thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | | | | pending: model not built |
 | dynamic_range_low: 1.2 Vpp against .noise | at least 72 dB | | | | pending: model not built |
 | model_agreement: model against transistors | at most 0.3 mV | | | | pending: model not built |
-| offset_sigma (stretch): 20 mismatch samples | at most 2 mV | 1.98 | not run | not run | met, schematic |
+| offset_sigma (stretch): 20 mismatch samples | at most 2 mV | 1.99 | not run | not run | met, schematic |
 | settling_low (stretch): 100 mV step to 1% | at most 60 us | 20.5 | 31.8 | 14.2 | met, schematic |
 
 The rows marked not run at ss_cold and ff_hot are set at typical alone by the specification. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.60 uA and the high range 11.6 uA at typical (supply bench, tt). The output devices idle at 169 nA in the low range and 3.09 uA in the high range (supply bench, tt).
 
-A RANGE change at a sine peak while driving 1 MOhm and 10 pF gives a glitch of 55 to 68 mV, which recovers to within 5 mV in 12 to 21 us (follow bench, every corner). The glitch is above the 20 mV that the plan aims at and is kept as a stretch row of the project's own configuration.
+A RANGE change at a sine peak while driving 1 MOhm and 10 pF gives a glitch of 18 to 22 mV, which recovers to within 5 mV in 20 to 35 us (follow bench, every corner). The 19 parts of the output devices and of the class-AB stacks join about 20 to 35 us after RANGE rises, once the reference has moved its bias, and the stacks a few microseconds after the output. The glitch is still just above the 20 mV that the plan aims at at tt and ss_cold, and is kept as a stretch row of the project's own configuration.
 
 The open items, rows and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
