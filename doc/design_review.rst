@@ -51,7 +51,7 @@ The plan was reviewed before design work by working concrete cases through it: h
      - Any input above the hand-over. With the follower body at VSS its gain is about 0.77, and gm fell 23%.
      - minor
      - Followers with their bodies on their own sources, in an isolated p-well.
-     - input_share rows input_gm_min (worst 0.925, ss_cold, high range) and input_gm_max (worst 1.073, ss_cold). The planted fault follower_body_on_vss takes input_gm_min to 0.855 at tt, and the faults check catches it.
+     - input_share rows input_gm_min (worst 0.925, ss_cold, high range) and input_gm_max (worst 1.073, ss_cold). The planted fault follower_body_on_vss takes input_gm_min to 0.863 at tt (0.86 to 0.89 at every corner and in both ranges), and the faults check catches it.
    * - DR9
      - Low range at ff_hot with the input at 100 mV. Pair 1 kept only 50 to 70 mV of drain voltage and the loop gain fell about 20 dB.
      - minor
