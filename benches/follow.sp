@@ -34,9 +34,11 @@ compose glitches values $&glitch_up $&glitch_down
 let glitch_mv = 1000 * maximum(glitches)
 print glitch_mv
 
-* recovery: last time the error leaves 5 mV within 1 ms of the change
+* recovery: last time the error leaves 5 mV within 1 ms of the change; no value if it is still out then
 let recovery_up = 0
 let recovery_down = 0
+meas tran err_up_end find err at=13.5m
+meas tran err_down_end find err at=28.5m
 if glitch_up > 5m
   meas tran back_up when err=5m cross=last from=12.5m to=13.5m
   let recovery_up = back_up - 12.5m
@@ -47,5 +49,9 @@ if glitch_down > 5m
 end
 compose recoveries values $&recovery_up $&recovery_down
 let recovery_us = 1e6 * maximum(recoveries)
-print recovery_us
+if err_up_end < 5m & err_down_end < 5m
+  print recovery_us
+else
+  echo "recovery_us = failed"
+end
 .endc

@@ -56,6 +56,12 @@ def test_follow_takes_the_worse_range_and_edge(tmp_path, case, glitch, recovery)
     assert one(figures, "recovery_us") == pytest.approx(recovery, abs=1.0)
 
 
+def test_follow_gives_no_recovery_when_the_error_stays_out(tmp_path):
+    _, figures = run(tmp_path, "follow", "stuck_after_range")
+    assert one(figures, "error_mv") == pytest.approx(8.0, abs=0.05)
+    assert math.isnan(one(figures, "recovery_us"))
+
+
 # error sweep and tracking
 
 @pytest.mark.parametrize("case", ["bow_linear_plus", "bow_linear_minus"])
