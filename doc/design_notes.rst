@@ -44,7 +44,7 @@ A list of every pole with its frequency is not available yet. ngspice's pole-zer
 Crossings of the ranges
 -----------------------
 
-The block benches and the whole buffer's follow, startup and stability benches were run once outside CI at two crossings of the specification's ranges, with ``signoff sim signoff/buffer.toml BENCH --corner C --at vdd=V``: ss transistors at 0 C and 1.95 V, and ff transistors at 70 C and 1.7 V. Every binding row held. The closest were the reference's high-to-low ratio of 21.78 at ss and 1.95 V (bound 22), the follow error of 2.04 mV at ff and 1.7 V, and the low-range phase margin of 67.9 degrees at ff and 1.7 V. The glitch on a RANGE change was 16 and 26 mV there, after the delayed join described below.
+The block benches and the whole buffer's follow, startup and stability benches were run once outside CI at two crossings of the specification's ranges, with ``signoff sim signoff/buffer.toml BENCH --corner C --at vdd=V``: ss transistors at 0 C and 1.95 V, and ff transistors at 70 C and 1.7 V. Every row of those benches held. The closest were the reference's high-to-low ratio of 21.78 at ss and 1.95 V (bound 22), the follow error of 2.04 mV at ff and 1.7 V, and the low-range phase margin of 67.9 degrees at ff and 1.7 V. The glitch on a RANGE change was 16 and 26 mV there, after the delayed join described below.
 
 Passives were then set against the transistors with a scratch configuration outside the repository: ss transistors at 1.7 V and 0 C with low resistors and capacitors, and ff transistors at 1.95 V and 70 C with high ones. The follow error was 2.16 and 1.89 mV, the low-range phase margin 67.3 and 69.6 degrees, the high-range margin 84.6 and 84.0 degrees, the 1 V settling 5.61 and 4.73 us, the reference's rising edge 8.4 and 8.9 us, and the glitch 22 and 19 mV.
 
