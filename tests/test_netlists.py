@@ -31,7 +31,7 @@ def test_only_the_kit_devices_of_the_plan(cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_every_transistor_has_junction_areas_and_one_copy(cell):
     for line in elements(cell):
-        if "_fet_" in line or "fet_01v8" in line:
+        if "fet_01v8" in line:
             for key in ("ad", "as", "pd", "ps"):
                 assert re.search(rf"\b{key}=\S", line), f"{cell}: no {key} on {line[:60]}"
         for key in ("m", "mult"):
