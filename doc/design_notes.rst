@@ -1,6 +1,8 @@
 Design notes
 ============
 
+Every figure in these notes comes from ngspice runs of the schematic netlists; no layout is extracted and no model is built yet. Figures that name a bench come from ``signoff run signoff/buffer.toml`` or ``signoff sim`` on that bench at the corner given. Figures in the design failures come from hand runs of the block decks at the corner given, outside CI, while each block was designed.
+
 Operating point
 ---------------
 
