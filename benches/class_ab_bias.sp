@@ -7,7 +7,8 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 vsignal signal 0 pwl(0 0 10u {vdd/2} 2m {vdd/2} 2.01m 0.1 3m 0.1 3.01m {vdd/2})
 rsource signal inp 10k
-vrange range 0 pwl(0 0 3.1m 0 3.1001m {vdd})
+vrange rangesrc 0 pwl(0 0 3.1m 0 3.100001m {vdd})
+rrange rangesrc range 1k
 
 xdut vdd 0 inp out out range buffer
 

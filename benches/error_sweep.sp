@@ -7,7 +7,8 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 vsignal signal 0 pwl(0 0 10u 0.09 {tstart} 0.09 {tstart+tramp} {vdd-0.09})
 rsource signal inp 10k
-vrange range 0 0
+vrange rangesrc 0 0
+rrange rangesrc range 1k
 
 xdut vdd 0 inp out out range buffer
 

@@ -7,7 +7,8 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 vsignal signal mid sin(0 0.5 100)
 rsource signal inp 10k
-vrange range 0 pwl(0 0 {ton} 0 {ton+100n} {vdd} {toff} {vdd} {toff+100n} 0)
+vrange rangesrc 0 pwl(0 0 {ton} 0 {ton+1n} {vdd} {toff} {vdd} {toff+1n} 0)
+rrange rangesrc range 1k
 
 xdut vdd 0 inp out out range buffer
 

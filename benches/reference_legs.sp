@@ -4,7 +4,7 @@
 .include ../build/netlist/reference.spice
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vrange rangesrc 0 pwl(0 0 {tramp} {vdd*rhigh} 1.5m {vdd*rhigh} 1.5001m {vdd} 2.2m {vdd} 2.2001m {vdd*rhigh})
+vrange rangesrc 0 pwl(0 0 {tramp} {vdd*rhigh} 1.5m {vdd*rhigh} 1.500001m {vdd} 2.2m {vdd} 2.200001m {vdd*rhigh})
 rrange rangesrc range 1k
 xref vdd 0 range tail shift fold casp abn abp reference
 

@@ -11,7 +11,8 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 vsignal signal mid pwl(0 {-step/2} {t1} {-step/2} {t1+20n} {step/2} {t2} {step/2} {t2+20n} {-step/2})
 rsource signal inp 10k
-vrange range 0 pwl(0 0 10u {high*vdd})
+vrange rangesrc 0 pwl(0 0 10u {high*vdd})
+rrange rangesrc range 1k
 
 xdut vdd 0 inp out out range buffer
 

@@ -11,7 +11,8 @@ vsupply vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 vsignal signal 0 {vin}
 rsource signal inp 10k
-vrange range 0 {high*vdd}
+vrange rangesrc 0 {high*vdd}
+rrange rangesrc range 1k
 
 xdut vdd 0 inp inn out range buffer
 

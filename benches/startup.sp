@@ -9,7 +9,8 @@ vsupply vdd 0 pwl(0 0 {ramp} {vdd})
 vmid mid 0 pwl(0 0 {ramp} {vdd/2})
 vsignal signal 0 pwl(0 0 {ramp} {vdd/2 + 0.4})
 rsource signal inp 10k
-vrange range 0 pwl(0 0 {ramp} {high*vdd})
+vrange rangesrc 0 pwl(0 0 {ramp} {high*vdd})
+rrange rangesrc range 1k
 
 xdut vdd 0 inp out out range buffer
 

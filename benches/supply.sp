@@ -5,7 +5,8 @@
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 rsource mid inp 10k
-vrange range 0 pwl(0 0 3m 0 3.0001m {vdd})
+vrange rangesrc 0 pwl(0 0 3m 0 3.000001m {vdd})
+rrange rangesrc range 1k
 
 xdut vdd 0 inp out out range buffer
 

@@ -7,7 +7,8 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
 vsignal signal 0 pwl(0 0 10u 0.13 {tstart} 0.13 {tstart+tramp} {vdd-0.13})
 rsource signal inp 10k
-vrange range 0 pwl(0 0 10u {vdd})
+vrange rangesrc 0 pwl(0 0 10u {vdd})
+rrange rangesrc range 1k
 
 xdut vdd 0 inp out out range buffer
 
