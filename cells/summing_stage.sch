@@ -135,13 +135,13 @@ C {lab_pin.sym} 260 630 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 260 600 0 1 {name=l76 lab=VSS}
 T {copy of the diode: 1 i_b} 220 650 0 0 0.2 0.2 {}
 T {pmos mirror} 1900 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=MM1 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 0 0 0 {name=MM1 L=2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1900 0 0 0 {name=l78 lab=X}
 C {lab_pin.sym} 1940 30 0 1 {name=l79 lab=PA}
 C {lab_pin.sym} 1940 0 0 1 {name=l80 lab=VDD}
-T {cascoded, so l=1; narrow fingers for low vsg} 1900 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 0 {name=MM2 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {64 um2 for matching, w/l=16 for low vsg} 1900 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 0 0 0 {name=MM2 L=2 W=32 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 -30 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} 2140 0 0 0 {name=l82 lab=X}
 C {lab_pin.sym} 2180 30 0 1 {name=l83 lab=PB}
@@ -197,19 +197,19 @@ C {lab_pin.sym} 700 600 0 0 {name=l114 lab=IB_CASP}
 C {lab_pin.sym} 740 630 0 1 {name=l115 lab=FOLDN}
 C {lab_pin.sym} 740 600 0 1 {name=l116 lab=VSS}
 T {matches mccp} 700 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MFD L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 600 0 0 {name=MFD L=8 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 1 {name=l117 lab=IB_FOLD}
 C {lab_pin.sym} 940 600 0 0 {name=l118 lab=IB_FOLD}
 C {lab_pin.sym} 980 630 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 980 600 0 1 {name=l120 lab=VSS}
 T {receiving diode, one sink finger} 940 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MFSP L=4 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MFSP L=8 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l121 lab=FOLDP}
 C {lab_pin.sym} 1180 600 0 0 {name=l122 lab=IB_FOLD}
 C {lab_pin.sym} 1220 630 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1220 600 0 1 {name=l124 lab=VSS}
-T {4 fingers: 4 i_b, 24 um2 for flicker} 1180 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=MFSN L=4 W=6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 fingers: 4 i_b, 96 um2 for matching and flicker} 1180 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 600 0 0 {name=MFSN L=8 W=12 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 570 0 1 {name=l125 lab=FOLDN}
 C {lab_pin.sym} 1420 600 0 0 {name=l126 lab=IB_FOLD}
 C {lab_pin.sym} 1460 630 0 1 {name=l127 lab=VSS}
