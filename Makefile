@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlist typical test clean
+.PHONY: all netlist typical test clean offset-budget
 
 all: typical
 
@@ -34,3 +34,7 @@ test: netlist
 	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
 	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config: not signed off"; exit 1; }; \
 	done
+
+# input-referred offset by matched group, for the design notes
+offset-budget: netlist
+	python3 analysis/offset_budget.py
