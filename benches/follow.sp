@@ -36,21 +36,34 @@ let glitch_mv = 1000 * maximum(glitches)
 print glitch_mv
 
 * recovery: last time the error leaves 5 mV within 1 ms of the change; no value if it is still out then
+* or if its crossing is not found
+set recovered = 1
 let recovery_up = 0
 let recovery_down = 0
 meas tran err_up_end find err at=13.5m
 meas tran err_down_end find err at=28.5m
 if glitch_up > 5m
   meas tran back_up when err=5m cross=last from=12.5m to=13.5m
-  let recovery_up = back_up - 12.5m
+  * $?&name must be quoted, because ngspice misparses it bare
+  set found = "$?&back_up"
+  if $found
+    let recovery_up = back_up - 12.5m
+  else
+    set recovered = 0
+  end
 end
 if glitch_down > 5m
   meas tran back_down when err=5m cross=last from=27.5m to=28.5m
-  let recovery_down = back_down - 27.5m
+  set found = "$?&back_down"
+  if $found
+    let recovery_down = back_down - 27.5m
+  else
+    set recovered = 0
+  end
 end
 compose recoveries values $&recovery_up $&recovery_down
 let recovery_us = 1e6 * maximum(recoveries)
-if err_up_end < 5m & err_down_end < 5m
+if $recovered & err_up_end < 5m & err_down_end < 5m
   print recovery_us
 else
   echo "recovery_us = failed"

@@ -31,6 +31,8 @@ let mid = supply / 2
 
 * high range by alter, because alterparam with reset scrambles the @m vectors
 foreach scale 1 20
+  * drop the first scale's plot, so that nothing measured at the second can come from it
+  destroy all
   let bias = $scale * ib_low
   alter itail dc = $&bias
   alter ishift dc = $&bias
@@ -42,15 +44,31 @@ foreach scale 1 20
   let gm = (i(vfoldn) - i(vfoldp)) / 1m
   let vsd = supply - v(xdut.tail)
   meas dc gm_mid find gm at=$&mid
-  let gm_rel = gm / gm_mid
   meas dc vsd99 find vsd when share2=0.99 rise=1
 
   let share1_low_end = share1[0]
   let share2_high_end = share2[length(share2) - 1]
-  let gm_min_rel = vecmin(gm_rel)
-  let gm_max_rel = vecmax(gm_rel)
-  let steer_vsd_mv = vsd99 * 1000
-  print share1_low_end share2_high_end gm_min_rel gm_max_rel steer_vsd_mv
+  print share1_low_end share2_high_end
+  * $?&name must be quoted, because ngspice misparses it bare
+  set found = "$?&gm_mid"
+  if $found
+    let gm_rel = gm / gm_mid
+    let gm_min_rel = vecmin(gm_rel)
+    let gm_max_rel = vecmax(gm_rel)
+    print gm_min_rel gm_max_rel
+  else
+    echo "gm_min_rel = failed"
+    echo "gm_max_rel = failed"
+  end
+
+  * no figure where pair 2 never takes 99% of the tail
+  set found = "$?&vsd99"
+  if $found
+    let steer_vsd_mv = vsd99 * 1000
+    print steer_vsd_mv
+  else
+    echo "steer_vsd_mv = failed"
+  end
 end
 .endc
 

@@ -76,14 +76,33 @@ let value = vecmax(ratio)
 echo "ratio_max = $&value"
 let core_na = coreavg * 1e9
 echo "core_na = $&core_na"
-let start_slow = tstart * 1e6
-echo "start_us = $&start_slow"
-let edge_rise = (tr90 - tr10) * 1e6
-echo "edge_rise_us = $&edge_rise"
-let edge_fall = (tf10 - tf90) * 1e6
-echo "edge_fall_us = $&edge_fall"
 
-* 10 us ramp with range high from the start
+* no figure for a crossing that is not found
+* $?&name must be quoted, because ngspice misparses it bare
+set found = "$?&tstart"
+if $found
+  let start_slow = tstart * 1e6
+  echo "start_us = $&start_slow"
+else
+  echo "start_us = failed"
+end
+set found = "$?&tr10$?&tr90"
+if $found = 11
+  let edge_rise = (tr90 - tr10) * 1e6
+  echo "edge_rise_us = $&edge_rise"
+else
+  echo "edge_rise_us = failed"
+end
+set found = "$?&tf90$?&tf10"
+if $found = 11
+  let edge_fall = (tf10 - tf90) * 1e6
+  echo "edge_fall_us = $&edge_fall"
+else
+  echo "edge_fall_us = failed"
+end
+
+* 10 us ramp with range high from the start, after dropping the first plot so that nothing below can read it
+destroy all
 alterparam tramp=10u
 alterparam rhigh=1
 reset
@@ -96,8 +115,13 @@ foreach port vmtail vmshift vmfold vmcasp vmabn vmabp
   let errmax = (errmax + err + abs(errmax - err)) / 2
 end
 meas tran tfast trig at=9u targ errmax val=0.02 cross=last
-let start_fast = tfast * 1e6
-echo "start_us = $&start_fast"
+set found = "$?&tfast"
+if $found
+  let start_fast = tfast * 1e6
+  echo "start_us = $&start_fast"
+else
+  echo "start_us = failed"
+end
 .endc
 
 .end

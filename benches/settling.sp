@@ -22,6 +22,8 @@ cload out mid 10p
 .control
 save v(out)
 foreach high 1 0
+  * drop the high range's plot, so that nothing measured in the low range can come from it
+  destroy all
   alterparam high=$high
   reset
   if $high = 1
@@ -29,11 +31,13 @@ foreach high 1 0
     let t1 = 1m
     let t2 = 1.1m
     let tend = 1.2m
+    set figure = settle_high_us
   else
     tran 50n 2m 0 0.5u
     let t1 = 1m
     let t2 = 1.5m
     let tend = 2m
+    set figure = settle_low_us
   end
 
   * final values just before the next edge; 1% of the step is the band
@@ -44,16 +48,23 @@ foreach high 1 0
   let fall_err = abs(v(out) - bottom)
   meas tran rise_done when rise_err=band cross=last from=t1 to=t2
   meas tran fall_done when fall_err=band cross=last from=t2 to=tend
-  let rise_time = rise_done - t1
-  let fall_time = fall_done - t2
-  compose edges values $&rise_time $&fall_time
-  let settle = 1e6 * maximum(edges)
-  if $high = 1
-    let settle_high_us = settle
-    print settle_high_us
+
+  * the band is centred on the value at the next edge, which a drifting or ringing output leaves just before
+  * that edge, so an edge that is still outside its band in the last tenth of its window has not settled
+  * $?&name must be quoted, because ngspice misparses it bare
+  set found = "$?&rise_done$?&fall_done"
+  let settled = 0
+  if $found = 11
+    let settled = (rise_done lt t2 - 0.1 * (t2 - t1)) & (fall_done lt tend - 0.1 * (tend - t2))
+  end
+  if settled
+    let rise_time = rise_done - t1
+    let fall_time = fall_done - t2
+    compose edges values $&rise_time $&fall_time
+    let $figure = 1e6 * maximum(edges)
+    print $figure
   else
-    let settle_low_us = settle
-    print settle_low_us
+    echo "$figure = failed"
   end
 end
 .endc

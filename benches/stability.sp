@@ -26,6 +26,8 @@ cload out mid 10p
 .control
 foreach high 0 1
   foreach level 0 1 2
+    * drop the earlier cases' plots, so that nothing measured below can come from them
+    destroy all
     alterparam high=$high
     alterparam level=$level
     reset
@@ -51,15 +53,24 @@ foreach high 0 1
     let loop_db = db(loop)
     meas ac gain_db find loop_db at=1
     meas ac fu when loop_mag=1 fall=1
-    meas ac phase_fu find loop_phase at=fu
-    let fu_khz = fu / 1000
-    print fu_khz
     if $high = 0
-      let pm_low_deg = 180 + phase_fu
-      print pm_low_deg
+      set margin = pm_low_deg
     else
-      let pm_high_deg = 180 + phase_fu
-      print pm_high_deg
+      set margin = pm_high_deg
+    end
+
+    * a loop gain that never crosses 1 gives no margin
+    * $?&name must be quoted, because ngspice misparses it bare
+    set found = "$?&fu"
+    if $found
+      meas ac phase_fu find loop_phase at=fu
+      let fu_khz = fu / 1000
+      let $margin = 180 + phase_fu
+      print fu_khz
+      print $margin
+    else
+      echo "fu_khz = failed"
+      echo "$margin = failed"
     end
   end
 end

@@ -21,6 +21,8 @@ cload out mid 10p
 save v(vdd) v(inp) v(out) v(xdut.ib_fold) vsupply#branch
 foreach high 0 1
   foreach ramp 10u 1m
+    * drop the earlier passes' plots, so that nothing measured below can come from them
+    destroy all
     alterparam high=$high
     alterparam ramp=$ramp
     reset
@@ -35,13 +37,24 @@ foreach high 0 1
     * a start-up that never happens gives no value: OUT must end within 10 mV of INP, supply current must flow,
     * and the reference must feed the folding diode (about 0.45 V live, near 0 V with the reference off)
     meas tran err_max max err from=supply_up to=3m
-    if err_end < 0.01 & -idd_end > 0.2u & bias_end > 0.25
-      if err_max < 0.01
-        let start_us = 0
-      else
-        meas tran last_out when err=0.01 cross=last from=supply_up to=3m
-        let start_us = 1e6 * (last_out - supply_up)
+    * $?&name must be quoted, because ngspice misparses it bare
+    set found = "$?&supply_up$?&err_end$?&idd_end$?&bias_end$?&err_max"
+    if $found = 11111
+      if err_end < 0.01 & -idd_end > 0.2u & bias_end > 0.25
+        if err_max < 0.01
+          let start_us = 0
+        else
+          * searched from time zero, because ngspice misses a crossing in the first time step after from=
+          meas tran last_out when err=0.01 cross=last to=3m
+          set found = "$?&last_out"
+          if $found
+            let start_us = 1e6 * (last_out - supply_up)
+          end
+        end
       end
+    end
+    set found = "$?&start_us"
+    if $found
       print start_us
     else
       echo "start_us = failed"

@@ -28,11 +28,17 @@ meas tran t_high when v(out)=supply-0.15 rise=1 from=1m
 meas tran err_mid find err at=t_mid
 meas tran err_top max err from=t_low to=t_high
 meas tran err_bottom min err from=t_low to=t_high
-let above = err_top - err_mid
-let below = err_mid - err_bottom
-compose deviations values $&above $&below
-let error_mv = 1000 * maximum(deviations)
-print error_mv
+* $?&name must be quoted, because ngspice misparses it bare
+set found = "$?&err_mid$?&err_top$?&err_bottom"
+if $found = 111
+  let above = err_top - err_mid
+  let below = err_mid - err_bottom
+  compose deviations values $&above $&below
+  let error_mv = 1000 * maximum(deviations)
+  print error_mv
+else
+  echo "error_mv = failed"
+end
 meas tran err_low_end find err at=t_low
 meas tran err_high_end find err at=t_high
 .endc

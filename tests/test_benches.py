@@ -12,13 +12,14 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 
 
-def run(tmp_path, bench, case, vdd=1.8):
-    """Run a bench deck with a test case standing in for the buffer, without the kit's models."""
+def run(tmp_path, bench, case, vdd=1.8, stands_for="cells/buffer.spice"):
+    """Run a bench deck with a test case standing in for the netlist that it includes, without the kit's models."""
     (tmp_path / "benches").mkdir()
     (tmp_path / "cells").mkdir()
     shutil.copy(ROOT / "benches" / f"{bench}.sp", tmp_path / "benches")
     if case:
-        shutil.copy(CASES / f"{case}.spice", tmp_path / "cells" / "buffer.spice")
+        (tmp_path / stands_for).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / f"{case}.spice", tmp_path / stands_for)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck = tmp_path / "run.sp"
     deck.write_text(f"* {bench} with {case}\n.param vdd={vdd}\n.include benches/{bench}.sp\n.end\n")
@@ -78,6 +79,11 @@ def test_tracking_takes_the_worse_end(tmp_path, case):
     assert one(figures, "error_mv") == pytest.approx(1.875, abs=0.03)
 
 
+def test_tracking_gives_no_error_when_the_output_falls_short(tmp_path):
+    _, figures = run(tmp_path, "tracking", "clipped_at_1v5")
+    assert math.isnan(one(figures, "error_mv"))
+
+
 # stability
 
 def test_stability_phase_margin_of_two_poles(tmp_path):
@@ -89,6 +95,14 @@ def test_stability_phase_margin_of_two_poles(tmp_path):
         assert value == pytest.approx(158.4, rel=0.02)
 
 
+def test_stability_gives_no_margin_where_the_loop_gain_stays_below_1(tmp_path):
+    # only the high range at mid-supply, the fifth of six cases, has no crossing
+    _, figures = run(tmp_path, "stability", "no_crossing_high_mid")
+    assert figures["pm_low_deg"] == pytest.approx([84.4] * 3, abs=0.3)
+    assert figures["pm_high_deg"] == pytest.approx([84.4, math.nan, 84.4], abs=0.3, nan_ok=True)
+    assert figures["fu_khz"] == pytest.approx([158.4] * 4 + [math.nan, 158.4], rel=0.02, nan_ok=True)
+
+
 # settling
 
 @pytest.mark.parametrize("case", ["slow_rise", "slow_fall"])
@@ -97,6 +111,26 @@ def test_settling_takes_the_slower_edge(tmp_path, case):
     _, figures = run(tmp_path, "settling", case)
     assert one(figures, "settle_high_us") == pytest.approx(9.21, abs=0.15)
     assert one(figures, "settle_low_us") == pytest.approx(9.21, abs=0.15)
+
+
+@pytest.mark.parametrize("case", ["lag_low_range", "ripple_low_range"])
+def test_settling_gives_no_time_when_the_low_range_never_settles(tmp_path, case):
+    # 1 us time constant in the high range: ln(100) x 1 us to 1%
+    _, figures = run(tmp_path, "settling", case)
+    assert one(figures, "settle_high_us") == pytest.approx(4.61, abs=0.1)
+    assert math.isnan(one(figures, "settle_low_us"))
+
+
+# input stage
+
+def test_input_share_gives_no_headroom_where_pair_2_never_takes_99_percent(tmp_path):
+    # 20 nA: 99% at 1.4 V + 20 mV x ln(99) = 1.492 V, where the tail VSD is 1.2 V - 1.492 V / 2 = 454 mV;
+    # 400 nA: pair 2 stops at 98%
+    _, figures = run(tmp_path, "input_share", "steering_short_at_high_bias",
+                     stands_for="build/netlist/input_stage.spice")
+    assert figures["steer_vsd_mv"] == pytest.approx([454.05, math.nan], abs=1, nan_ok=True)
+    assert figures["share2_high_end"] == pytest.approx([1.0, 0.98], abs=0.001)
+    assert figures["gm_mid"] == pytest.approx([1.6e-6, 3.2e-5], rel=0.01)
 
 
 # supply and offset
@@ -125,6 +159,12 @@ def test_startup_times_a_late_start(tmp_path):
     # the bench's 2 us time step bounds the resolution
     for value, wanted in zip(sorted(figures["start_us"]), sorted(expected)):
         assert value == pytest.approx(wanted, abs=3)
+
+
+def test_startup_finds_a_crossing_in_the_first_step_after_the_supply_is_up(tmp_path):
+    # within 10 mV from 900.3 us: 891.3 us after a 10 us ramp is up, 0.3 us after a 1 ms ramp, in each range
+    _, figures = run(tmp_path, "startup", "clears_after_supply_up")
+    assert figures["start_us"] == pytest.approx([891.3, 0.3, 891.3, 0.3], abs=0.05)
 
 
 @pytest.mark.parametrize("case", ["dead", "no_bias"])
