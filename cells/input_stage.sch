@@ -51,51 +51,51 @@ C {lab_pin.sym} 480 600 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 520 630 0 1 {name=l23 lab=FOLDN}
 C {lab_pin.sym} 520 600 0 1 {name=l24 lab=VDD}
 T {pair 1, matches M11} 440 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M13 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=M13 L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l25 lab=S2}
 C {lab_pin.sym} 780 600 0 0 {name=l26 lab=SHP}
 C {lab_pin.sym} 820 630 0 1 {name=l27 lab=FOLDP}
 C {lab_pin.sym} 820 600 0 1 {name=l28 lab=VDD}
-T {pair 2, short l for a fast follower node, same w/l as pair 1 for equal gm/id} 740 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=M14 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair 2, same size as pair 1 for equal gm/id and matching} 740 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 600 0 0 {name=M14 L=2 W=80 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 1 {name=l29 lab=S2}
 C {lab_pin.sym} 1080 600 0 0 {name=l30 lab=SHN}
 C {lab_pin.sym} 1120 630 0 1 {name=l31 lab=FOLDN}
 C {lab_pin.sym} 1120 600 0 1 {name=l32 lab=VDD}
 T {pair 2, matches M13} 1040 660 0 0 0.2 0.2 {}
 T {level shift} 180 820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M9 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 900 0 0 {name=M9 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 870 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 180 900 0 0 {name=l34 lab=INP}
 C {lab_pin.sym} 220 930 0 1 {name=l35 lab=SHP}
 C {lab_pin.sym} 220 900 0 1 {name=l36 lab=SHP}
-T {follower, l=4 for a large shift, w=4 so it conducts early in the hand-over, body at source (isolated p-well) for gain near 1} 140 960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M10 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {follower, l=8 for a large shift, w=l so it conducts early in the hand-over, body at source (isolated p-well) for gain near 1} 140 960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 900 0 0 {name=M10 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 870 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 480 900 0 0 {name=l38 lab=INN}
 C {lab_pin.sym} 520 930 0 1 {name=l39 lab=SHN}
 C {lab_pin.sym} 520 900 0 1 {name=l40 lab=SHN}
 T {follower, matches M9} 440 960 0 0 0.2 0.2 {}
 T {shift mirror} 180 1120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M3 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l41 lab=IB_SHIFT}
 C {lab_pin.sym} 180 1200 0 0 {name=l42 lab=IB_SHIFT}
 C {lab_pin.sym} 220 1230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 220 1200 0 1 {name=l44 lab=VSS}
-T {ib_shift diode, l=4} 140 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=M4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ib_shift diode, l=8, interdigitated with its three copies} 140 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=M4 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 1 {name=l45 lab=SHP}
 C {lab_pin.sym} 480 1200 0 0 {name=l46 lab=IB_SHIFT}
 C {lab_pin.sym} 520 1230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 520 1200 0 1 {name=l48 lab=VSS}
 T {follower sink, 1x} 440 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M5 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=M5 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1170 0 1 {name=l49 lab=SHN}
 C {lab_pin.sym} 780 1200 0 0 {name=l50 lab=IB_SHIFT}
 C {lab_pin.sym} 820 1230 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 820 1200 0 1 {name=l52 lab=VSS}
 T {follower sink, 1x} 740 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=M6 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1200 0 0 {name=M6 L=8 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 1170 0 1 {name=l53 lab=VSTEER}
 C {lab_pin.sym} 1080 1200 0 0 {name=l54 lab=IB_SHIFT}
 C {lab_pin.sym} 1120 1230 0 1 {name=l55 lab=VSS}
