@@ -1,4 +1,4 @@
-* input stage tail share and gm across the common-mode span
+* input stage tail share across the common-mode span
 .include ../build/netlist/input_stage.spice
 
 .param ib=20n
@@ -24,10 +24,10 @@ Vfoldn foldn 0 0.12
 Xdut vdd vss inp inn ib_tail ib_shift foldp foldn input_stage
 
 .control
+* an extracted netlist has no device M8, so this deck runs on the schematic alone
 save i(vfoldp) i(vfoldn) v(xdut.tail) @m.xdut.xm8.msky130_fd_pr__pfet_01v8[id]
 let start = 0.1
 let stop = supply - 0.1
-let mid = supply / 2
 
 * high range by alter, because alterparam with reset scrambles the @m vectors
 foreach scale 1 20
@@ -39,18 +39,13 @@ foreach scale 1 20
   let total = i(vfoldp) + i(vfoldn)
   let share2 = abs(@m.xdut.xm8.msky130_fd_pr__pfet_01v8[id]) / total
   let share1 = 1 - share2
-  let gm = (i(vfoldn) - i(vfoldp)) / 1m
   let vsd = supply - v(xdut.tail)
-  meas dc gm_mid find gm at=$&mid
-  let gm_rel = gm / gm_mid
   meas dc vsd99 find vsd when share2=0.99 rise=1
 
   let share1_low_end = share1[0]
   let share2_high_end = share2[length(share2) - 1]
-  let gm_min_rel = vecmin(gm_rel)
-  let gm_max_rel = vecmax(gm_rel)
   let steer_vsd_mv = vsd99 * 1000
-  print share1_low_end share2_high_end gm_min_rel gm_max_rel steer_vsd_mv
+  print share1_low_end share2_high_end steer_vsd_mv
 end
 .endc
 
