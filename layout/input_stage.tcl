@@ -1,0 +1,426 @@
+# sizes as in the schematic: total width and length in um, fingers
+set pair        {w 80 l 2 nf 8}
+set follower    {w 8 l 8 nf 2}
+set shift       {w 8 l 8 nf 2}
+set tail_diode  {w 16 l 4 nf 4}
+set tail_source {w 64 l 4 nf 16}
+set steer_diode {w 1 l 2 nf 1}
+set steer       {w 250 l 2 nf 250}
+set steer_rows  10
+set mirror_rows 2
+
+# nets and the side of their vertical trunks, inside out
+set trunks(left)  {VSTEER IB_SHIFT SHP INP FOLDP TAIL VDD VSS}
+set trunks(right) {IB_TAIL SHN INN FOLDN S2 VDD VSS}
+
+# rules and pitches in um; a gate bar spans bar_low to bar_high beyond the diffusion
+set contact 0.29
+set diff_space 0.27
+set strip_width 0.23
+set bar_low 0.16
+set bar_high 0.605
+set tap_width 0.41
+set margin 0.8
+set row_space 1.0
+set trunk_width 0.6
+set trunk_pitch 1.4
+
+drc off
+snap internal
+load input_stage_parts
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+# centres of vias on a 10 nm grid, so that their edges stay on the 5 nm grid
+proc grid {value} {
+    return [expr {round($value * 100) / 100.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc size {device key} {
+    return [dict get $device $key]
+}
+
+proc finger_width {device} {
+    return [expr {[size $device w] / double([size $device nf])}]
+}
+
+# one finger from the kit's generator, as a cell placed by its channel centre
+proc finger {model w l top x y} {
+    global fingers
+    set name [string map {. p} "${model}_${w}_${l}_$top"]
+    if {![info exists fingers($name)]} {
+        load $name
+        set params [sky130::sky130_fd_pr__${model}_defaults]
+        dict set params w $w
+        dict set params l $l
+        dict set params nf 1
+        dict set params guard 0
+        dict set params topc $top
+        dict set params botc [expr {!$top}]
+        sky130::sky130_fd_pr__${model}_draw $params
+        set channel [dict get {nfet_01v8 nmos pfet_01v8 pmos pfet_01v8_lvt pmoslvt} $model]
+        box -1000um -1000um 1000um 1000um
+        select clear
+        select area $channel
+        set scale [expr {1.0 / [lindex [box 0 0 1um 1um; box values] 2]}]
+        set bounds [select bbox]
+        set fingers($name) [list [expr {([lindex $bounds 0] + [lindex $bounds 2]) * $scale / 2}] \
+                                 [expr {([lindex $bounds 1] + [lindex $bounds 3]) * $scale / 2}]]
+        select clear
+        load input_stage_parts
+    }
+    lassign $fingers($name) cx cy
+    box [um [expr {$x - $cx}]] [um [expr {$y - $cy}]] [um [expr {$x - $cx}]] [um [expr {$y - $cy}]]
+    getcell $name child 0 0
+}
+
+proc stub {net y half x side} {
+    global stubs
+    lappend stubs($net) [list $y $half $x $side]
+}
+
+# a row of fingers sharing diffusion: gate net of each finger, net of each
+# source or drain between them, metal2 bands {net offset side} over the
+# diffusion, and the rail that the dummies at both ends are tied to
+proc row {model w l x y gates terms bands band rail reach {under {}}} {
+    global contact diff_space strip_width bar_low bar_high
+    set count [llength $gates]
+    set pitch [expr {$l + $contact}]
+    set terminal {}
+    for {set j 0} {$j <= $count} {incr j} {
+        lappend terminal [expr {$x + ($j - $count / 2.0) * $pitch}]
+    }
+
+    # active fingers
+    set bars {}
+    for {set i 0} {$i < $count} {incr i} {
+        set gate [lindex $gates $i]
+        set top [expr {[lsearch $under $gate] < 0}]
+        set xc [expr {$x + ($i - ($count - 1) / 2.0) * $pitch}]
+        finger $model $w $l $top $xc $y
+        dict lappend bars [list $gate $top] $xc
+    }
+
+    # dummies, on their own diffusion unless the row ends on their rail
+    if {$rail ne ""} {
+        foreach end {0 1} sign {-1 1} {
+            set edge [lindex $terminal [expr {$end * $count}]]
+            set gap [expr {[lindex $terms [expr {$end * $count}]] eq $rail ? 0 : $contact + $diff_space}]
+            set xc [expr {$edge + $sign * ($gap + $pitch / 2.0)}]
+            finger $model $w $l 1 $xc $y
+            set inner [expr {$xc - $sign * ($gap > 0 ? ($pitch + $strip_width) / 2 : $l / 2.0 - 0.04)}]
+            set outer [expr {$xc + $sign * ($pitch + $strip_width) / 2}]
+            set top [expr {$y + $w / 2.0 + $bar_high}]
+            rect metal1 $outer [expr {$y + $w / 2.0}] [expr {$outer - $sign * $strip_width}] $top
+            if {$gap > 0} {
+                rect metal1 $inner [expr {$y + $w / 2.0}] [expr {$inner + $sign * $strip_width}] $top
+            }
+            rect metal1 $inner [expr {$y + $w / 2.0 + $bar_low}] $outer $top
+            rect metal1 $outer [expr {$y - $w / 2.0}] [expr {$sign * $reach}] [expr {$y + $w / 2.0}]
+        }
+    }
+
+    # gate bars, left on metal2 at the end facing the net's trunk
+    foreach {key centres} $bars {
+        lassign $key gate top
+        set sign [expr {$top ? 1 : -1}]
+        set y1 [expr {$y + $sign * ($w / 2.0 + $bar_low)}]
+        set y2 [expr {$y + $sign * ($w / 2.0 + $bar_high)}]
+        set ym [grid [expr {($y1 + $y2) / 2}]]
+        set first [tcl::mathfunc::min {*}$centres]
+        set last [tcl::mathfunc::max {*}$centres]
+        rect metal1 [expr {$first - $l / 2.0 + 0.04}] $y1 [expr {$last + $l / 2.0 - 0.04}] $y2
+        foreach side [sides $gate] {
+            set xv [expr {$side eq "left" ? $first : $last}]
+            rect via1 [expr {$xv - 0.13}] [expr {$ym - 0.13}] [expr {$xv + 0.13}] [expr {$ym + 0.13}]
+            rect metal2 [expr {$xv - 0.2}] [expr {$ym - 0.2}] [expr {$xv + 0.2}] [expr {$ym + 0.2}]
+            stub $gate $ym 0.2 $xv $side
+        }
+    }
+
+    # source and drain bands
+    set half [expr {$band / 2.0}]
+    set cut [expr {max(0.13, $half - 0.05)}]
+    foreach {net offset exits} $bands {
+        set yb [grid [expr {$y + $offset}]]
+        set xs {}
+        foreach t $terminal n $terms {
+            if {$n ne $net} continue
+            lappend xs $t
+            rect metal1 [expr {$t - 0.13}] [expr {$yb - $cut - 0.06}] [expr {$t + 0.13}] [expr {$yb + $cut + 0.06}]
+            rect via1 [expr {$t - 0.13}] [expr {$yb - $cut}] [expr {$t + 0.13}] [expr {$yb + $cut}]
+        }
+        set first [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set last [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        rect metal2 $first [expr {$yb - $half}] $last [expr {$yb + $half}]
+        foreach side $exits {
+            stub $net $yb $half [expr {$side eq "left" ? $first : $last}] $side
+        }
+    }
+}
+
+proc sides {net} {
+    global trunks
+    set found {}
+    foreach side {left right} {
+        if {[lsearch $trunks($side) $net] >= 0} {
+            lappend found $side
+        }
+    }
+    return $found
+}
+
+# line of taps, contacted up to metal1, centred on x1 y1 to x2 y2
+proc strip {tap x1 y1 x2 {y2 ""}} {
+    global tap_width
+    if {$y2 eq ""} {
+        set y2 $y1
+    }
+    set cut [dict get {nsd nsc psd psc} $tap]
+    foreach {layer half} [list $tap [expr {$tap_width / 2}] $cut 0.085 locali [expr {$tap_width / 2}] \
+                              viali 0.085 metal1 [expr {$tap_width / 2}]] {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+
+proc ring {tap net x1 y1 x2 y2} {
+    global rings
+    strip $tap $x1 $y1 $x2 $y1
+    strip $tap $x1 $y2 $x2 $y2
+    strip $tap $x1 $y1 $x1 $y2
+    strip $tap $x2 $y1 $x2 $y2
+    lappend rings [list $net $x1 $y1 $x2 $y2]
+}
+
+# vertical metal3 trunk, fed by every stub of its net on its side
+proc trunk {net side x} {
+    global stubs rings trunk_width
+    set lows {}
+    foreach s $stubs($net) {
+        lassign $s y half from exit
+        if {$exit ne $side} continue
+        set half [expr {max($half, 0.2)}]
+        rect metal2 $from [expr {$y - $half}] [expr {$x + ($x < 0 ? -1 : 1) * $trunk_width / 2}] [expr {$y + $half}]
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        foreach r $rings {
+            lassign $r rnet x1 y1 x2 y2
+            if {$rnet ne $net || $y < $y1 || $y > $y2} continue
+            foreach xr [list $x1 $x2] {
+                if {($xr - $from) * ($xr - $x) < 0} {
+                    rect via1 [expr {$xr - 0.13}] [expr {$y - 0.13}] [expr {$xr + 0.13}] [expr {$y + 0.13}]
+                }
+            }
+        }
+        lappend lows $y
+    }
+    if {$lows eq ""} return
+    set low [expr {[tcl::mathfunc::min {*}$lows] - 0.5}]
+    set high [expr {[tcl::mathfunc::max {*}$lows] + 0.5}]
+    rect metal3 [expr {$x - $trunk_width / 2}] $low [expr {$x + $trunk_width / 2}] $high
+    box [um [expr {$x - $trunk_width / 2}]] [um [expr {($low + $high) / 2 - 0.3}]] [um [expr {$x + $trunk_width / 2}]] [um [expr {($low + $high) / 2 + 0.3}]]
+    label $net c metal3
+}
+
+# half width of a row, dummies included
+proc row_half {l count terms rail} {
+    global contact diff_space
+    set pitch [expr {$l + $contact}]
+    set half [expr {$count * $pitch / 2.0 + $contact / 2}]
+    if {$rail ne ""} {
+        set half [expr {$half + $pitch + ([lindex $terms 0] eq $rail ? 0 : $contact + $diff_space)}]
+    }
+    return $half
+}
+
+# two devices of count fingers each on a shared source, common centroid;
+# the row ends on the source or on drains
+proc interdigitate {a b source count ends} {
+    set gates {}
+    set terms {}
+    for {set k 0} {$k < 2 * $count} {incr k} {
+        set which [expr {$ends eq "source" ? ($k / 2 + 1) / 2 % 2 : ($k + 1) / 2 % 2}]
+        lappend gates [lindex [expr {$which ? $b : $a}] 0]
+    }
+    for {set j 0} {$j <= 2 * $count} {incr j} {
+        if {($j % 2 == 0) == ($ends eq "source")} {
+            lappend terms $source
+        } else {
+            set which [expr {$ends eq "source" ? (($j - 1) / 2 + 1) / 2 % 2 : $j / 2 % 2}]
+            lappend terms [lindex [expr {$which ? $b : $a}] 1]
+        }
+    }
+    return [list $gates $terms]
+}
+
+# rows stacked upwards from y inside a ring of taps; returns the ring's
+# centre line half width and top
+proc block {tap net y rows {split 0}} {
+    global tap_width margin row_space bar_high
+    set half 0
+    foreach r $rows {
+        lassign $r model w l gates terms bands band rail
+        set half [expr {max($half, [row_half $l [llength $gates] $terms $rail])}]
+    }
+    set edge [expr {$half + $margin + $tap_width / 2}]
+    set bottom [expr {$y + $tap_width / 2 + $margin}]
+    set done 0
+    foreach r $rows {
+        lassign $r model w l gates terms bands band rail under
+        if {$split && $done && $done % $split == 0} {
+            set yt [expr {$bottom - $row_space + $margin + $tap_width / 2}]
+            strip $tap [expr {-$edge}] $yt $edge
+            set bottom [expr {$yt + $tap_width / 2 + $margin}]
+        }
+        set yr [expr {$bottom + $w / 2.0 + $bar_high}]
+        row $model $w $l 0 $yr $gates $terms $bands $band $rail $edge $under
+        set bottom [expr {$yr + $w / 2.0 + $bar_high + $row_space}]
+        incr done
+    }
+    set top [expr {$bottom - $row_space + $margin + $tap_width / 2}]
+    ring $tap $net [expr {-$edge}] $y $edge $top
+    return [list $edge $top]
+}
+
+# a follower in its own p-well: tap ring on its source inside the hole of an
+# n-well ring, deep n-well under both; the deep n-well reaches dnwell_over
+# beyond the hole and the ring nwell_over beyond the deep n-well
+set dnwell_over 1.03
+set nwell_over 0.4
+
+proc hole {device} {
+    global tap_width margin bar_high
+    set terms [lrepeat [expr {[size $device nf] + 1}] x]
+    set ex [expr {[row_half [size $device l] [size $device nf] $terms ""] + $margin + $tap_width / 2}]
+    set ey [expr {[finger_width $device] / 2.0 + $bar_high + $margin + $tap_width / 2}]
+    return [list $ex $ey [expr {$ex + $tap_width / 2 + 0.5}] [expr {$ey + $tap_width / 2 + 0.5}]]
+}
+
+proc isolated {x y device gate source drain side} {
+    global dnwell_over nwell_over
+    set w [finger_width $device]
+    set count [size $device nf]
+    set ring [expr {$dnwell_over + $nwell_over}]
+    lassign [hole $device] ex ey hx hy
+    set terms {}
+    for {set j 0} {$j <= $count} {incr j} {
+        lappend terms [expr {$j % 2 ? $drain : $source}]
+    }
+    set yc [expr {$y + $hy + $ring}]
+    row nfet_01v8 $w [size $device l] $x $yc [lrepeat $count $gate] $terms \
+        [list $source [expr {$w / 4.0}] $side $drain [expr {-$w / 4.0}] $side] 0.6 "" 0
+    ring psd $source [expr {$x - $ex}] [expr {$yc - $ey}] [expr {$x + $ex}] [expr {$yc + $ey}]
+    set xs [list [expr {$x - $hx - $ring}] [expr {$x - $hx}] [expr {$x + $hx}] [expr {$x + $hx + $ring}]]
+    set ys [list [expr {$yc - $hy - $ring}] [expr {$yc - $hy}] [expr {$yc + $hy}] [expr {$yc + $hy + $ring}]]
+    foreach {i1 j1 i2 j2} {0 0 3 1  0 2 3 3  0 1 1 2  2 1 3 2} {
+        rect nwell [lindex $xs $i1] [lindex $ys $j1] [lindex $xs $i2] [lindex $ys $j2]
+    }
+    set rx [expr {$hx + $ring / 2}]
+    set ry [expr {$hy + $ring / 2}]
+    ring nsd $drain [expr {$x - $rx}] [expr {$yc - $ry}] [expr {$x + $rx}] [expr {$yc + $ry}]
+    set dx [expr {$hx + $dnwell_over}]
+    set dy [expr {$hy + $dnwell_over}]
+    rect dnwell [expr {$x - $dx}] [expr {$yc - $dy}] [expr {$x + $dx}] [expr {$yc + $dy}]
+}
+
+# shift mirror: the diode with the threshold diode's sink in one row, the
+# followers' sinks in the other
+set w [finger_width $shift]
+set l [size $shift l]
+set count [size $shift nf]
+set rows {}
+foreach {a b} {{IB_SHIFT IB_SHIFT} {IB_SHIFT VSTEER} {IB_SHIFT SHP} {IB_SHIFT SHN}} {
+    lassign [interdigitate $a $b VSS $count drain] gates terms
+    set bands [list [lindex $a 1] [expr {$w / 3.0}] [sides [lindex $a 1]] \
+                    [lindex $b 1] 0 [sides [lindex $b 1]] VSS [expr {-$w / 3.0}] {left right}]
+    lappend rows [list nfet_01v8 $w $l $gates $terms $bands 0.6 VSS]
+}
+lassign [block psd VSS 0 $rows] edge top
+set extent $edge
+
+# followers, deep n-wells 6.3 um apart
+lassign [hole $follower] ex ey hx hy
+set xf [expr {$hx + $dnwell_over + 6.3 / 2}]
+set y [expr {$top + 3.0}]
+isolated [expr {-$xf}] $y $follower INP SHP VDD left
+isolated $xf $y $follower INN SHN VDD right
+set extent [expr {max($extent, $xf + $hx + $dnwell_over + $nwell_over)}]
+set top [expr {$y + 2 * ($hy + $dnwell_over + $nwell_over)}]
+
+# input pairs, pair 2 nearest its followers
+set rows {}
+set w [finger_width $pair]
+set l [size $pair l]
+set count [size $pair nf]
+foreach {a b source} {{SHP FOLDP} {SHN FOLDN} S2 {INP FOLDP} {INN FOLDN} TAIL} {
+    lassign [interdigitate $a $b $source $count source] gates terms
+    set bands [list $source 0 [sides $source] FOLDP [expr {$w / 4.0}] left FOLDN [expr {-$w / 4.0}] right]
+    lappend rows [list pfet_01v8_lvt $w $l $gates $terms $bands 0.8 VDD [lindex $b 0]]
+}
+
+# tail mirror, the diode's units in the middle of each row
+set w [finger_width $tail_source]
+set l [size $tail_source l]
+set diode_units [expr {[size $tail_diode nf] / 2 / $mirror_rows}]
+set source_units [expr {[size $tail_source nf] / 2 / $mirror_rows}]
+set units [concat [lrepeat [expr {$source_units / 2}] TAIL] [lrepeat $diode_units IB_TAIL] \
+                  [lrepeat [expr {$source_units - $source_units / 2}] TAIL]]
+set terms VDD
+foreach unit $units {
+    lappend terms $unit VDD
+}
+set gates [lrepeat [expr {2 * [llength $units]}] IB_TAIL]
+for {set r 0} {$r < $mirror_rows} {incr r} {
+    lappend rows [list pfet_01v8 $w $l $gates $terms \
+        [list VDD [expr {$w / 3.0}] {left right} IB_TAIL 0 right TAIL [expr {-$w / 3.0}] left] 0.6 VDD]
+}
+
+# threshold diode, next to the steering device's well
+set w [finger_width $steer_diode]
+lappend rows [list pfet_01v8 $w [size $steer_diode l] VSTEER {VDD VSTEER} \
+    [list VDD [expr {$w / 2.0 - 0.2}] {left right} VSTEER [expr {0.2 - $w / 2.0}] left] 0.26 ""]
+
+# the deep n-wells keep 4.5 um from other n-wells
+set bottom [expr {$top + 5.0}]
+lassign [block nsd VDD $bottom $rows 2] edge top
+rect nwell [expr {-$edge - 0.4}] [expr {$bottom - 0.4}] [expr {$edge + 0.4}] [expr {$top + 0.4}]
+set extent [expr {max($extent, $edge + 0.4)}]
+
+# steering device in its own n-well on TAIL
+set w [finger_width $steer]
+set count [size $steer nf]
+set rows {}
+for {set r 0} {$r < $steer_rows} {incr r} {
+    set per_row [expr {$count / $steer_rows + ($r < $count % $steer_rows)}]
+    set terms {}
+    for {set j 0} {$j <= $per_row} {incr j} {
+        lappend terms [expr {$j % 2 ? "S2" : "TAIL"}]
+    }
+    lappend rows [list pfet_01v8 $w [size $steer l] [lrepeat $per_row VSTEER] $terms \
+        [list TAIL [expr {$w / 2.0 - 0.2}] left S2 [expr {0.2 - $w / 2.0}] right] 0.26 ""]
+}
+set bottom [expr {$top + 2.4}]
+lassign [block nsd TAIL $bottom $rows [expr {($steer_rows + 1) / 2}]] edge top
+rect nwell [expr {-$edge - 0.4}] [expr {$bottom - 0.4}] [expr {$edge + 0.4}] [expr {$top + 0.4}]
+set extent [expr {max($extent, $edge + 0.4)}]
+
+# trunks and labels
+foreach side {left right} sign {-1 1} {
+    set x [expr {$sign * ($extent + 1.5)}]
+    foreach net $trunks($side) {
+        trunk $net $side $x
+        set x [expr {$x + $sign * $trunk_pitch}]
+    }
+}
+
+flatten input_stage
+load input_stage
+file mkdir build/layout
+gds write build/layout/input_stage.gds
+quit -noprompt
