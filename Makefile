@@ -36,7 +36,7 @@ typical: netlist
 	signoff sim signoff/buffer.toml follow --corner tt
 	signoff sim signoff/buffer.toml supply --corner tt
 
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	@set -o pipefail; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
