@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlist layout typical test clean
+.PHONY: all netlist layout plots typical test clean
 
 all: typical
 
@@ -25,6 +25,11 @@ build/layout/input_stage.gds: layout/input_stage.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+plots: doc/plots/input_stage_layout.png
+
+doc/plots/input_stage_layout.png: layout/plot.py build/layout/input_stage.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/input_stage.gds $@
 
 clean:
 	rm -rf build
