@@ -87,8 +87,9 @@ proc stub {net y half x side} {
 }
 
 # a row of fingers sharing diffusion: gate net of each finger, net of each
-# source or drain between them, metal2 bands {net offset side} over the
-# diffusion, and the rail that the dummies at both ends are tied to
+# source or drain between them, metal2 bands {net offset sides} over the
+# diffusion, and the rail that the dummies at both ends are tied to, out to
+# the ring at x = reach; gates in under are contacted below the row
 proc row {model w l x y gates terms bands band rail reach {under {}}} {
     global contact diff_space strip_width bar_low bar_high
     set count [llength $gates]
