@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlist typical test clean offset-budget
+.PHONY: all netlist layout plots typical test clean offset-budget
 
 all: typical
 
@@ -17,6 +17,20 @@ build/netlist/%.spice: cells/%.sch
 	  -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/input_stage.gds
+
+build/layout/input_stage.gds: layout/input_stage.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+plots: doc/plots/input_stage_layout.png
+
+doc/plots/input_stage_layout.png: layout/plot.py build/layout/input_stage.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/input_stage.gds $@
+
 clean:
 	rm -rf build
 
@@ -27,7 +41,7 @@ typical: netlist
 	signoff sim signoff/buffer.toml follow --corner tt
 	signoff sim signoff/buffer.toml supply --corner tt
 
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	@set -o pipefail; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \

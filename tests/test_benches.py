@@ -130,7 +130,15 @@ def test_input_share_gives_no_headroom_where_pair_2_never_takes_99_percent(tmp_p
                      stands_for="build/netlist/input_stage.spice")
     assert figures["steer_vsd_mv"] == pytest.approx([454.05, math.nan], abs=1, nan_ok=True)
     assert figures["share2_high_end"] == pytest.approx([1.0, 0.98], abs=0.001)
+
+
+def test_input_gm_is_taken_at_each_scale(tmp_path):
+    # 1 mV across a gm of 4 I_B / 50 mV at 20 nA and 400 nA, flat across the span
+    _, figures = run(tmp_path, "input_gm", "steering_short_at_high_bias",
+                     stands_for="build/netlist/input_stage.spice")
     assert figures["gm_mid"] == pytest.approx([1.6e-6, 3.2e-5], rel=0.01)
+    assert figures["gm_min_rel"] == pytest.approx([1.0, 1.0], abs=0.001)
+    assert figures["gm_max_rel"] == pytest.approx([1.0, 1.0], abs=0.001)
 
 
 # supply and offset
