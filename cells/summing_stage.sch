@@ -73,7 +73,7 @@ C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=PM19}
 C {lab_pin.sym} 1220 0 0 1 {name=l36 lab=VDD}
 T {switch, pm near vdd-0.7} 1180 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MPKP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 -30 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1460 -30 0 1 {name=l37 lab=PARK_HIGH}
 C {lab_pin.sym} 1420 0 0 0 {name=l38 lab=RANGE}
 C {lab_pin.sym} 1460 30 0 1 {name=l39 lab=PM19}
 C {lab_pin.sym} 1460 0 0 1 {name=l40 lab=VDD}
@@ -112,7 +112,7 @@ T {switch, nm near 0.3} 1660 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=MPKN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 170 0 1 {name=l61 lab=NM19}
 C {lab_pin.sym} 1900 200 0 0 {name=l62 lab=RANGEB}
-C {lab_pin.sym} 1940 230 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1940 230 0 1 {name=l63 lab=PARK_LOW}
 C {lab_pin.sym} 1940 200 0 1 {name=l64 lab=VSS}
 T {parks the 19 part at vss} 1900 250 0 0 0.2 0.2 {}
 T {cascode bias} 1660 -120 0 0 0.3 0.3 {}
@@ -310,22 +310,76 @@ T {22x22 mim sets the delay} 180 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MDI1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l199 lab=VDD}
 C {lab_pin.sym} 380 1400 0 0 {name=l200 lab=SLOW}
-C {lab_pin.sym} 420 1430 0 1 {name=l201 lab=JOINB}
+C {lab_pin.sym} 420 1430 0 1 {name=l201 lab=SHARPB}
 C {lab_pin.sym} 420 1400 0 1 {name=l202 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MDI1N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1370 0 1 {name=l203 lab=JOINB}
+C {lab_pin.sym} 620 1370 0 1 {name=l203 lab=SHARPB}
 C {lab_pin.sym} 580 1400 0 0 {name=l204 lab=SLOW}
 C {lab_pin.sym} 620 1430 0 1 {name=l205 lab=VSS}
 C {lab_pin.sym} 620 1400 0 1 {name=l206 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=MDI2P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l207 lab=VDD}
-C {lab_pin.sym} 780 1400 0 0 {name=l208 lab=JOINB}
-C {lab_pin.sym} 820 1430 0 1 {name=l209 lab=JOIN}
+C {lab_pin.sym} 780 1400 0 0 {name=l208 lab=SHARPB}
+C {lab_pin.sym} 820 1430 0 1 {name=l209 lab=SHARP}
 C {lab_pin.sym} 820 1400 0 1 {name=l210 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1400 0 0 {name=MDI2N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1370 0 1 {name=l211 lab=JOIN}
-C {lab_pin.sym} 980 1400 0 0 {name=l212 lab=JOINB}
+C {lab_pin.sym} 1020 1370 0 1 {name=l211 lab=SHARP}
+C {lab_pin.sym} 980 1400 0 0 {name=l212 lab=SHARPB}
 C {lab_pin.sym} 1020 1430 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 1020 1400 0 1 {name=l214 lab=VSS}
 T {l=0.5: threshold of the delay} 360 1460 0 0 0.2 0.2 {}
 T {sharpens the join edge} 760 1460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1650 0 0 {name=MDI3P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 1620 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 380 1650 0 0 {name=l216 lab=SHARP}
+C {lab_pin.sym} 420 1680 0 1 {name=l217 lab=JOINB}
+C {lab_pin.sym} 420 1650 0 1 {name=l218 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1650 0 0 {name=MDI3N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1620 0 1 {name=l219 lab=JOINB}
+C {lab_pin.sym} 580 1650 0 0 {name=l220 lab=SHARP}
+C {lab_pin.sym} 620 1680 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 620 1650 0 1 {name=l222 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1650 0 0 {name=MDI4P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1620 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 780 1650 0 0 {name=l224 lab=JOINB}
+C {lab_pin.sym} 820 1680 0 1 {name=l225 lab=JOIN}
+C {lab_pin.sym} 820 1650 0 1 {name=l226 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1650 0 0 {name=MDI4N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 1620 0 1 {name=l227 lab=JOIN}
+C {lab_pin.sym} 980 1650 0 0 {name=l228 lab=JOINB}
+C {lab_pin.sym} 1020 1680 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 1020 1650 0 1 {name=l230 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1650 0 0 {name=MDI5P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1620 0 1 {name=l231 lab=VDD}
+C {lab_pin.sym} 1180 1650 0 0 {name=l232 lab=JOIN}
+C {lab_pin.sym} 1220 1680 0 1 {name=l233 lab=PARK}
+C {lab_pin.sym} 1220 1650 0 1 {name=l234 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1650 0 0 {name=MDI5N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1620 0 1 {name=l235 lab=PARK}
+C {lab_pin.sym} 1380 1650 0 0 {name=l236 lab=JOIN}
+C {lab_pin.sym} 1420 1680 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 1420 1650 0 1 {name=l238 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1650 0 0 {name=MDI6P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 1620 0 1 {name=l239 lab=VDD}
+C {lab_pin.sym} 1580 1650 0 0 {name=l240 lab=PARK}
+C {lab_pin.sym} 1620 1680 0 1 {name=l241 lab=PARKB}
+C {lab_pin.sym} 1620 1650 0 1 {name=l242 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1650 0 0 {name=MDI6N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1620 0 1 {name=l243 lab=PARKB}
+C {lab_pin.sym} 1780 1650 0 0 {name=l244 lab=PARK}
+C {lab_pin.sym} 1820 1680 0 1 {name=l245 lab=VSS}
+C {lab_pin.sym} 1820 1650 0 1 {name=l246 lab=VSS}
+T {two more stages: both gates switch within a ns} 360 1710 0 0 0.2 0.2 {}
+T {parks only once the gates are open} 1160 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPKPS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 1 {name=l247 lab=VDD}
+C {lab_pin.sym} 2380 0 0 0 {name=l248 lab=PARKB}
+C {lab_pin.sym} 2420 30 0 1 {name=l249 lab=PARK_HIGH}
+C {lab_pin.sym} 2420 0 0 1 {name=l250 lab=VDD}
+T {off until the join has opened} 2380 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2160 200 0 0 {name=MPKNS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 170 0 1 {name=l251 lab=PARK_LOW}
+C {lab_pin.sym} 2140 200 0 0 {name=l252 lab=PARK}
+C {lab_pin.sym} 2180 230 0 1 {name=l253 lab=VSS}
+C {lab_pin.sym} 2180 200 0 1 {name=l254 lab=VSS}
+T {off until the join has opened} 2140 280 0 0 0.2 0.2 {}
