@@ -208,42 +208,42 @@ C {lab_pin.sym} 1020 1230 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 1020 1200 0 1 {name=l138 lab=VSS}
 T {l=0.5: threshold of the delay} 360 1260 0 0 0.2 0.2 {}
 T {sharpens the join edge} 760 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1450 0 0 {name=MDI3P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1450 0 0 {name=MDI3P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1420 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 380 1450 0 0 {name=l140 lab=SHARP}
 C {lab_pin.sym} 420 1480 0 1 {name=l141 lab=JOINB}
 C {lab_pin.sym} 420 1450 0 1 {name=l142 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1450 0 0 {name=MDI3N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1450 0 0 {name=MDI3N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1420 0 1 {name=l143 lab=JOINB}
 C {lab_pin.sym} 580 1450 0 0 {name=l144 lab=SHARP}
 C {lab_pin.sym} 620 1480 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 620 1450 0 1 {name=l146 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1450 0 0 {name=MDI4P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1450 0 0 {name=MDI4P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1420 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 780 1450 0 0 {name=l148 lab=JOINB}
 C {lab_pin.sym} 820 1480 0 1 {name=l149 lab=JOIN}
 C {lab_pin.sym} 820 1450 0 1 {name=l150 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1450 0 0 {name=MDI4N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1450 0 0 {name=MDI4N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1420 0 1 {name=l151 lab=JOIN}
 C {lab_pin.sym} 980 1450 0 0 {name=l152 lab=JOINB}
 C {lab_pin.sym} 1020 1480 0 1 {name=l153 lab=VSS}
 C {lab_pin.sym} 1020 1450 0 1 {name=l154 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1450 0 0 {name=MDI5P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1450 0 0 {name=MDI5P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1420 0 1 {name=l155 lab=VDD}
 C {lab_pin.sym} 1180 1450 0 0 {name=l156 lab=JOIN}
 C {lab_pin.sym} 1220 1480 0 1 {name=l157 lab=PARK}
 C {lab_pin.sym} 1220 1450 0 1 {name=l158 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1450 0 0 {name=MDI5N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1450 0 0 {name=MDI5N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1420 0 1 {name=l159 lab=PARK}
 C {lab_pin.sym} 1380 1450 0 0 {name=l160 lab=JOIN}
 C {lab_pin.sym} 1420 1480 0 1 {name=l161 lab=VSS}
 C {lab_pin.sym} 1420 1450 0 1 {name=l162 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1450 0 0 {name=MDI6P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1450 0 0 {name=MDI6P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1420 0 1 {name=l163 lab=VDD}
 C {lab_pin.sym} 1580 1450 0 0 {name=l164 lab=PARK}
 C {lab_pin.sym} 1620 1480 0 1 {name=l165 lab=PARKB}
 C {lab_pin.sym} 1620 1450 0 1 {name=l166 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1450 0 0 {name=MDI6N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1450 0 0 {name=MDI6N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1420 0 1 {name=l167 lab=PARKB}
 C {lab_pin.sym} 1780 1450 0 0 {name=l168 lab=PARK}
 C {lab_pin.sym} 1820 1480 0 1 {name=l169 lab=VSS}

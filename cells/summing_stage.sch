@@ -329,42 +329,42 @@ C {lab_pin.sym} 1020 1430 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 1020 1400 0 1 {name=l214 lab=VSS}
 T {l=0.5: threshold of the delay} 360 1460 0 0 0.2 0.2 {}
 T {sharpens the join edge} 760 1460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1650 0 0 {name=MDI3P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1650 0 0 {name=MDI3P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1620 0 1 {name=l215 lab=VDD}
 C {lab_pin.sym} 380 1650 0 0 {name=l216 lab=SHARP}
 C {lab_pin.sym} 420 1680 0 1 {name=l217 lab=JOINB}
 C {lab_pin.sym} 420 1650 0 1 {name=l218 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1650 0 0 {name=MDI3N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1650 0 0 {name=MDI3N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1620 0 1 {name=l219 lab=JOINB}
 C {lab_pin.sym} 580 1650 0 0 {name=l220 lab=SHARP}
 C {lab_pin.sym} 620 1680 0 1 {name=l221 lab=VSS}
 C {lab_pin.sym} 620 1650 0 1 {name=l222 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1650 0 0 {name=MDI4P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1650 0 0 {name=MDI4P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1620 0 1 {name=l223 lab=VDD}
 C {lab_pin.sym} 780 1650 0 0 {name=l224 lab=JOINB}
 C {lab_pin.sym} 820 1680 0 1 {name=l225 lab=JOIN}
 C {lab_pin.sym} 820 1650 0 1 {name=l226 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1650 0 0 {name=MDI4N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1650 0 0 {name=MDI4N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1620 0 1 {name=l227 lab=JOIN}
 C {lab_pin.sym} 980 1650 0 0 {name=l228 lab=JOINB}
 C {lab_pin.sym} 1020 1680 0 1 {name=l229 lab=VSS}
 C {lab_pin.sym} 1020 1650 0 1 {name=l230 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1650 0 0 {name=MDI5P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1650 0 0 {name=MDI5P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1620 0 1 {name=l231 lab=VDD}
 C {lab_pin.sym} 1180 1650 0 0 {name=l232 lab=JOIN}
 C {lab_pin.sym} 1220 1680 0 1 {name=l233 lab=PARK}
 C {lab_pin.sym} 1220 1650 0 1 {name=l234 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1650 0 0 {name=MDI5N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1650 0 0 {name=MDI5N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1620 0 1 {name=l235 lab=PARK}
 C {lab_pin.sym} 1380 1650 0 0 {name=l236 lab=JOIN}
 C {lab_pin.sym} 1420 1680 0 1 {name=l237 lab=VSS}
 C {lab_pin.sym} 1420 1650 0 1 {name=l238 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1650 0 0 {name=MDI6P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1650 0 0 {name=MDI6P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1620 0 1 {name=l239 lab=VDD}
 C {lab_pin.sym} 1580 1650 0 0 {name=l240 lab=PARK}
 C {lab_pin.sym} 1620 1680 0 1 {name=l241 lab=PARKB}
 C {lab_pin.sym} 1620 1650 0 1 {name=l242 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1650 0 0 {name=MDI6N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1650 0 0 {name=MDI6N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1620 0 1 {name=l243 lab=PARKB}
 C {lab_pin.sym} 1780 1650 0 0 {name=l244 lab=PARK}
 C {lab_pin.sym} 1820 1680 0 1 {name=l245 lab=VSS}
