@@ -1,21 +1,21 @@
 Design notes
 ============
 
-Every figure in these notes comes from ngspice runs of the schematic netlists; no layout is extracted and no model is built yet. Figures that name a bench come from ``signoff run signoff/buffer.toml`` or ``signoff sim`` on that bench at the corner given. Figures in the design failures come from hand runs of the block decks at the corner given, outside CI, while each block was designed.
+Figures that name a bench come from ``signoff sim signoff/buffer.toml BENCH --corner C`` at the corner given, the benches and netlists that ``signoff run signoff/buffer.toml`` judges: the input stage is simulated from its extracted layout (capacitance only), and the reference, summing and output stages from their schematic netlists. Figures marked *schematic* come from runs with the input stage's schematic, either from ``signoff/input_stage_schematic.toml`` or from the first landing, before the input stage was drawn. Figures in the design failures come from hand runs of the block decks or of scratch copies of a bench at the corner given, outside CI. No error model is built yet. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
 
 Operating point
 ---------------
 
-The reference's output legs carry 19.7 to 19.8 nA at tt, 15.2 nA at ss_cold and 25.4 to 25.6 nA at ff_hot in the low range (reference_legs bench). Its Delta-VGS is 123 mV at tt rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.8 to 21.3 times the low-range ones. The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
+The reference's output legs carry 19.7 to 19.8 nA at tt, 15.2 nA at ss_cold and 25.4 to 25.6 nA at ff_hot in the low range (reference_legs bench). Its Delta-VGS is 123 mV at tt rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.8 to 21.3 times the low-range ones (reference_legs bench, every corner). The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
 
 The folding nodes sit at about 0.10 V in the low range and 0.15 V in the high range, 3.5 to 4 VT at every corner, and the sinks deliver about 3.9 I_B rather than 4. The two class-AB stacks are fed from the opposite receiving diodes to a literal reading of the bias plan: the NMOS stack is fed by a PMOS copy of the IB_ABP diode, and the PMOS stack ends in an NMOS sink copied from the IB_ABN diode, because an NMOS diode can only make sinks and a PMOS diode only sources. No current is added.
 
-In the high range the output stage's own gain is below 1 at 5 kOhm, so the unity-gain frequency at mid-supply is 104 to 271 kHz (stability bench) rather than the 0.73 MHz of the small-signal budget. The phase margin is 83 to 86 degrees there, and the 1 V step still settles in 3.8 to 7.0 us.
+In the high range the output stage's own gain is below 1 at 5 kOhm, so the unity-gain frequency at mid-supply is 109 to 280 kHz (stability bench) rather than the 0.73 MHz of the small-signal budget. The phase margin is 81 to 83 degrees there, and the 1 V step still settles in 3.9 to 7.0 us (settling bench).
 
 Loop gain and poles
 -------------------
 
-The stability bench breaks the loop where OUT meets INN and combines a voltage and a current injection (Middlebrook's double injection). At 1 Hz the loop gain is 81 to 91 dB in the low range and 60 to 93 dB in the high range, the lowest at mid-supply into 5 kOhm.
+The stability bench breaks the loop where OUT meets INN and combines a voltage and a current injection (Middlebrook's double injection). At 1 Hz the loop gain is 82 to 91 dB in the low range and 63 to 96 dB in the high range, the lowest at mid-supply into 5 kOhm. The larger pair 2 and followers of the matching work (see the offset budget) moved the lowest margin from mid-supply to VDD-150 mV: the follower node's pole is lower with the larger pair's gate capacitance.
 
 .. list-table:: Unity-gain frequency and phase margin, INP at 150 mV, mid-supply and VDD-150 mV (stability bench)
    :header-rows: 1
@@ -26,29 +26,162 @@ The stability bench breaks the loop where OUT meets INN and combines a voltage a
      - High range fu (kHz)
      - High range margin (deg)
    * - tt
-     - 30.3, 25.5, 29.4
-     - 80.1, 68.5, 80.9
-     - 414, 166, 370
-     - 84.5, 84.5, 85.4
+     - 31.7, 26.6, 28.3
+     - 75.8, 63.4, 65.5
+     - 437, 173, 372
+     - 80.3, 82.4, 72.1
    * - ss_cold
-     - 22.5, 18.3, 22.0
-     - 82.1, 70.3, 82.8
-     - 313, 104, 283
-     - 85.5, 85.6, 86.4
+     - 23.7, 19.1, 21.1
+     - 78.0, 66.0, 68.9
+     - 333, 109, 282
+     - 81.7, 83.2, 74.7
    * - ff_hot
-     - 37.7, 34.3, 37.2
-     - 76.9, 66.1, 76.8
-     - 526, 271, 457
-     - 83.2, 83.4, 84.8
+     - 41.3, 36.1, 36.6
+     - 74.2, 62.4, 62.0
+     - 554, 280, 468
+     - 78.7, 80.6, 69.3
 
 A list of every pole with its frequency is not available yet. ngspice's pole-zero analysis of the whole open loop (the loop closed for DC by a 1 GH inductor and opened for AC by a 1 F capacitor) returned 585 real poles on the positive axis, which is a numerical failure and not the circuit, so it is not used. The list stands in the pending list.
 
 Crossings of the ranges
 -----------------------
 
-The block benches and the whole buffer's follow, startup and stability benches were run once outside CI at two crossings of the specification's ranges, with ``signoff sim signoff/buffer.toml BENCH --corner C --at vdd=V``: ss transistors at 0 C and 1.95 V, and ff transistors at 70 C and 1.7 V. Every row of those benches held. The closest were the reference's high-to-low ratio of 21.78 at ss and 1.95 V (bound 22), the follow error of 2.04 mV at ff and 1.7 V, and the low-range phase margin of 67.9 degrees at ff and 1.7 V. The glitch on a RANGE change was 16 and 26 mV there, after the delayed join described below.
+On the first landing (schematic), the block benches and the whole buffer's follow, startup and stability benches were run once outside CI at two crossings of the specification's ranges, with ``signoff sim signoff/buffer.toml BENCH --corner C --at vdd=V``: ss transistors at 0 C and 1.95 V, and ff transistors at 70 C and 1.7 V. Every row of those benches held. The closest were the reference's high-to-low ratio of 21.78 at ss and 1.95 V (bound 22), the follow error of 2.04 mV at ff and 1.7 V, and the low-range phase margin of 67.9 degrees at ff and 1.7 V. The glitch on a RANGE change was 16 and 26 mV there, after the delayed join described below.
 
-Passives were then set against the transistors with a scratch configuration outside the repository: ss transistors at 1.7 V and 0 C with low resistors and capacitors, and ff transistors at 1.95 V and 70 C with high ones. The follow error was 2.16 and 1.89 mV, the low-range phase margin 67.3 and 69.6 degrees, the high-range margin 84.6 and 84.0 degrees, the 1 V settling 5.61 and 4.73 us, the reference's rising edge 8.4 and 8.9 us, and the glitch 22 and 19 mV.
+Passives were then set against the transistors (schematic, first landing) with a scratch configuration outside the repository: ss transistors at 1.7 V and 0 C with low resistors and capacitors, and ff transistors at 1.95 V and 70 C with high ones. The follow error was 2.16 and 1.89 mV, the low-range phase margin 67.3 and 69.6 degrees, the high-range margin 84.6 and 84.0 degrees, the 1 V settling 5.61 and 4.73 us, the reference's rising edge 8.4 and 8.9 us, and the glitch 22 and 19 mV.
+
+With the input stage drawn, its shortest bench (input_gm) and the buffer's error sweep were run once outside CI on the extracted input stage at the two crossings, each with its passives set against its transistors, from a scratch configuration outside the repository that adds these corners to the buffer's cells and benches (``signoff sim CONFIG error_sweep input_gm --corner C``):
+
+.. list-table:: Crossings with the extracted input stage
+   :header-rows: 1
+
+   * - Crossing
+     - error_span_low (mV, limit 1.5)
+     - input_gm_min, low and high range (limit 0.9)
+     - input_gm_max, low and high range (limit 1.1)
+   * - ss, 0 C, 1.95 V, resistors and capacitors low
+     - 0.071
+     - 0.956, 0.948
+     - 1.040, 1.044
+   * - ff, 70 C, 1.7 V, resistors and capacitors high
+     - 0.109
+     - 0.958, 0.976
+     - 1.037, 1.047
+
+Every figure holds its row. The other benches were not run at these crossings with the drawn stage.
+
+Offset budget and matching
+--------------------------
+
+The buffer has no trim, so the offset and the error change under mismatch are what a user sees. ``make offset-budget`` (``analysis/offset_budget.py``) puts a 1 mV source in series with the gate of every transistor of the input, summing and output stages, steps each in a window of its own while the buffer follows a fixed input at unity gain in the low range at tt, and reads the step in OUT-INP: that is the device's gm against the input pair's. The kit's threshold mismatch, A_VT / sqrt(W L) with A_VT read from the kit's ``models_global.spice``, times that sensitivity gives the device's share of the input-referred offset sigma, and a group's share is the root sum of squares of its devices'. The hand-over step is the difference between the offsets at the two ends, so a group that both pairs share moves the offset but hardly the step. The table is the script's output on the schematic netlists of the sized stage:
+
+.. list-table:: Input-referred offset sigma by matched group, tt, low range, schematic (make offset-budget)
+   :header-rows: 1
+
+   * - Group
+     - sigma VT of one device (mV)
+     - at 150 mV (mV)
+     - at mid-supply (mV)
+     - at VDD-150 mV (mV)
+     - hand-over step (mV)
+   * - pair 1 (M11, M12), 160/2 um lvt, 16 fingers
+     - 0.61
+     - 0.86
+     - 0.86
+     - 0.00
+     - 0.86
+   * - pair 2 (M13, M14), 160/2 um lvt, 16 fingers
+     - 0.61
+     - 0.00
+     - 0.00
+     - 0.87
+     - 0.87
+   * - followers (M9, M10), 8/8 um, 2 fingers
+     - 0.42
+     - 0.00
+     - 0.00
+     - 0.59
+     - 0.59
+   * - follower sinks (M4, M5), 8/8 um, 2 fingers
+     - 0.42
+     - 0.00
+     - 0.00
+     - 0.59
+     - 0.59
+   * - folding sinks (MFSP, MFSN), 12/8 um, 4 fingers
+     - 0.34
+     - 0.80
+     - 0.83
+     - 0.87
+     - 0.06
+   * - PMOS mirror (MM1, MM2), 32/2 um, 8 fingers
+     - 0.73
+     - 0.68
+     - 0.71
+     - 0.75
+     - 0.06
+   * - PMOS cascodes (MK1, MK2)
+     - 2.07
+     - 0.01
+     - 0.01
+     - 0.01
+     - 0.00
+   * - folding cascodes (MCCP, MCCN)
+     - 1.19
+     - 0.08
+     - 0.08
+     - 0.08
+     - 0.00
+   * - every other device
+     -
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00
+   * - total
+     -
+     - 1.36
+     - 1.40
+     - 1.66
+     - 1.48
+
+The same script on the first landing's sizes (pair 2 of 20/0.5 um, 10 um2 a device, followers 4/4 um, folding sinks and mirror smaller) predicted 2.45, 2.52 and 5.63 mV, with pair 2 alone at 3.48 mV, the followers and their sinks at 0.84 mV each, each folding sink group near 1.17 mV and the mirror near 1.0 mV (schematic, run before the resizing). Pair 2 and its followers set the offset once the tail has moved, and the step at the hand-over, so they were enlarged first; pair 1 was made equal to pair 2 so that the two pairs' steps match, and the folding sinks and the mirror, the largest shared groups, were lengthened and widened.
+
+Mismatch runs check the budget (``signoff sim signoff/buffer.toml offset error_sweep --corner tt``, 20 samples, signoff's default seed):
+
+.. list-table:: Offset and error change under mismatch, tt, 20 samples
+   :header-rows: 1
+
+   * - Figure
+     - first landing (schematic)
+     - sized stage (schematic)
+     - sized stage (extracted input stage)
+   * - offset_sigma, mid-supply (mV)
+     - 1.99
+     - 1.12
+     - 0.86
+   * - offset_high_sigma, VDD-150 mV (mV, stretch, at most 2)
+     - 6.14
+     - 1.51
+     - 1.32
+   * - error_span_mismatch (mV, stretch, at most 1.5)
+     - 0.10 to 13.48, 16 of 20 above 1.5
+     - 0.10 to 3.28, 6 of 20 above 1.5
+     - 0.12 to 2.44, 4 of 20 above 1.5
+
+A sigma from 20 samples carries a standard error of about 16%. The schematic runs agree with the budget within 1.3 standard errors; the extracted runs fall lower, at mid-supply 2.4 standard errors below it. The extracted netlist holds each finger as a device of its own, with its own random draw, so its samples are other draws than the schematic's; the kit's mismatch term, A_VT / sqrt(l w mult), gives the same sigma for a device of 16 fingers and for 16 devices of one. Runs of 100 samples outside CI (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, with and without ``--schematic``), where the standard error is about 7%, settle it: 1.23 mV at mid-supply and 1.67 mV at VDD-150 mV on the schematic, 1.43 and 1.87 mV on the extracted input stage, against 1.40 and 1.66 mV from the budget. The 20-sample figures of the rows are a draw on the low side; with 100 samples, the offset at VDD-150 mV stands at 1.87 mV, close to the 2 mV of offset_high_sigma.
+
+The trade-off that stops further progress: with pairs of 640 um2 a device (320/2 um, 32 fingers, schematic) offset_high_sigma fell only to 1.29 mV and error_span_mismatch still had 4 of 20 samples above 1.5 mV (worst 3.00 mV), while the low-range phase margin fell to 54.9 degrees at ff_hot, below the design's 55-degree aim: the pair's gate capacitance lowers the follower node's pole. An intermediate 160 um2 a device left 8 of 20 samples above 1.5 mV (worst 3.79 mV). For every one of 20 samples to stay within 1.5 mV, the hand-over step needs a sigma near 0.6 mV against the 1.48 mV predicted, which takes about six times the area in pair 1, pair 2, the followers and their sinks each; the follower pole would then fall below the unity-gain frequency unless the followers ran at several times their current, beyond the low range's 0.8 uA. The 320 um2 pairs are kept, with error_span_mismatch printed as a missed stretch row.
+
+Layout of the input stage
+-------------------------
+
+``layout/input_stage.tcl`` draws the input stage in Magic from the kit's device generators, one finger at a time, with the routing typed in the script; ``make layout`` writes ``build/layout/input_stage.gds``. Pair 1 and pair 2 are each one row of 32 fingers interdigitated about a common centroid, with dummy fingers at both ends tied to VDD, and the two rows stand on one vertical axis of symmetry, pair 2 nearest its followers. The shift mirror is two interdigitated rows with dummies on VSS: the IB_SHIFT diode with the threshold diode's sink, and the two follower sinks. The tail mirror is two rows with the diode's fingers in the middle of each and dummies at the ends. Each follower stands in its own p-well: a tap ring on its source inside the hole of an n-well ring, with deep n-well under both. The steering device, 250 fingers in 10 rows, has its own n-well tied to TAIL, and its threshold diode M7 stands beside it. Every port is labelled on metal3 at the top cell: VDD VSS INP INN IB_TAIL IB_SHIFT FOLDP FOLDN. ``make plots`` draws ``doc/plots/input_stage_layout.png`` from the GDS with ``layout/plot.py`` (KLayout's Python module).
+
+``signoff run signoff/input_stage.toml`` (kind analog, the specification's three corners) reports no DRC violation, an LVS match of 14 devices and 8 ports, 1633 fF of extracted wiring capacitance (no wire resistance), an area of 11764 um2, and input_gm_min met at every corner (worst 0.913, ss_cold). The planted layout fault ``tests/faults/follower_without_deep_nwell.patch`` draws the followers without their deep n-well, so the hole in each n-well ring is plain substrate and the body taps on SHP and SHN join both nets to VSS; the faults check reports it caught by LVS (5 nfet_01v8 in the layout against 6 in the schematic, SHP and SHN unmatched). The buffer's configuration simulates this extracted netlist in every bench.
+
+.. image:: plots/input_stage_layout.png
+   :width: 60%
 
 Design failures
 ---------------
@@ -88,6 +221,24 @@ RANGE glitch
 
    The fix joins the 19 parts late, once the reference has moved its bias. In each of the output and summing stages a chain of 16 pfet_01v8 (0.5/20 um) charges a MIM capacitor when RANGE rises, and two inverters turn that slow node into the join signal of the transmission gates and stack switches, while the parks still release on RANGE itself. A strong nfet_01v8 empties the capacitor when RANGE falls, so the join opens at once. The output joins 17 to 34 us after the edge (20 um capacitor) and the stacks 2 to 5 us later (22 um capacitor). The glitch is now 18 to 22 mV and recovers within 35 us. Note that the order matters: a stack that joins before the output gave 50 mV, and one that joins more than about 8 us after it left an error of 11 to 13 mV that took 240 to 340 us to recover, so the two delays are drawn alike and differ only in their capacitors. The remaining glitch comes mostly from the bias ramp itself (17 to 21 mV with the 19 parts never joined), partly because the PMOS stack fed from IB_ABN lags the NMOS stack fed from IB_ABP by several microseconds. It stands as the stretch row range_glitch.
 
+RANGE glitch with RANGE driven like a logic gate
+   Fed through 1 kOhm with a 1 ns edge instead of straight from a 100 ns source, RANGE gave a glitch of 48.9 mV at tt, 77.1 mV at ss_cold and 28.6 mV at ff_hot (follow bench, extracted input stage), nearly all on the falling edge. The park switches, driven by RANGE itself, closed about 12 ns before the join switches, driven through the inverters after the delay capacitor, opened, so the parked rails pulled GN, PM and NM through gates that were still closed. Three attempts were recorded, the first kept:
+
+   1. Each park switch in the output and summing stages gets a series switch driven two inverters after the join signal, so a part is parked only once its join has opened, and two more inverters sharpen the join edge so that the GP and GN gates switch within a nanosecond. The falling edge now gives 9.6 to 12.1 mV, and the glitch is 22.7 mV at tt, 21.2 mV at ss_cold and 24.6 mV at ff_hot, all on the rising edge (follow bench, every corner). Kept.
+   2. The rising-edge glitch peaks about 14 us after RANGE rises, before either join, while the bias legs ramp with the 19 parts still parked (scratch copy of the follow bench with the RANGE rise at 2.5 ms, tt). The reference's NMOS-gated legs (IB_TAIL, IB_ABP) rose near 3 us and its PMOS-gated legs (IB_FOLD, IB_CASP, IB_ABN) near 11 us, because GH, the PMOS legs' gate line, slews over its large gate capacitance. Feeding the high-range NMOS legs from a diode copied from GH aligned the legs within about 1 us but raised the glitch to 25.5 mV at tt. Not kept.
+   3. Joining the class-AB stacks' 19 parts on RANGE itself, so that the stacks keep their current density through the ramp, raised the glitch to 73.6 mV at tt at the output's join: the stacks then held GP and GN at their final levels, and the charge from the parked output gates pushed them away from those. Not kept.
+
+   The remaining glitch comes from the 1 parts of the output and the stacks carrying the ramping bias alone until the join; removing it needs parked gates held near their working voltage or a join that follows the ramp, which would be a new leaf circuit. range_glitch stays a missed stretch row.
+
+Leakage of the added join inverters
+   The four inverters added in each stage were first drawn at L = 0.15 um; they raised the low-range supply current at ff_hot from 0.851 to 0.962 uA (supply bench). At L = 0.5 um it is 0.851 uA again, and the glitch changes by less than 1 mV.
+
+Share rows on an extracted netlist
+   The tail-share rows read the steering device's current by its name, M8, which an extracted netlist does not have: the 250 fingers become separate devices with generated names. The input gm rows, which need no device probe, moved to a bench of their own (input_gm) that runs on the extracted stage in both configurations, and the share rows and the follower-body fault run on the schematic in ``signoff/input_stage_schematic.toml``.
+
+Drawing the input stage
+   The DRC and LVS runs of the analog configuration, while the script was written, found these. The kit's generator draws a finger about an origin other than its channel centre, so the script measures the channel's box in each generated cell and places the cell by it. Vias whose centres fell on an odd 5 nm step had edges off the manufacturing grid and were lost, so every via centre is rounded to 10 nm. The via1 enclosure, the metal1 spacing where a dummy's strap meets its neighbour's strip, the offset of the nfet generator's gate contact, and the distance from each device to a tap for latch-up each needed the geometry typed at the head of the script. The area is 11764 um2, most of it the steering device's 250 fingers and the two pairs.
+
 Testbench faults
 ----------------
 
@@ -101,3 +252,6 @@ The supply vector overwritten
 
 Device currents after a reset
    After ``alterparam`` and ``reset``, vectors of device currents (``@m...[id]``) read wrong values or none. Benches that need them run one transient and change RANGE inside it, or use ``alter`` on sources.
+
+Measures inside a loop
+   A bench that measures in a loop must not carry a figure from one pass into the next. With ngspice 45 each pass makes a new plot, so a failed ``meas`` left no vector rather than the old value, but every looping bench now removes its plots before it measures again (``destroy all``), checks each result with ``"$?&name"`` (quoted, because ngspice misparses it bare) and prints ``NAME = failed`` when it is missing. Two more traps came up while doing so: ``<`` inside ``let`` is taken as a redirection, so comparisons use ``lt``; and ``meas ... from=`` misses a crossing that falls in the first time step after ``from``, so the start-up bench searches for its last crossing from time zero. The settling bench also requires the output to settle before the last tenth of its window, so that a low range that never settles gives no time.

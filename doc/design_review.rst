@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, with real loads and parasitics, and the budgets recomputed by hand from the SKY130 model cards. A second reading of the plan and the specification added the start-up case R1. Each finding below is a case that failed on the plan, with the fix that the design carries and the run that covers it. Figures come from ``signoff run signoff/buffer.toml`` on the schematic netlists (no extracted layout yet), at tt, ss_cold and ff_hot.
+The plan was reviewed before design work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, with real loads and parasitics, and the budgets recomputed by hand from the SKY130 model cards. A second reading of the plan and the specification added the start-up case R1, and a review of the first landing added R2 to R4. Each finding below is a case that failed, with the fix that the design carries and the run that covers it.
+
+Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.toml`` on every bench of the buffer at tt, ss_cold and ff_hot, with the input stage simulated from its extracted layout (capacitance only) and the other three leaves on their schematic netlists; these are the benches and netlists that ``signoff run signoff/buffer.toml`` judges. The tail-share rows come from ``signoff sim signoff/input_stage_schematic.toml input_share`` on the input stage's schematic, because an extracted netlist has no name for the steering device whose current they read. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
 
 .. list-table::
    :header-rows: 1
@@ -16,27 +18,27 @@ The plan was reviewed before design work by working concrete cases through it: h
      - Low-range phase margin with 10 pF and 1 MOhm at ff_hot, MIM capacitance low. The output pole left out the output gates' capacitance and each other pole was allowed at 5 times the unity-gain frequency, so 3 pF gave 41 to 53 degrees.
      - serious
      - Two 35 um square MIM capacitors (2.47 pF each) from OUT to GP and GN, the output pole computed with the gate capacitance.
-     - stability bench, rows phase_margin_low (worst 66.1 deg, ff_hot, INP at mid-supply) and phase_margin_high (worst 83.2 deg, ff_hot). The list of poles is not extracted yet (see the design notes).
+     - stability bench, rows phase_margin_low (worst 62.0 deg, ff_hot, INP at mid-supply) and phase_margin_high (worst 69.3 deg, ff_hot). The list of poles is not extracted yet (see the design notes).
    * - DR2
      - Error sweep above about 1.15 V. A steering gate at a fixed VDD-0.55 V passed about 1e-5 of the tail, so pair 2 never took over.
      - serious
      - The steering gate is held by a pfet_01v8 diode of the same L at 1 I_B, and the steering device is 250 fingers of the diode's finger.
-     - input_share bench, rows pair2_share_high_end (worst 0.9976, ff_hot) and steer_headroom (worst 220 mV, ss_cold); error_span_low (worst 0.091 mV).
+     - input_share bench on the schematic, rows pair2_share_high_end (worst 0.9952, ff_hot) and steer_headroom (worst 220 mV, ss_cold); error_span_low on the extracted stage (worst 0.104 mV, ss_cold).
    * - DR3
      - High range at ss_cold. The PMOS class-AB loop needed 1.67 to 1.82 V against a 1.7 V supply.
      - serious
      - The floating PMOS is 20 fingers at L = 0.25 um in its own n-well with its body on its source, and each stack's copy of an output device is split 1:19 like the output.
-     - class_ab_bias bench, row class_ab_headroom (worst 173 mV left on the stack's sink, ss_cold); tracking_high (worst 0.31 mV, ss_cold). The crossings of the ranges are not run yet.
+     - class_ab_bias bench, row class_ab_headroom (worst 174 mV left on the stack's sink, ss_cold); tracking_high (worst 0.31 mV, ss_cold). The crossings of the ranges are in the design notes.
    * - DR4
      - Low range at ff_hot. An output NMOS sized for 140 uA ran at a thousandth of that density, and GN fell below the compliance of the folding sink and cascode.
      - serious
      - Output devices of 7 plus 133 fingers, the 133 parked at their rail in the low range, and the class-AB stacks split in the same ratio.
-     - class_ab_bias bench, rows gn_low (worst 469 mV, ff_hot), gn_high (worst 470 mV, ff_hot), folding_sink_vds (worst 92 mV, ss_cold) and folding_cascode_vds (worst 310 mV, ff_hot).
+     - class_ab_bias bench, rows gn_low (worst 466 mV, ff_hot), gn_high (worst 467 mV, ff_hot), folding_sink_vds (worst 92 mV, ss_cold) and folding_cascode_vds (worst 310 mV, ff_hot).
    * - DR5
      - RANGE from high to low at a sine peak into 1 MOhm and 10 pF. The bias legs fell twenty times at once and the output moved about 60 mV.
      - serious
      - The reference shapes its switched legs over about 10 us with a MIM capacitor and a boosted feed. The 19 parts of the output devices join about 24 us after RANGE rises and the stack copies a few microseconds later, each through a delay of its own cell (16 series pfet_01v8 of L = 20 um into a MIM capacitor).
-     - follow bench, function_typical (1.95 mV) and function_corners (worst 2.73 mV, ss_cold); reference_legs rows range_edge_rise (6.5 to 10.6 us) and range_edge_fall (10.2 to 15.0 us); range_recovery (worst 34.6 us). The glitch is 18 to 22 mV, against 55 to 68 mV without the delayed join, and still above the 20 mV aim at tt and ss_cold (stretch row range_glitch).
+     - follow bench, function_typical (1.85 mV) and function_corners (worst 2.60 mV, ss_cold); reference_legs rows range_edge_rise (7.6 to 21.5 us) and range_edge_fall (10.1 to 14.8 us); range_recovery (worst 34.2 us). With the slow RANGE edge of the first landing the glitch was 18 to 22 mV, against 55 to 68 mV without the delayed join; for the glitch with RANGE driven like a logic gate see R4.
    * - DR6
      - Model agreement at 150 mV from either rail in the high range. The model had no front-end gain and ran the output stage without its class-AB control.
      - serious
@@ -46,19 +48,34 @@ The plan was reviewed before design work by working concrete cases through it: h
      - Supply current at typical. The table left out the reference's output legs, counted the tail twice, and took the output quiescent current as exact.
      - serious
      - Corrected budget, and every translinear replica drawn from the finger width and length of the device it copies, ratios by finger count.
-     - supply bench, rows supply_low (0.600 uA at tt), output_quiescent_low (126 to 249 nA) and output_quiescent_high (2.0 to 5.0 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 123 to 228 nA (row output_quiescent_mismatch).
+     - supply bench, rows supply_low (0.598 uA at tt; 0.459 uA at ss_cold and 0.851 uA at ff_hot, where the row does not bind), output_quiescent_low (126 to 236 nA) and output_quiescent_high (2.0 to 4.7 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 125 to 209 nA (row output_quiescent_mismatch).
    * - DR8
      - Any input above the hand-over. With the follower body at VSS its gain is about 0.77, and gm fell 23%.
      - minor
      - Followers with their bodies on their own sources, in an isolated p-well.
-     - input_share rows input_gm_min (worst 0.925, ss_cold, high range) and input_gm_max (worst 1.073, ss_cold). The planted fault follower_body_on_vss takes input_gm_min to 0.863 at tt (0.86 to 0.89 at every corner and in both ranges), and the faults check catches it.
+     - input_gm bench on the extracted stage, rows input_gm_min (worst 0.913, ss_cold) and input_gm_max (worst 1.051, tt). The planted fault follower_body_on_vss, on the schematic in ``signoff/input_stage_schematic.toml``, takes input_gm_min to 0.836 at tt (0.832 to 0.839 at the three corners), and the faults check catches it; in the layout, the planted fault follower_without_deep_nwell is caught by LVS.
    * - DR9
      - Low range at ff_hot with the input at 100 mV. Pair 1 kept only 50 to 70 mV of drain voltage and the loop gain fell about 20 dB.
      - minor
      - Folding nodes held near 0.1 V (3.5 VT) by the cascode bias, so pair 1 keeps its drain voltage at the 100 mV end.
-     - error_span_low at ff_hot (0.086 mV); folding_sink_vds includes the 100 mV end.
+     - error_span_low at ff_hot (0.102 mV); folding_sink_vds includes the 100 mV end.
    * - R1
      - Start-up with the reference stuck at zero current, high range, 1 ms ramp, INP at mid-supply. The load holds OUT at mid-supply, which is also its final value, so the row times about 0 us and passes.
      - serious
      - Every start-up run holds INP 0.4 V above mid-supply, requires OUT to end within 10 mV of INP, supply current to flow and the folding bias line to be live, and gives no value otherwise.
-     - startup bench, row startup (worst 86 us, ss_cold); the bench tests with the stand-ins dead and no_bias, which must give no value.
+     - startup bench, row startup (worst 94 us, ss_cold); the bench tests with the stand-ins dead and no_bias, which must give no value.
+   * - R2
+     - The error under mismatch, with no trim. Without mismatch the low-range error change across 100 mV to VDD-100 mV was 0.07 to 0.09 mV. Over 20 mismatch samples at tt (error_sweep, signoff's default seed) it spanned 0.10 to 13.48 mV, and 16 of the 20 exceeded 1.5 mV. The offset at VDD-150 mV had a sigma of 6.14 mV against 1.99 mV at mid-supply (offset bench, 20 samples, schematic). Once the tail has moved, pair 2 (20/0.5 um, 10 um2 a device) and its followers (4/4 um) set the offset, and the hand-over steps the error by the difference between the two pairs' offsets.
+     - serious
+     - An offset budget by matched group (``make offset-budget``, in the design notes) sized the stage: both pairs 160/2 um pfet_01v8_lvt in 16 fingers (320 um2 a device), followers and their sinks 8/8 um in 2 fingers, folding sinks 12/8 um in 4 fingers, PMOS mirror 32/2 um in 8 fingers. The pairs are drawn as common-centroid rows with dummies on one axis of symmetry. Two stretch rows of the project's own print the figures.
+     - offset bench, offset_sigma 0.86 mV and stretch row offset_high_sigma 1.32 mV (tt, 20 samples, extracted stage; 1.43 and 1.87 mV over 100 samples run outside CI); stretch row error_span_mismatch 0.12 to 2.44 mV with 4 of 20 samples above 1.5 mV (tt), so it stays missed; the design notes give the trade-off that stops further progress. Every locked and project row is met at every corner; the lowest phase margin is 62.0 deg (ff_hot, low range).
+   * - R3
+     - A failed ``meas`` in a loop. A bench that measured inside a loop could print a figure for a case whose measure found nothing: stability's margin at an earlier case's crossing when the loop gain never crosses 1, settling's low-range pass after the high-range one, input_share's ``vsd99`` at the second scale, startup's ``last_out``. Run here with ngspice 45, a failed ``meas`` left no vector at all, because each pass makes a new plot, so the old value did not carry over in these benches; the structure still relied on it not doing so.
+     - moderate
+     - Every pass of every looping bench removes its plots (``destroy all``) before it measures again, checks each measured vector with ``$?&name`` before use, and prints ``NAME = failed`` for a case whose measure found nothing.
+     - bench tests in ``tests/`` (40 pass) on stand-ins added for this: a loop gain that stays below 1 in the high range at mid-supply, the fifth of six stability cases, which must give no margin there and the right margins elsewhere; a low range that lags or rings and never enters its settling band while the high range settles; a steering device that never takes 99% of the tail at the second bias scale (input_share); a follower clipped short of VDD-150 mV (tracking); and a start-up whose crossing falls in the first step after the supply is up.
+   * - R4
+     - RANGE from a logic gate. Every bench drove RANGE straight from an ideal source with a 100 ns edge. Driven through 1 kOhm with a 1 ns edge, the follow bench gave a glitch of 48.9 mV at tt, 77.1 mV at ss_cold and 28.6 mV at ff_hot (extracted stage), against 18 to 22 mV with the slow edge. On the falling edge the park switches, driven by RANGE itself, closed about 12 ns before the join switches opened, so the parked rails pulled GN, PM and NM through closed gates.
+     - moderate
+     - Every bench feeds RANGE through 1 kOhm with a 1 ns edge. Inside the output and summing stages each park switch has a series switch driven two inverters after the join signal, so a part is parked only once its join has opened, and two more inverters sharpen the join edge so that the GP and GN gates switch within a nanosecond. No leaf or port is added.
+     - follow bench, stretch row range_glitch 22.7 mV at tt, 21.2 mV at ss_cold and 24.6 mV at ff_hot, all now on the rising edge (the falling edge gives 9.6 to 12.1 mV); range_recovery 19.8 to 34.2 us. The rising-edge glitch comes from the bias ramp before the join; two further attempts on it, recorded in the design notes, made it worse, so range_glitch stays a missed stretch row.

@@ -21,28 +21,43 @@ The input stage carries the constant-gm technique: two pfet_01v8_lvt pairs share
 
 ## Results
 
-Every figure below was printed by `signoff run signoff/buffer.toml` on the schematic netlists of the four leaf cells (no layout is extracted yet), with estimated wire loads at the top level. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.95 V, 70 C, passives low). Where a bench prints several values at a corner, the worst is given.
+Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C` on each bench of the buffer at tt, ss_cold and ff_hot: the same benches and netlists that `signoff run signoff/buffer.toml` judges. The input stage is simulated from its extracted layout (capacitance only), the other three leaves from their schematic netlists, with estimated wire loads at the top level. Every bench drives RANGE through 1 kOhm with a 1 ns edge. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.95 V, 70 C, passives low). Where a bench prints several values at a corner, the worst is given. The Source column says whether the input stage was extracted or on its schematic.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| function_typical: 1 Vpp 100 Hz follow, both ranges | at most 5 mV | 1.95 | not run | not run | met, schematic |
-| function_corners: the same at every corner | at most 5 mV | 1.95 | 2.73 | 1.50 | met, schematic |
-| error_span_low: error change, 100 mV to VDD-100 mV, low range | at most 1.5 mV | 0.074 | 0.091 | 0.086 | met on the schematic; pending the extracted input stage |
-| tracking_high: 150 mV to VDD-150 mV, 5 kOhm | at most 3 mV | 0.22 | 0.31 | 0.19 | met, schematic |
-| phase_margin_low: 10 pF and 1 MOhm | at least 50 deg | 68.5 | 70.3 | 66.1 | met, schematic |
-| phase_margin_high: 10 pF and 5 kOhm | at least 50 deg | 84.5 | 85.5 | 83.2 | met, schematic |
-| settling_high: 1 V step to 1% | at most 10 us | 5.11 | 6.96 | 3.81 | met, schematic |
-| supply_low: low-range supply current | at most 0.8 uA | 0.600 | not run | not run | met, schematic |
-| startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 59.9 | 86.3 | 42.3 | met, schematic |
-| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | | | | pending: model not built |
-| dynamic_range_low: 1.2 Vpp against .noise | at least 72 dB | | | | pending: model not built |
-| model_agreement: model against transistors | at most 0.3 mV | | | | pending: model not built |
-| offset_sigma (stretch): 20 mismatch samples | at most 2 mV | 1.99 | not run | not run | met, schematic |
-| settling_low (stretch): 100 mV step to 1% | at most 60 us | 20.5 | 31.8 | 14.2 | met, schematic |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| function_typical: 1 Vpp 100 Hz follow, both ranges | at most 5 mV | 1.85 | not run | not run | extracted | met |
+| function_corners: the same at every corner | at most 5 mV | 1.85 | 2.60 | 1.36 | extracted | met |
+| error_span_low: error change, 100 mV to VDD-100 mV, low range | at most 1.5 mV | 0.082 | 0.104 | 0.102 | extracted | met |
+| tracking_high: 150 mV to VDD-150 mV, 5 kOhm | at most 3 mV | 0.26 | 0.31 | 0.18 | extracted | met |
+| phase_margin_low: 10 pF and 1 MOhm | at least 50 deg | 63.4 | 66.0 | 62.0 | extracted | met |
+| phase_margin_high: 10 pF and 5 kOhm | at least 50 deg | 72.1 | 74.7 | 69.3 | extracted | met |
+| settling_high: 1 V step to 1% | at most 10 us | 5.14 | 6.98 | 3.94 | extracted | met |
+| supply_low: low-range supply current | at most 0.8 uA | 0.598 | not run | not run | extracted | met |
+| startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 66.2 | 93.7 | 51.9 | extracted | met |
+| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | | | | | pending: model not built |
+| dynamic_range_low: 1.2 Vpp against .noise | at least 72 dB | | | | | pending: model not built |
+| model_agreement: model against transistors | at most 0.3 mV | | | | | pending: model not built |
+| offset_sigma (stretch): 20 mismatch samples, mid-supply | at most 2 mV | 0.86 | not run | not run | extracted | met |
+| settling_low (stretch): 100 mV step to 1% | at most 60 us | 18.4 | 29.1 | 18.1 | extracted | met |
+| offset_high_sigma (stretch, project): 20 samples, VDD-150 mV | at most 2 mV | 1.32 | not run | not run | extracted | met |
+| error_span_mismatch (stretch, project): error_span_low over 20 samples | at most 1.5 mV | 2.44 | not run | not run | extracted | missed: 4 of 20 samples above 1.5 mV |
+| range_glitch (stretch, project): RANGE change at a sine peak | at most 20 mV | 22.7 | 21.2 | 24.6 | extracted | missed |
+| range_recovery (project): back within 5 mV | at most 100 us | 27.9 | 34.2 | 19.8 | extracted | met |
+| input_gm_min, input_gm_max (project): gm across 100 mV to VDD-100 mV against mid-supply | 0.9 to 1.1 | 0.960, 1.051 | 0.913, 1.037 | 0.951, 1.044 | extracted | met |
+| pair1_share_low_end, pair2_share_high_end (project): tail share at the ends | at least 0.95 | 1.000, 0.9998 | 1.000, 0.9999 | 1.000, 0.9952 | schematic | met |
+| steer_headroom (project): tail VSD at 99% share | at least 120 mV | 226 | 220 | 233 | schematic | met |
 
-The rows marked not run at ss_cold and ff_hot are set at typical alone by the specification. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.60 uA and the high range 11.6 uA at typical (supply bench, tt). The output devices idle at 169 nA in the low range and 3.09 uA in the high range (supply bench, tt).
+The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.598 uA at tt, 0.459 uA at ss_cold and 0.851 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.96 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
 
-A RANGE change at a sine peak while driving 1 MOhm and 10 pF gives a glitch of 18 to 22 mV, which recovers to within 5 mV in 20 to 35 us (follow bench, every corner). The 19 parts of the output devices and of the class-AB stacks join about 20 to 35 us after RANGE rises, once the reference has moved its bias, and the stacks a few microseconds after the output. The glitch is still just above the 20 mV that the plan aims at at tt and ss_cold, and is kept as a stretch row of the project's own configuration.
+Before the input stage was sized for matching (schematic, first landing, tt, 20 samples), the offset sigma was 1.99 mV at mid-supply and 6.14 mV at VDD-150 mV, and the error change under mismatch spanned 0.10 to 13.48 mV with 16 of 20 samples above 1.5 mV. Now (extracted input stage) they are 0.86 mV, 1.32 mV, and 0.12 to 2.44 mV with 4 of 20 above 1.5 mV. The rows' 20 samples fall on the low side: 100 samples at tt, run outside CI, give an offset sigma of 1.43 mV at mid-supply and 1.87 mV at VDD-150 mV on the extracted stage (1.23 and 1.67 mV on the schematic). Larger pairs would lower the last figure further only by pulling the low-range phase margin below the design's 55-degree aim at ff_hot; the offset budget and the trade-off are in `doc/design_notes.rst`.
+
+A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 kOhm and a 1 ns edge, gives a glitch of 21 to 25 mV, which recovers to within 5 mV in 20 to 34 us (follow bench, every corner). The 19 parts of the output devices and of the class-AB stacks join about 20 to 35 us after RANGE rises, once the reference has moved its bias, and are parked only after their join has opened when RANGE falls. The glitch is still above the 20 mV that the plan aims at, and is kept as a stretch row of the project's own configuration with three recorded attempts in the design notes.
+
+### Input stage layout
+
+`layout/input_stage.tcl` draws the input stage in Magic from the kit's device generators (`make layout`). `signoff run signoff/input_stage.toml` (kind analog, three corners) reports no DRC violation, an LVS match of 14 devices and 8 ports, 1633 fF of extracted wiring capacitance, an area of 11764 um2 and input_gm_min met at every corner, and catches the planted layout fault (a follower drawn without its deep n-well). The plot below is made by `layout/plot.py` (`make plots`).
+
+![Input stage layout](doc/plots/input_stage_layout.png)
 
 The open items, rows and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -51,7 +66,10 @@ The open items, rows and parts that are not built yet, are listed in `signoff/pe
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem schematics into `build/netlist/` and runs the whole buffer at the typical corner, printing its follow error, glitch, recovery and supply currents |
-| `make test` | runs the bench and netlist tests in `tests/`, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws the input stage with Magic into `build/layout/input_stage.gds` |
+| `make plots` | draws `doc/plots/input_stage_layout.png` from that GDS |
+| `make offset-budget` | prints the input-referred offset sigma by matched group at tt (schematic) |
+| `make test` | runs the bench and netlist tests in `tests/`, then `signoff run` on each configuration in `signoff/`: `buffer.toml` (the buffer, extracted input stage), `input_stage.toml` (the drawn input stage: DRC, LVS, extraction, its gm row and layout fault) and `input_stage_schematic.toml` (the input stage's share rows and schematic fault) |
 
 CI runs `.ci/run`, which installs what is missing, builds from source and calls `make test`.
 
@@ -77,5 +95,7 @@ The project needs the `signoff` command, a tested sign-off tool installed on the
 | `cells/` | the four leaf cells as xschem schematics, and `buffer.spice`, the hand-written top level |
 | `benches/` | ngspice testbenches, one for each figure group of the limits and one for each block check |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `layout/` | `input_stage.tcl`, the Magic script that draws the input stage, and `plot.py`, which plots its GDS |
+| `analysis/` | `offset_budget.py`, the offset budget by matched group |
 | `tests/` | tests of the benches' measurements on behavioural stand-ins (`tests/cases/`), netlist rules, and planted faults (`tests/faults/`) |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and their plots (`doc/plots/`) |
