@@ -369,7 +369,7 @@ C {lab_pin.sym} 1820 1620 0 1 {name=l243 lab=PARKB}
 C {lab_pin.sym} 1780 1650 0 0 {name=l244 lab=PARK}
 C {lab_pin.sym} 1820 1680 0 1 {name=l245 lab=VSS}
 C {lab_pin.sym} 1820 1650 0 1 {name=l246 lab=VSS}
-T {two more stages: both gates switch within a ns} 360 1710 0 0 0.2 0.2 {}
+T {two more stages: both gates switch within a ns; l=0.5 in all four for leakage at ff_hot} 360 1710 0 0 0.2 0.2 {}
 T {parks only once the gates are open} 1160 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MPKPS L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -30 0 1 {name=l247 lab=VDD}

@@ -6,9 +6,9 @@ Figures that name a bench come from ``signoff sim signoff/buffer.toml BENCH --co
 Operating point
 ---------------
 
-The reference's output legs carry 19.7 to 19.8 nA at tt, 15.2 nA at ss_cold and 25.4 to 25.6 nA at ff_hot in the low range (reference_legs bench). Its Delta-VGS is 123 mV at tt rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.8 to 21.3 times the low-range ones (reference_legs bench, every corner). The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
+The reference's output legs carry 19.7 to 19.8 nA at tt, 15.2 nA at ss_cold and 25.4 to 25.6 nA at ff_hot in the low range (reference_legs bench). Its Delta-VGS is 123 mV at tt (hand run of the reference's block deck, schematic) rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.8 to 21.3 times the low-range ones (reference_legs bench, every corner). The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
 
-The folding nodes sit at about 0.10 V in the low range and 0.15 V in the high range, 3.5 to 4 VT at every corner, and the sinks deliver about 3.9 I_B rather than 4. The two class-AB stacks are fed from the opposite receiving diodes to a literal reading of the bias plan: the NMOS stack is fed by a PMOS copy of the IB_ABP diode, and the PMOS stack ends in an NMOS sink copied from the IB_ABN diode, because an NMOS diode can only make sinks and a PMOS diode only sources. No current is added.
+The folding nodes sit at about 0.10 V in the low range and 0.15 V in the high range, 3.5 to 4 VT at every corner, and the sinks deliver about 3.9 I_B rather than 4 (hand runs of the summing stage's block deck, schematic, first landing). The two class-AB stacks are fed from the opposite receiving diodes to a literal reading of the bias plan: the NMOS stack is fed by a PMOS copy of the IB_ABP diode, and the PMOS stack ends in an NMOS sink copied from the IB_ABN diode, because an NMOS diode can only make sinks and a PMOS diode only sources. No current is added.
 
 In the high range the output stage's own gain is below 1 at 5 kOhm, so the unity-gain frequency at mid-supply is 109 to 280 kHz (stability bench) rather than the 0.73 MHz of the small-signal budget. The phase margin is 81 to 83 degrees there, and the 1 V step still settles in 3.9 to 7.0 us (settling bench).
 
@@ -178,7 +178,7 @@ Layout of the input stage
 
 ``layout/input_stage.tcl`` draws the input stage in Magic from the kit's device generators, one finger at a time, with the routing typed in the script; ``make layout`` writes ``build/layout/input_stage.gds``. Pair 1 and pair 2 are each one row of 32 fingers interdigitated about a common centroid, with dummy fingers at both ends tied to VDD, and the two rows stand on one vertical axis of symmetry, pair 2 nearest its followers. The shift mirror is two interdigitated rows with dummies on VSS: the IB_SHIFT diode with the threshold diode's sink, and the two follower sinks. The tail mirror is two rows with the diode's fingers in the middle of each and dummies at the ends. Each follower stands in its own p-well: a tap ring on its source inside the hole of an n-well ring, with deep n-well under both. The steering device, 250 fingers in 10 rows, has its own n-well tied to TAIL, and its threshold diode M7 stands beside it. Every port is labelled on metal3 at the top cell: VDD VSS INP INN IB_TAIL IB_SHIFT FOLDP FOLDN. ``make plots`` draws ``doc/plots/input_stage_layout.png`` from the GDS with ``layout/plot.py`` (KLayout's Python module).
 
-``signoff run signoff/input_stage.toml`` (kind analog, the specification's three corners) reports no DRC violation, an LVS match of 14 devices and 8 ports, 1633 fF of extracted wiring capacitance (no wire resistance), an area of 11764 um2, and input_gm_min met at every corner (worst 0.913, ss_cold). The planted layout fault ``tests/faults/follower_without_deep_nwell.patch`` draws the followers without their deep n-well, so the hole in each n-well ring is plain substrate and the body taps on SHP and SHN join both nets to VSS; the faults check reports it caught by LVS (5 nfet_01v8 in the layout against 6 in the schematic, SHP and SHN unmatched). The buffer's configuration simulates this extracted netlist in every bench.
+``signoff run signoff/input_stage.toml`` (kind analog, the specification's three corners) reports no DRC violation, an LVS match of 14 devices and 8 ports, 1633 fF of extracted wiring capacitance (no wire resistance), an area of 11764 um2, and input_gm_min and input_gm_max met at every corner (worst 0.913, ss_cold, and 1.051, tt). The planted layout fault ``tests/faults/follower_without_deep_nwell.patch`` draws the followers without their deep n-well, so the hole in each n-well ring is plain substrate and the body taps on SHP and SHN join both nets to VSS; the faults check reports it caught by LVS (5 nfet_01v8 in the layout against 6 in the schematic, SHP and SHN unmatched). The buffer's configuration simulates this extracted netlist in every bench; the input gm rows are judged here alone.
 
 .. image:: plots/input_stage_layout.png
    :width: 60%
@@ -234,7 +234,7 @@ Leakage of the added join inverters
    The four inverters added in each stage were first drawn at L = 0.15 um; they raised the low-range supply current at ff_hot from 0.851 to 0.962 uA (supply bench). At L = 0.5 um it is 0.851 uA again, and the glitch changes by less than 1 mV.
 
 Share rows on an extracted netlist
-   The tail-share rows read the steering device's current by its name, M8, which an extracted netlist does not have: the 250 fingers become separate devices with generated names. The input gm rows, which need no device probe, moved to a bench of their own (input_gm) that runs on the extracted stage in both configurations, and the share rows and the follower-body fault run on the schematic in ``signoff/input_stage_schematic.toml``.
+   The tail-share rows read the steering device's current by its name, M8, which an extracted netlist does not have: the 250 fingers become separate devices with generated names. The input gm rows, which need no device probe, moved to a bench of their own (input_gm), which runs on the extracted stage in ``signoff/input_stage.toml`` and on the schematic in ``signoff/input_stage_schematic.toml``, and the share rows and the follower-body fault run on the schematic in ``signoff/input_stage_schematic.toml``.
 
 Drawing the input stage
    The DRC and LVS runs of the analog configuration, while the script was written, found these. The kit's generator draws a finger about an origin other than its channel centre, so the script measures the channel's box in each generated cell and places the cell by it. Vias whose centres fell on an odd 5 nm step had edges off the manufacturing grid and were lost, so every via centre is rounded to 10 nm. The via1 enclosure, the metal1 spacing where a dummy's strap meets its neighbour's strip, the offset of the nfet generator's gate contact, and the distance from each device to a tap for latch-up each needed the geometry typed at the head of the script. The area is 11764 um2, most of it the steering device's 250 fingers and the two pairs.

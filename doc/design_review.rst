@@ -53,7 +53,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Any input above the hand-over. With the follower body at VSS its gain is about 0.77, and gm fell 23%.
      - minor
      - Followers with their bodies on their own sources, in an isolated p-well.
-     - input_gm bench on the extracted stage, rows input_gm_min (worst 0.913, ss_cold) and input_gm_max (worst 1.051, tt). The planted fault follower_body_on_vss, on the schematic in ``signoff/input_stage_schematic.toml``, takes input_gm_min to 0.836 at tt (0.832 to 0.839 at the three corners), and the faults check catches it; in the layout, the planted fault follower_without_deep_nwell is caught by LVS.
+     - input_gm bench on the extracted stage in ``signoff/input_stage.toml``, rows input_gm_min (worst 0.913, ss_cold) and input_gm_max (worst 1.051, tt). The planted fault follower_body_on_vss, on the schematic in ``signoff/input_stage_schematic.toml``, takes input_gm_min to 0.836 at tt (0.832 to 0.839 at the three corners), and the faults check catches it; in the layout, the planted fault follower_without_deep_nwell is caught by LVS.
    * - DR9
      - Low range at ff_hot with the input at 100 mV. Pair 1 kept only 50 to 70 mV of drain voltage and the loop gain fell about 20 dB.
      - minor

@@ -43,11 +43,11 @@ Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C`
 | error_span_mismatch (stretch, project): error_span_low over 20 samples | at most 1.5 mV | 2.44 | not run | not run | extracted | missed: 4 of 20 samples above 1.5 mV |
 | range_glitch (stretch, project): RANGE change at a sine peak | at most 20 mV | 22.7 | 21.2 | 24.6 | extracted | missed |
 | range_recovery (project): back within 5 mV | at most 100 us | 27.9 | 34.2 | 19.8 | extracted | met |
-| input_gm_min, input_gm_max (project): gm across 100 mV to VDD-100 mV against mid-supply | 0.9 to 1.1 | 0.960, 1.051 | 0.913, 1.037 | 0.951, 1.044 | extracted | met |
+| input_gm_min, input_gm_max (project, `signoff/input_stage.toml`): gm across 100 mV to VDD-100 mV against mid-supply | 0.9 to 1.1 | 0.960, 1.051 | 0.913, 1.037 | 0.951, 1.044 | extracted | met |
 | pair1_share_low_end, pair2_share_high_end (project): tail share at the ends | at least 0.95 | 1.000, 0.9998 | 1.000, 0.9999 | 1.000, 0.9952 | schematic | met |
 | steer_headroom (project): tail VSD at 99% share | at least 120 mV | 226 | 220 | 233 | schematic | met |
 
-The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.598 uA at tt, 0.459 uA at ss_cold and 0.851 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.96 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
+The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration. The input gm rows are judged in `signoff/input_stage.toml` on the same extracted netlist and printed there. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.598 uA at tt, 0.459 uA at ss_cold and 0.851 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.96 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
 
 Before the input stage was sized for matching (schematic, first landing, tt, 20 samples), the offset sigma was 1.99 mV at mid-supply and 6.14 mV at VDD-150 mV, and the error change under mismatch spanned 0.10 to 13.48 mV with 16 of 20 samples above 1.5 mV. Now (extracted input stage) they are 0.86 mV, 1.32 mV, and 0.12 to 2.44 mV with 4 of 20 above 1.5 mV. The rows' 20 samples fall on the low side: 100 samples at tt, run outside CI, give an offset sigma of 1.43 mV at mid-supply and 1.87 mV at VDD-150 mV on the extracted stage (1.23 and 1.67 mV on the schematic). Larger pairs would lower the last figure further only by pulling the low-range phase margin below the design's 55-degree aim at ff_hot; the offset budget and the trade-off are in `doc/design_notes.rst`.
 
@@ -55,7 +55,7 @@ A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 
 
 ### Input stage layout
 
-`layout/input_stage.tcl` draws the input stage in Magic from the kit's device generators (`make layout`). `signoff run signoff/input_stage.toml` (kind analog, three corners) reports no DRC violation, an LVS match of 14 devices and 8 ports, 1633 fF of extracted wiring capacitance, an area of 11764 um2 and input_gm_min met at every corner, and catches the planted layout fault (a follower drawn without its deep n-well). The plot below is made by `layout/plot.py` (`make plots`).
+`layout/input_stage.tcl` draws the input stage in Magic from the kit's device generators (`make layout`). `signoff run signoff/input_stage.toml` (kind analog, three corners) reports no DRC violation, an LVS match of 14 devices and 8 ports, 1633 fF of extracted wiring capacitance, an area of 11764 um2 and input_gm_min and input_gm_max met at every corner, and catches the planted layout fault (a follower drawn without its deep n-well). The plot below is made by `layout/plot.py` (`make plots`).
 
 ![Input stage layout](doc/plots/input_stage_layout.png)
 
@@ -69,7 +69,7 @@ The open items, rows and parts that are not built yet, are listed in `signoff/pe
 | `make layout` | draws the input stage with Magic into `build/layout/input_stage.gds` |
 | `make plots` | draws `doc/plots/input_stage_layout.png` from that GDS |
 | `make offset-budget` | prints the input-referred offset sigma by matched group at tt (schematic) |
-| `make test` | runs the bench and netlist tests in `tests/`, then `signoff run` on each configuration in `signoff/`: `buffer.toml` (the buffer, extracted input stage), `input_stage.toml` (the drawn input stage: DRC, LVS, extraction, its gm row and layout fault) and `input_stage_schematic.toml` (the input stage's share rows and schematic fault) |
+| `make test` | runs the bench and netlist tests in `tests/`, then `signoff run` on each configuration in `signoff/`: `buffer.toml` (the buffer, extracted input stage), `input_stage.toml` (the drawn input stage: DRC, LVS, extraction, its gm rows and layout fault) and `input_stage_schematic.toml` (the input stage's share rows and schematic fault) |
 
 CI runs `.ci/run`, which installs what is missing, builds from source and calls `make test`.
 
