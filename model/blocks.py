@@ -1,0 +1,240 @@
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .raw import read_raw
+
+DECKS = Path(__file__).parent / "decks"
+TOP = Path(__file__).parent.parent / "cells" / "buffer.spice"
+
+RANGES = {
+    "low": {"high": 0, "load": 1e6, "span": 0.10, "servo": 1e-6, "step": 0.5e-9, "settle": 200e-6, "hold": 100e-6},
+    "high": {"high": 1, "load": 5e3, "span": 0.15, "servo": 10e-6, "step": 5e-9, "settle": 200e-6, "hold": 100e-6},
+}
+LEVEL_STEP = 0.025
+POWER_UP = 400e-6
+EDGE = 1e-6
+LOOKBACK = 20e-6
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def levels(vdd, span):
+    count = int(round((vdd - 2 * span) / LEVEL_STEP)) + 1
+    return np.round(span + LEVEL_STEP * np.arange(count), 6)
+
+
+@dataclass
+class Staircase:
+    """Piecewise-linear sources that hold each level, with the times at which each hold ends."""
+    sources: dict = field(default_factory=dict)
+    ends: list = field(default_factory=list)
+
+    def build(self, names, steps, hold):
+        time = POWER_UP
+        points = {name: [(0.0, steps[0][index])] for index, name in enumerate(names)}
+        for values, length in zip(steps, hold):
+            for name, value in zip(names, values):
+                points[name] += [(time, points[name][-1][1]), (time + EDGE, value)]
+            time += length
+            self.ends.append(time)
+        self.sources = {name: " ".join(f"{t:.9g} {v:.9g}" for t, v in pwl) for name, pwl in points.items()}
+        return time
+
+
+def top_level(folder):
+    """The buffer's top level as written, with GP and GN made ports so the decks can reach them."""
+    text = TOP.read_text()
+    body = re.search(r"^\.subckt buffer .*?^\.ends buffer", text, re.S | re.M)
+    if not body:
+        raise SimulationError(f"{TOP}: no .subckt buffer found")
+    probe = body.group(0).replace(".subckt buffer VDD VSS INP INN OUT RANGE", ".subckt buffer_probe VDD VSS INP INN OUT RANGE GP GN", 1)
+    probe = probe.replace(".ends buffer", ".ends buffer_probe")
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    (folder / "model.inc").write_text(f'.include "{header}"\n.include "{netlist}"\n{probe}\n')
+
+
+def run_deck(folder, deck, case):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(folder.parent / "model.inc", folder / "model.inc")
+    shutil.copy(DECKS / deck, folder / deck)
+    (folder / "case.inc").write_text(case)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=900)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.match(r"\s*(error|fatal)\b", line, re.I) or "simulation(s) aborted" in line or "Timestep too small" in line]
+    if done.returncode != 0 or bad:
+        raise SimulationError(f"{folder / deck}: ngspice failed ({'; '.join(bad[:3]) or f'exit code {done.returncode}'})")
+    return log
+
+
+def params(**values):
+    return "".join(f".param {name}={value:.9g}\n" for name, value in values.items())
+
+
+def pwl(name, nodes, points):
+    return f"{name} {nodes} pwl({points})\n"
+
+
+def sample(vectors, times, name):
+    return np.interp(times, vectors["time"], vectors[name])
+
+
+def settled(vectors, ends, name):
+    """Each hold's last value and how far it moved in the 20 us before."""
+    ends = np.asarray(ends)
+    last = sample(vectors, ends - EDGE, name)
+    return last, np.abs(last - sample(vectors, ends - EDGE - LOOKBACK, name))
+
+
+def alive(vectors, folder, floor_ua=0.1):
+    """The self-biased reference must be running at every point that is used."""
+    supply = -1e6 * vectors["i(vsupply)"][vectors["time"] > POWER_UP]
+    if supply.min() < floor_ua:
+        raise SimulationError(f"{folder}: supply current fell to {supply.min():.3g} uA, so the reference did not start")
+
+
+def front_end_case(vdd, name):
+    setting = RANGES[name]
+    inputs = levels(vdd, RANGES["low"]["span"])
+    steps, holds = [], []
+    for level in inputs:
+        steps += [(level, 0.0), (level, setting["step"]), (level, -setting["step"])]
+        holds += [setting["settle"], setting["hold"], setting["hold"]]
+    stairs = Staircase()
+    stop = stairs.build(["signal", "inject"], steps, holds)
+    case = (params(high=setting["high"], tstop=stop, tmax=10e-6)
+            + pwl("vsignal", "signal 0", stairs.sources["signal"]) + pwl("iinj", "0 injected", stairs.sources["inject"]))
+    return f"front_end_{name}", "front_end.sp", case, (inputs, stairs)
+
+
+def front_end(folder, shape):
+    inputs, stairs = shape
+    vectors = read_raw(folder / "front_end.raw", ["time", "v(inp)", "v(out)", "i(vmeter)", "i(vsupply)"])
+    alive(vectors, folder)
+
+    vectors["difference"] = vectors["v(inp)"] - vectors["v(out)"]
+    difference, moved = settled(vectors, stairs.ends, "difference")
+    injected, _ = settled(vectors, stairs.ends, "i(vmeter)")
+    difference = difference.reshape(-1, 3)
+    injected = injected.reshape(-1, 3)
+    return {
+        "level": inputs,
+        "offset": difference[:, 0],
+        "gm": -(injected[:, 1] - injected[:, 2]) / (difference[:, 1] - difference[:, 2]),
+        "moved": moved.max(),
+    }
+
+
+def output_stage_case(vdd, name, load):
+    setting = RANGES[name]
+    # one level beyond the input sweep at each end, since OUT sits an error below the input
+    outputs = levels(vdd, RANGES["low"]["span"] - LEVEL_STEP)
+    stairs = Staircase()
+    stop = stairs.build(["level"], [(level,) for level in outputs], [setting["settle"]] * len(outputs))
+    case = (params(high=setting["high"], tstop=stop, tmax=10e-6, rload=setting["load"] if load else 1e15,
+                   gservo=setting["servo"])
+            + pwl("vlevel", "level 0", stairs.sources["level"]))
+    return f"output_stage_{name}_{'loaded' if load else 'open'}", "output_stage.sp", case, stairs
+
+
+def output_stage(folder, stairs):
+    vectors = read_raw(folder / "output_stage.raw", ["time", "v(out)", "v(gp)", "i(vmeter)", "i(vsupply)"])
+    alive(vectors, folder)
+
+    out, moved = settled(vectors, stairs.ends, "v(out)")
+    gate, _ = settled(vectors, stairs.ends, "v(gp)")
+    injected, moved_current = settled(vectors, stairs.ends, "i(vmeter)")
+    return {"out": out, "gate": gate, "injected": injected, "moved": moved.max(), "moved_current": moved_current.max()}
+
+
+def whole_buffer_case(vdd, name):
+    setting = RANGES[name]
+    inputs = levels(vdd, setting["span"])
+    stairs = Staircase()
+    stop = stairs.build(["signal"], [(level,) for level in inputs], [setting["settle"]] * len(inputs))
+    case = (params(high=setting["high"], tstop=stop, tmax=10e-6, rload=setting["load"])
+            + pwl("vsignal", "signal 0", stairs.sources["signal"]))
+    return f"buffer_{name}", "buffer.sp", case, (inputs, stairs)
+
+
+def whole_buffer(folder, shape):
+    inputs, stairs = shape
+    vectors = read_raw(folder / "buffer.raw", ["time", "v(inp)", "v(out)", "i(vsupply)"])
+    alive(vectors, folder)
+
+    vectors["error"] = vectors["v(inp)"] - vectors["v(out)"]
+    error, moved = settled(vectors, stairs.ends, "error")
+    return {"level": inputs, "error": error, "moved": moved.max()}
+
+
+def noise_case(name):
+    return f"noise_{name}", "noise.sp", params(high=RANGES[name]["high"]), None
+
+
+def operating_point(folder, names):
+    """Figures that a deck printed at its operating point; the reference must be running."""
+    log = folder / "ngspice.log"
+    printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log.read_text(), re.M)) if log.is_file() else {}
+    if not set(names) <= set(printed):
+        raise SimulationError(f"{folder}: the operating point printed no {', '.join(sorted(set(names) - set(printed)))}")
+    if float(printed["supply_ua"]) < 0.1:
+        raise SimulationError(f"{folder}: the operating point has the reference off ({printed['supply_ua']} uA)")
+    return {name: float(printed[name]) for name in names}
+
+
+def noise(folder, _):
+    printed = operating_point(folder, ["supply_ua", "cc_pf"])
+    vectors = read_raw(folder / "noise.raw", ["frequency", "inoise_spectrum"])
+    return {"frequency": np.real(vectors["frequency"]), "input": np.abs(vectors["inoise_spectrum"]),
+            "cc": printed["cc_pf"] * 1e-12}
+
+
+def buffer_noise_case(name):
+    setting = RANGES[name]
+    return f"buffer_noise_{name}", "buffer_noise.sp", params(high=setting["high"], rload=setting["load"]), None
+
+
+def buffer_noise(folder, _):
+    operating_point(folder, ["supply_ua"])
+    vectors = read_raw(folder / "buffer_noise.raw", ["frequency", "onoise_spectrum"])
+    return {"frequency": np.real(vectors["frequency"]), "output": np.abs(vectors["onoise_spectrum"])}
+
+
+def cases(vdd):
+    """Every block simulation, keyed as the model reads it, with the reader of its results."""
+    table = {}
+    for name in RANGES:
+        table[("front_end", name)] = (front_end_case(vdd, name), front_end)
+        table[("open", name)] = (output_stage_case(vdd, name, False), output_stage)
+        table[("loaded", name)] = (output_stage_case(vdd, name, True), output_stage)
+        table[("buffer", name)] = (whole_buffer_case(vdd, name), whole_buffer)
+    table[("noise", "low")] = (noise_case("low"), noise)
+    table[("buffer_noise", "low")] = (buffer_noise_case("low"), buffer_noise)
+    return table
+
+
+def read_all(root, vdd):
+    root = Path(root)
+    return {key: reader(root / case[0], case[3]) for key, (case, reader) in cases(vdd).items()}
+
+
+def simulate_all(root, vdd, workers=3):
+    root = Path(root)
+    root.mkdir(parents=True, exist_ok=True)
+    top_level(root)
+    table = cases(vdd)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = [pool.submit(run_deck, root / folder, deck, case) for (folder, deck, case, _), _ in table.values()]
+        for run in runs:
+            run.result()
+    return read_all(root, vdd)
