@@ -157,6 +157,27 @@ def test_offset_keeps_its_sign(tmp_path, case, offset):
     assert one(figures, "offset_mv") == pytest.approx(offset, abs=0.01)
 
 
+# supply rejection
+
+def test_psrr_of_a_high_pass_from_the_supply(tmp_path):
+    # 100 kHz high-pass onto OUT: 60.0 dB at 100 Hz, 20 + 10 log10(1.01) dB at 10 kHz, in each range
+    _, figures = run(tmp_path, "psrr", "supply_high_pass")
+    for name in ("low", "high"):
+        assert one(figures, f"psrr_{name}_100hz_db") == pytest.approx(60.0, abs=0.05)
+        assert one(figures, f"psrr_{name}_10khz_db") == pytest.approx(20.04, abs=0.05)
+        rows = (tmp_path / f"psrr_{name}.dat").read_text().split("\n")
+        assert rows[0].split() == ["frequency", "psrr_db"]
+        curve = {round(float(f), 3): float(db) for f, db in (row.split() for row in rows[1:] if row.strip())}
+        assert curve[100.0] == pytest.approx(60.0, abs=0.05)
+
+
+def test_psrr_gives_no_figure_when_the_operating_point_draws_nothing(tmp_path):
+    _, figures = run(tmp_path, "psrr", "dead")
+    for name in ("psrr_low_100hz_db", "psrr_low_10khz_db", "psrr_high_100hz_db", "psrr_high_10khz_db"):
+        assert math.isnan(one(figures, name))
+    assert not list(tmp_path.glob("psrr_*.dat"))
+
+
 # start-up
 
 def test_startup_times_a_late_start(tmp_path):

@@ -1,0 +1,74 @@
+* psrr: supply rejection at unity gain, the small-signal transfer from VDD to OUT with INP at mid-supply, in each range
+.include ../cells/buffer.spice
+
+* high = 0: low range, 1 MOhm; high = 1: high range, 5 kOhm
+.param high=0
+.param rl={high > 0.5 ? 5k : 1meg}
+
+* the supply alone carries the AC; mid-supply has a DC source of its own, so that INP and the load hold still
+vsupply vdd 0 dc {vdd} ac 1
+vmid mid 0 {vdd/2}
+rsource mid inp 10k
+vrange rangesrc 0 {high*vdd}
+rrange rangesrc range 1k
+
+xdut vdd 0 inp out out range buffer
+
+rload out mid {rl}
+cload out mid 10p
+
+.control
+* the curves for the plots: one column of frequency, then one of each vector, with a header line
+set wr_singlescale
+set wr_vecnames
+foreach high 0 1
+  * drop the earlier range's plots, so that nothing measured below can come from them
+  destroy all
+  alterparam high=$high
+  reset
+  if $high = 0
+    set range_name = low
+    * the low range draws about 0.6 uA at tt; a reference left off by a failed operating point draws leakage alone
+    set idd_floor_ua = 0.2
+  else
+    set range_name = high
+    set idd_floor_ua = 2
+  end
+
+  op
+  let idd_op_ua = -1e6 * i(vsupply)
+  print idd_op_ua
+  * gt, not >, which ngspice takes for a redirection
+  set alive = 0
+  if idd_op_ua gt $idd_floor_ua
+    set alive = 1
+  end
+
+  ac dec 20 0.1 100meg
+  let psrr_db = -db(v(out) / v(vdd))
+  meas ac at_100hz find psrr_db at=100
+  meas ac at_10khz find psrr_db at=10k
+  set figure_100hz = psrr_{$range_name}_100hz_db
+  set figure_10khz = psrr_{$range_name}_10khz_db
+
+  * destroy all dropped the earlier range's values, so a measure that fails leaves its name undefined
+  * $?&name must be quoted, because ngspice misparses it bare
+  set found = "$?&at_100hz$?&at_10khz"
+  if $alive = 1
+    wrdata psrr_{$range_name}.dat psrr_db
+    if $found = 11
+      let $figure_100hz = at_100hz
+      let $figure_10khz = at_10khz
+      print $figure_100hz
+      print $figure_10khz
+    else
+      echo "$figure_100hz = failed"
+      echo "$figure_10khz = failed"
+    end
+  else
+    echo "the operating point draws less than the floor of the $range_name range, so the reference may be off"
+    echo "$figure_100hz = failed"
+    echo "$figure_10khz = failed"
+  end
+end
+.endc
