@@ -20,7 +20,10 @@ rload out mid {rl}
 cload out mid 10p
 
 .control
-save v(out)
+save v(out) v(inp)
+* the curves for the plots: one column of time, then one of each vector, with a header line
+set wr_singlescale
+set wr_vecnames
 foreach high 1 0
   * drop the high range's plot, so that nothing measured in the low range can come from it
   destroy all
@@ -65,6 +68,11 @@ foreach high 1 0
     print $figure
   else
     echo "$figure = failed"
+  end
+
+  * the 1 V edges of the high range, whole, for the plots
+  if $high = 1
+    wrdata settling_high.dat v(out) v(inp)
   end
 end
 .endc

@@ -24,6 +24,9 @@ rload out mid {rl}
 cload out mid 10p
 
 .control
+* the curves for the plots: one column of frequency, then one of each vector, with a header line
+set wr_singlescale
+set wr_vecnames
 foreach high 0 1
   foreach level 0 1 2
     * drop the earlier cases' plots, so that nothing measured below can come from them
@@ -55,9 +58,13 @@ foreach high 0 1
     meas ac fu when loop_mag=1 fall=1
     if $high = 0
       set margin = pm_low_deg
+      set range_name = low
     else
       set margin = pm_high_deg
+      set range_name = high
     end
+    * level 0, 1, 2 as above; written whether or not the loop gain crosses 1
+    wrdata loop_gain_{$range_name}_{$level}.dat loop_db loop_phase
 
     * a loop gain that never crosses 1 gives no margin
     * $?&name must be quoted, because ngspice misparses it bare
