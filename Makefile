@@ -26,7 +26,13 @@ build/layout/input_stage.gds: layout/input_stage.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-plots: doc/plots/input_stage_layout.png
+# the loop gain, settling and supply rejection at tt, from one signoff sim of their benches; the model's
+# error, noise and THD plots join once signoff/buffer.toml has a [[bench]] named model
+plots: netlist layout doc/plots/input_stage_layout.png
+	@benches=$$(python3 analysis/plots.py benches) || exit 1; \
+	echo "signoff sim signoff/buffer.toml $$benches --corner tt -j 3 --out build/plots"; \
+	signoff sim signoff/buffer.toml $$benches --corner tt -j 3 --out build/plots || { echo "make plots: signoff sim failed, so no plot is drawn"; exit 1; }
+	python3 analysis/plots.py draw build/plots doc/plots
 
 doc/plots/input_stage_layout.png: layout/plot.py build/layout/input_stage.gds
 	$(PYTHON_EXE) layout/plot.py build/layout/input_stage.gds $@
