@@ -67,7 +67,7 @@ The open items, rows and parts that are not built yet, are listed in `signoff/pe
 |---|---|
 | `make` | netlists the xschem schematics into `build/netlist/` and runs the whole buffer at the typical corner, printing its follow error, glitch, recovery and supply currents |
 | `make layout` | draws the input stage with Magic into `build/layout/input_stage.gds` |
-| `make plots` | draws `doc/plots/input_stage_layout.png` from that GDS |
+| `make plots` | draws `doc/plots/input_stage_layout.png` from that GDS, runs the stability, settling and psrr benches once at tt (one `signoff sim` into `build/plots/`) and draws `loop_gain.png`, `settling.png` and `psrr.png` into `doc/plots/` from the curves that they write, with `analysis/plots.py`; once `signoff/buffer.toml` has a bench named model, the same call runs it too and the script adds `error.png`, `noise.png` and `thd.png` |
 | `make offset-budget` | prints the input-referred offset sigma by matched group at tt (schematic) |
 | `make test` | runs the bench and netlist tests in `tests/`, then `signoff run` on each configuration in `signoff/`: `buffer.toml` (the buffer, extracted input stage), `input_stage.toml` (the drawn input stage: DRC, LVS, extraction, its gm rows and layout fault) and `input_stage_schematic.toml` (the input stage's share rows and schematic fault) |
 
@@ -93,9 +93,9 @@ The project needs the `signoff` command, a tested sign-off tool installed on the
 | Folder | Contents |
 |---|---|
 | `cells/` | the four leaf cells as xschem schematics, and `buffer.spice`, the hand-written top level |
-| `benches/` | ngspice testbenches, one for each figure group of the limits and one for each block check |
+| `benches/` | ngspice testbenches, one for each figure group of the limits and one for each block check, and `psrr.sp`, the supply rejection, which no row judges |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `layout/` | `input_stage.tcl`, the Magic script that draws the input stage, and `plot.py`, which plots its GDS |
-| `analysis/` | `offset_budget.py`, the offset budget by matched group |
+| `analysis/` | `offset_budget.py`, the offset budget by matched group, and `plots.py`, which draws the plots of `make plots` from the benches' run folders |
 | `tests/` | tests of the benches' measurements on behavioural stand-ins (`tests/cases/`), netlist rules, and planted faults (`tests/faults/`) |
 | `doc/` | the design review table, the design notes and their plots (`doc/plots/`) |
