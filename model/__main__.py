@@ -12,8 +12,16 @@ from .measure import MeasureError, worst_difference
 from .raw import RawError
 
 
+# half the agreement limit: a level that has not settled this far is too short to be compared
+SETTLED_MV = 0.15
+
+
 def evaluate(results, vdd):
     figures, curves = {}, {}
+    residual = max(1e3 * result["moved"] for result in results.values() if "moved" in result)
+    if residual > SETTLED_MV:
+        raise MeasureError(f"a level moved {residual:.3g} mV in its last 20 us, so the staircase is too short")
+    figures["settling_residual_mv"] = residual
     noise = results[("noise", "low")]
     agreement = 0.0
 
