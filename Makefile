@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlist layout plots typical test clean offset-budget
+.PHONY: all netlist layout plots datasheet typical test clean offset-budget
 
 all: typical
 
@@ -26,8 +26,7 @@ build/layout/input_stage.gds: layout/input_stage.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# the loop gain, settling and supply rejection at tt, from one signoff sim of their benches; the model's
-# error, noise and THD plots join once signoff/buffer.toml has a [[bench]] named model
+# the datasheet's curves at tt, from one signoff sim of the benches that write them
 plots: netlist layout doc/plots/input_stage_layout.png
 	@benches=$$(python3 analysis/plots.py benches) || exit 1; \
 	echo "signoff sim signoff/buffer.toml $$benches --corner tt -j 3 --out build/plots"; \
@@ -58,3 +57,13 @@ test: netlist layout
 # input-referred offset by matched group, for the design notes
 offset-budget: netlist
 	python3 analysis/offset_budget.py
+
+# every bench at every corner, then the datasheet's table of characteristics from what they printed
+DATASHEET_BENCHES := follow error_sweep tracking stability settling supply startup model psrr
+datasheet: netlist layout
+	@mkdir -p build/datasheet
+	@set -o pipefail; for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/buffer.toml $(DATASHEET_BENCHES) --corner $$corner -j 3 --out build/datasheet/$$corner \
+	    | tee build/datasheet/$$corner.log || exit 1; \
+	done
+	python3 analysis/datasheet.py build/datasheet doc/datasheet_table.rst

@@ -1,16 +1,3 @@
-"""Draws the buffer's plots in doc/plots/ from the curves that its benches write into their run folders.
-
-    python3 analysis/plots.py benches          prints the benches that make plots simulates
-    python3 analysis/plots.py draw RUNS OUT    reads RUNS/spec/BENCH/tt/ and writes the PNGs into OUT
-
-make plots runs 'signoff sim signoff/buffer.toml BENCHES --corner tt --out build/plots' once, then 'draw'.
-stability, settling and psrr write their curves with wrdata and print their figures into run.log; they give
-loop_gain.png, settling.png and psrr.png. Once signoff/buffer.toml has a [[bench]] named model, 'benches'
-names it too, and 'draw' reads its model.npz for error.png, noise.png and thd.png; until then those three
-are not drawn, and the script says so. A file that is missing, empty or unreadable stops the script with
-exit 1 before any PNG is written. Every value drawn or written on a plot is read from a run: a figure that
-a bench printed as failed is shown as failed, and nothing is filled in.
-"""
 import re
 import sys
 import tomllib
@@ -25,8 +12,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "buffer.toml"
 CORNER = "tt"
-BENCHES = ["stability", "settling", "psrr"]
+BENCHES = ["stability", "settling", "psrr", "model"]
 MODEL = "model"
+USAGE = "usage: python3 analysis/plots.py benches | draw RUNS OUT"
 SIZE = (8, 5)
 DPI = 100
 
@@ -55,7 +43,7 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 class PlotError(Exception):
-    """A run folder lacks a file, or a file cannot be read as the bench writes it."""
+    pass
 
 
 def say(text):
@@ -70,7 +58,6 @@ def shown(path):
 # configuration
 
 def configured_benches():
-    """The benches that make plots simulates: the three with curves, and the model bench once it is configured."""
     if not CONFIG.is_file():
         raise PlotError(f"{shown(CONFIG)} is missing")
     with CONFIG.open("rb") as file:
@@ -78,7 +65,7 @@ def configured_benches():
     missing = [name for name in BENCHES if name not in names]
     if missing:
         raise PlotError(f"{shown(CONFIG)} has no [[bench]] named {', '.join(missing)}")
-    return BENCHES + [MODEL] * (MODEL in names)
+    return BENCHES
 
 
 # reading a run folder
@@ -91,7 +78,7 @@ def run_folder(runs, bench):
 
 
 def conditions(folder):
-    """The corner's supply and temperature as the run's deck (or a command's header) states them."""
+    # a deck's run.sp, or the header that a command bench includes
     for name in ("run.sp", "header.spice"):
         path = folder / name
         if path.is_file():
@@ -105,7 +92,6 @@ def conditions(folder):
 
 
 def netlists(folder):
-    """Which cells the run simulated from their schematics and which from an extraction, from its cells.spice."""
     path = folder / "cells.spice"
     if not path.is_file() or not path.stat().st_size:
         raise PlotError(f"{shown(path)} is missing or empty, so the source of the transistors cannot be stated")
@@ -122,7 +108,7 @@ def netlists(folder):
 
 
 def printed(folder):
-    """The figures that a deck printed, "name = number", in order; None for one printed as failed."""
+    # in order, with None for a figure printed as failed
     path = folder / "run.log"
     if not path.is_file() or not path.stat().st_size:
         raise PlotError(f"{shown(path)} is missing or empty")
@@ -138,7 +124,7 @@ def printed(folder):
 
 
 def curve(path, columns):
-    """A wrdata file with a header line: one column of the scale, then one of each vector."""
+    # wrdata with wr_singlescale and wr_vecnames: a header line, the scale, then one column a vector
     if not path.is_file():
         raise PlotError(f"{shown(path)} is missing: the bench did not write it")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
@@ -385,11 +371,8 @@ def finish(figure, axes, title, bench, folder):
 
 def draw(runs, out):
     runs, out = Path(runs), Path(out)
-    plots = dict(PLOTS)
-    if MODEL in configured_benches():
-        plots |= MODEL_PLOTS
-    else:
-        say(f"{shown(CONFIG)} has no [[bench]] named {MODEL}, so {', '.join(MODEL_PLOTS)} are not drawn")
+    configured_benches()
+    plots = PLOTS | MODEL_PLOTS
     say(f"generating {', '.join(shown(out / name) for name in plots)} from the runs in {shown(runs)}")
     # every figure is made before any file is written, so a failed read leaves the folder as it was
     made = []
@@ -413,7 +396,7 @@ def main(arguments):
         elif len(arguments) == 3 and arguments[0] == "draw":
             draw(*arguments[1:])
         else:
-            print(__doc__, file=sys.stderr)
+            print(USAGE, file=sys.stderr)
             return 2
     except PlotError as error:
         print(f"plots.py: error: {error}", file=sys.stderr)

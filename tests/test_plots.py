@@ -9,10 +9,10 @@ sys.path.insert(0, str(ROOT / "analysis"))
 import plots  # noqa: E402
 
 
-def test_benches_are_the_three_with_curves_until_the_model_bench_is_configured():
+def test_benches_are_those_with_curves_and_the_model():
     done = subprocess.run([sys.executable, "analysis/plots.py", "benches"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0
-    assert done.stdout.split()[:3] == ["stability", "settling", "psrr"]
+    assert done.stdout.split() == ["stability", "settling", "psrr", "model"]
 
 
 def test_draw_fails_and_writes_nothing_without_runs(tmp_path):
