@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks
-from .compose import (FrontEnd, Loop, OutputStage, distortion, dynamic_range, output_noise, sine_response,
-                      unity_gain_error)
+from .compose import (FrontEnd, Loop, OutputStage, distortion, dynamic_range, miller_pole, output_noise,
+                      sine_response, unity_gain_error)
 from .measure import MeasureError, worst_difference
 from .raw import RawError
 
@@ -40,10 +40,12 @@ def evaluate(results, vdd):
         curves[f"{name}_error_transistors_mv"] = 1e3 * transistors["error"]
         curves[f"{name}_error_model_mv"] = 1e3 * model
 
-        loop = Loop(front_end, output_stage, noise["cc"], vdd)
+        loop = Loop(front_end, results[("transfer", name)], vdd)
         figures[f"gm_{name}_us"] = 1e6 * abs(loop.gm)
-        figures[f"ro_{name}_gohm"] = 1e-9 * loop.ro
+        figures[f"ro_{name}_gohm"] = 1e-9 * output_stage.resistance(vdd)
         figures[f"loop_gain_{name}_200hz_db"] = 20 * np.log10(abs(loop(200.0)))
+        figures[f"transfer_pole_{name}_hz"] = loop.pole()
+        figures[f"miller_pole_{name}_hz"] = miller_pole(output_stage, noise["cc"], vdd)
 
         if name == "high":
             vin, vout = sine_response(vdd, front_end, output_stage, loop)

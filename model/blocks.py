@@ -15,7 +15,7 @@ TOP = Path(__file__).parent.parent / "cells" / "buffer.spice"
 
 RANGES = {
     "low": {"high": 0, "load": 1e6, "span": 0.10, "servo": 1e-6, "step": 0.5e-9, "settle": 200e-6, "hold": 100e-6},
-    "high": {"high": 1, "load": 5e3, "span": 0.15, "servo": 10e-6, "step": 5e-9, "settle": 200e-6, "hold": 100e-6},
+    "high": {"high": 1, "load": 5e3, "span": 0.15, "servo": 10e-6, "step": 5e-9, "settle": 300e-6, "hold": 150e-6},
 }
 LEVEL_STEP = 0.025
 POWER_UP = 400e-6
@@ -210,6 +210,17 @@ def buffer_noise(folder, _):
     return {"frequency": np.real(vectors["frequency"]), "output": np.abs(vectors["onoise_spectrum"])}
 
 
+def transfer_case(name):
+    setting = RANGES[name]
+    return f"transfer_{name}", "transfer.sp", params(high=setting["high"], rload=setting["load"]), None
+
+
+def transfer(folder, _):
+    operating_point(folder, ["supply_ua"])
+    vectors = read_raw(folder / "transfer.raw", ["frequency", "v(out)"])
+    return {"frequency": np.real(vectors["frequency"]), "impedance": vectors["v(out)"]}
+
+
 def cases(vdd):
     """Every block simulation, keyed as the model reads it, with the reader of its results."""
     table = {}
@@ -218,6 +229,7 @@ def cases(vdd):
         table[("open", name)] = (output_stage_case(vdd, name, False), output_stage)
         table[("loaded", name)] = (output_stage_case(vdd, name, True), output_stage)
         table[("buffer", name)] = (whole_buffer_case(vdd, name), whole_buffer)
+        table[("transfer", name)] = (transfer_case(name), transfer)
     table[("noise", "low")] = (noise_case("low"), noise)
     table[("buffer_noise", "low")] = (buffer_noise_case("low"), buffer_noise)
     return table

@@ -57,25 +57,47 @@ def unity_gain_error(vin, front_end, output_stage, iterations=4):
 
 
 class Loop:
-    """Loop gain L(f) = Gm Rt / (1 + j f / fd), with fd = 1 / (2 pi Ro Cc (1 + |A|)) and A = Rt / Ro."""
+    """L(f) = Gm Zt(f): Gm at mid-supply, and Zt the transfer from a current into GP and GN to OUT under the
+    load, measured with the loop open for small signals."""
 
-    def __init__(self, front_end, output_stage, cc, vdd):
-        level = vdd / 2
-        self.gm = float(front_end.gm(level))
-        self.rt = float(output_stage.transfer(level))
-        self.ro = float(output_stage.resistance(vdd))
-        self.cc = cc
-        self.gain = self.rt / self.ro
-        self.fd = 1 / (2 * np.pi * self.ro * cc * (1 + abs(self.gain)))
+    def __init__(self, front_end, transfer, vdd):
+        self.gm = float(front_end.gm(vdd / 2))
+        self.frequency = transfer["frequency"]
+        impedance = transfer["impedance"]
+        self.magnitude = np.log(np.abs(impedance))
+        self.phase = np.unwrap(np.angle(impedance))
+
+    def transfer(self, frequency):
+        frequency = np.asarray(frequency, dtype=float)
+        if np.any(frequency > self.frequency[-1]):
+            raise MeasureError(f"the output transfer stops at {self.frequency[-1]:.3g} Hz")
+        position = np.log(np.clip(frequency, self.frequency[0], None))
+        grid = np.log(self.frequency)
+        return np.exp(np.interp(position, grid, self.magnitude) + 1j * np.interp(position, grid, self.phase))
 
     def __call__(self, frequency):
-        return self.gm * self.rt / (1 + 1j * np.asarray(frequency) / self.fd)
+        return self.gm * self.transfer(frequency)
+
+    def pole(self):
+        """Where |Zt| has fallen by 3 dB from its low-frequency value."""
+        falling = self.magnitude < self.magnitude[0] - np.log(np.sqrt(2))
+        if not falling.any():
+            raise MeasureError("the output transfer never falls by 3 dB")
+        return float(self.frequency[np.argmax(falling)])
 
     def drive(self, vout, frequency):
-        """Current into GP and GN that the output's motion alone needs: Vout (j f / fd) / Rt."""
+        """Current into GP and GN that the output's motion alone needs: Vout (1 / Zt(f) - 1 / Zt(0))."""
         spectrum = np.fft.rfft(vout)
         bins = np.fft.rfftfreq(len(vout), 1 / (frequency * len(vout)))
-        return np.fft.irfft(spectrum * 1j * bins / self.fd / self.rt, len(vout))
+        admittance = 1 / self.transfer(bins) - 1 / self.transfer(self.frequency[0])
+        return np.fft.irfft(spectrum * admittance, len(vout))
+
+
+def miller_pole(output_stage, cc, vdd):
+    """The one-pole estimate fd = 1 / (2 pi Ro Cc (1 + |A|)), with A = Rt / Ro at mid-supply."""
+    ro = output_stage.resistance(vdd)
+    gain = output_stage.transfer(vdd / 2) / ro
+    return 1 / (2 * np.pi * ro * cc * (1 + abs(gain)))
 
 
 def sine_response(vdd, front_end, output_stage, loop, iterations=6):

@@ -11,8 +11,8 @@ rsource signal inp 10k
 xdut vdd 0 inp inn out range gp gn buffer_probe
 
 * INN follows OUT at DC, which sets the operating point, and is held for every frequency noise sees
-lloop out inn 1meg
-chold inn 0 1meg
+lloop out inn 1g
+chold inn 0 1g
 
 .control
 op
