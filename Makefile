@@ -58,12 +58,15 @@ test: netlist layout
 offset-budget: netlist
 	python3 analysis/offset_budget.py
 
-# every bench at every corner, then the datasheet's table of characteristics from what they printed
+# the datasheet's benches at every corner without mismatch, then its table of characteristics from what they
+# printed; signoff sim also judges rows outside the corners they bind (supply_low at ff_hot), so its exit
+# status is no gate here, and datasheet.py fails instead on any figure that a corner did not print
 DATASHEET_BENCHES := follow error_sweep tracking stability settling supply startup model psrr
 datasheet: netlist layout
 	@mkdir -p build/datasheet
-	@set -o pipefail; for corner in tt ss_cold ff_hot; do \
-	  signoff sim signoff/buffer.toml $(DATASHEET_BENCHES) --corner $$corner -j 3 --out build/datasheet/$$corner \
-	    | tee build/datasheet/$$corner.log || exit 1; \
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/buffer.toml $(DATASHEET_BENCHES) --corner $$corner --samples 0 -j 3 \
+	    --out build/datasheet/$$corner > build/datasheet/$$corner.log 2>&1; \
+	  echo "signoff sim at $$corner exited with $$?, see build/datasheet/$$corner.log"; \
 	done
 	python3 analysis/datasheet.py build/datasheet doc/datasheet_table.rst

@@ -1,0 +1,106 @@
+import re
+import sys
+from pathlib import Path
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+SUMMARY = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURE = re.compile(r"(\w+)=(\S+?)(?:,|$)")
+
+# parameter, condition, bench.figure, unit, source, which value of a corner's cases counts
+ROWS = [
+    ("Supply current", "low range, INP at mid-supply", "supply.idd_low_ua", "uA", "extracted", "max"),
+    ("Supply current", "high range, INP at mid-supply", "supply.idd_high_ua", "uA", "extracted", "max"),
+    ("Output quiescent current", "low range", "supply.iq_low_na", "nA", "extracted", "max"),
+    ("Output quiescent current", "high range", "supply.iq_high_ua", "uA", "extracted", "max"),
+    ("Follow error", "1 Vpp, 100 Hz, both ranges", "follow.error_mv", "mV", "extracted", "max"),
+    ("Error change, 100 mV to VDD-100 mV", "low range, 1 MOhm", "error_sweep.error_pp_mv", "mV", "extracted", "max"),
+    ("Error change, 150 mV to VDD-150 mV", "high range, 5 kOhm, ramp", "tracking.error_mv", "mV", "extracted", "max"),
+    ("Error change, static", "low range, 1 MOhm", "model.error_span_low_mv", "mV", "extracted", "max"),
+    ("Error change, static", "high range, 5 kOhm", "model.error_span_high_mv", "mV", "extracted", "max"),
+    ("Model against transistors", "every input level, both ranges", "model.agreement_mv", "mV", "model", "max"),
+    ("THD", "1 Vpp, 200 Hz, 5 kOhm, high range", "model.thd_db", "dB", "model", "max"),
+    ("Dynamic range", "1.2 Vpp against noise, 10 Hz to 1 kHz, low range", "model.dynamic_range_db", "dB", "model", "min"),
+    ("Dynamic range", "the same from the whole buffer's .noise", "model.dynamic_range_transistors_db", "dB", "extracted", "min"),
+    ("Transconductance Gm", "mid-supply, low range", "model.gm_low_us", "uS", "extracted", "min"),
+    ("Transconductance Gm", "mid-supply, high range", "model.gm_high_us", "uS", "extracted", "min"),
+    ("Loop gain at 200 Hz", "mid-supply, high range, 5 kOhm", "model.loop_gain_high_200hz_db", "dB", "model", "min"),
+    ("Unity-gain frequency", "both ranges and three input levels, the low range lowest", "stability.fu_khz", "kHz", "extracted", "min"),
+    ("Phase margin", "low range, 1 MOhm and 10 pF, three input levels", "stability.pm_low_deg", "deg", "extracted", "min"),
+    ("Phase margin", "high range, 5 kOhm and 10 pF, three input levels", "stability.pm_high_deg", "deg", "extracted", "min"),
+    ("Settling to 1%", "1 V step, high range, 5 kOhm and 10 pF", "settling.settle_high_us", "us", "extracted", "max"),
+    ("Settling to 1%", "100 mV step, low range, 1 MOhm and 10 pF", "settling.settle_low_us", "us", "extracted", "max"),
+    ("Start-up", "after the supply reaches 90%, 10 us and 1 ms ramps, both ranges", "startup.start_us", "us", "extracted", "max"),
+    ("RANGE glitch", "RANGE changed at a sine peak, 1 kOhm and 1 ns edge", "follow.glitch_mv", "mV", "extracted", "max"),
+    ("RANGE recovery", "back within 5 mV", "follow.recovery_us", "us", "extracted", "max"),
+    ("Supply rejection", "100 Hz, low range", "psrr.psrr_low_100hz_db", "dB", "extracted", "min"),
+    ("Supply rejection", "10 kHz, low range", "psrr.psrr_low_10khz_db", "dB", "extracted", "min"),
+    ("Supply rejection", "100 Hz, high range", "psrr.psrr_high_100hz_db", "dB", "extracted", "min"),
+    ("Supply rejection", "10 kHz, high range", "psrr.psrr_high_10khz_db", "dB", "extracted", "min"),
+]
+
+
+def read_summaries(folder):
+    """Figures from the summary lines that signoff sim printed, one file for each corner."""
+    figures = {}
+    for corner in CORNERS:
+        path = Path(folder) / f"{corner}.log"
+        if not path.is_file():
+            sys.exit(f"datasheet.py: {path} is missing; make datasheet writes it")
+        for line in path.read_text().splitlines():
+            match = SUMMARY.match(line)
+            if not match or match[2] != corner:
+                continue
+            for name, value in FIGURE.findall(match[3]):
+                low, _, high = value.partition("..")
+                try:
+                    figures[(f"{match[1]}.{name}", corner)] = (float(low), float(high or low))
+                except ValueError:
+                    sys.exit(f"datasheet.py: {path}: {match[1]}.{name} printed '{value}', not a number")
+    return figures
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def table(figures):
+    lines = [
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 22 34 8 8 8 7 13",
+        "",
+        "   * - Parameter",
+        "     - Conditions",
+        "     - Min",
+        "     - Typ",
+        "     - Max",
+        "     - Unit",
+        "     - Source",
+    ]
+    for parameter, condition, figure, unit, source, worst in ROWS:
+        values = {}
+        for corner in CORNERS:
+            if (figure, corner) not in figures:
+                sys.exit(f"datasheet.py: no figure {figure} at {corner}")
+            low, high = figures[(figure, corner)]
+            values[corner] = high if worst == "max" else low
+        every = [value for (name, _), pair in figures.items() if name == figure for value in pair]
+        lines += [
+            f"   * - {parameter}",
+            f"     - {condition}",
+            f"     - {number(min(every))}",
+            f"     - {number(values['tt'])}",
+            f"     - {number(max(every))}",
+            f"     - {unit}",
+            f"     - {source}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 analysis/datasheet.py RUNS TABLE")
+    text = (".. generated by analysis/datasheet.py (make datasheet) from signoff sim of the buffer's benches at tt,\n"
+            "   ss_cold and ff_hot; do not edit by hand\n\n" + table(read_summaries(sys.argv[1])))
+    Path(sys.argv[2]).write_text(text)
+    print(f"datasheet.py: generated {sys.argv[2]} from the runs in {sys.argv[1]}")
