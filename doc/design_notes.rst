@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Figures that name a bench come from ``signoff sim signoff/buffer.toml BENCH --corner C`` at the corner given, the benches and netlists that ``signoff run signoff/buffer.toml`` judges: the input stage is simulated from its extracted layout (capacitance only), and the reference, summing and output stages from their schematic netlists. Figures marked *schematic* come from runs with the input stage's schematic, either from ``signoff/input_stage_schematic.toml`` or from the first landing, before the input stage was drawn. Figures in the design failures come from hand runs of the block decks or of scratch copies of a bench at the corner given, outside CI. No error model is built yet. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
+Figures that name a bench come from ``signoff sim signoff/buffer.toml BENCH --corner C`` at the corner given, the benches and netlists that ``signoff run signoff/buffer.toml`` judges: the input stage is simulated from its extracted layout (capacitance only), and the reference, summing and output stages from their schematic netlists. Figures marked *schematic* come from runs with the input stage's schematic, either from ``signoff/input_stage_schematic.toml`` or from the first landing, before the input stage was drawn. Figures in the design failures come from hand runs of the block decks or of scratch copies of a bench at the corner given, outside CI. Figures marked *model* come from the error-and-noise model, the command bench ``model``. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
 
 Operating point
 ---------------
@@ -41,7 +41,7 @@ The stability bench breaks the loop where OUT meets INN and combines a voltage a
      - 554, 280, 468
      - 78.7, 80.6, 69.3
 
-A list of every pole with its frequency is not available yet. ngspice's pole-zero analysis of the whole open loop (the loop closed for DC by a 1 GH inductor and opened for AC by a 1 F capacitor) returned 585 real poles on the positive axis, which is a numerical failure and not the circuit, so it is not used. The list stands in the pending list.
+The loop gain and phase of these six cases at tt are drawn in ``doc/plots/loop_gain.png`` (``make plots``), with each case's unity-gain frequency and margin. The plot stands in for a list of poles. ngspice's pole-zero analysis of the whole open loop (the loop closed for DC by a 1 GH inductor and opened for AC by a 1 F capacitor) returned 585 real poles on the positive axis, which is a numerical failure and not the circuit, so no list of poles is given. Above the unity-gain frequency the phase falls by the follower node and the output pole together, which the plot shows between 100 kHz and 2 MHz.
 
 Crossings of the ranges
 -----------------------
@@ -183,6 +183,115 @@ Layout of the input stage
 .. image:: plots/input_stage_layout.png
    :width: 60%
 
+Error-and-noise model
+---------------------
+
+The model (``model/``, run by signoff as the command bench ``model``) rebuilds the unity-gain error from three block simulations at the corner that signoff gives, each a deck of ``model/decks/`` run on the same netlists as the benches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - What it gives
+   * - Front end (``front_end.sp``)
+     - The input, summing and output stages at unity gain with no load. The input steps over 100 mV to VDD-100 mV in 25 mV levels; at each level a current of 0.5 nA (low range) or 5 nA (high range) is stepped into GP and GN, half each. The error at zero current is the offset, and the input step that cancels the current is the transconductance Gm.
+   * - Output stage (``output_stage.sp``)
+     - The summing and output stages, with both inputs tied to the output's level so that the input stage feeds the folding nodes as in the loop, driven by a current into GP and GN. An ideal transconductor from OUT sets that current so OUT sits on each level, first open and then under the range's load. The difference is I_needed(Vout, load), the load's share of the drive. Its slope under the load is the output transfer Rt, and the gate's move per ampere between the two is the output resistance Ro at GP and GN.
+   * - Noise (``noise.sp``)
+     - The front end's input noise at mid-supply in the low range, with INN held to OUT for DC through 1 GH and held at its operating point for AC by 1 GF, so the loop is open for noise. The operating point also gives Cc, the two MIM capacitors read from ngspice.
+   * - Output transfer (``transfer.sp``)
+     - The same open loop under the range's load, with an AC current into GP and GN: Zt(f), the transfer from that current to OUT, from 10 mHz to 1 MHz.
+
+The model then composes:
+
+* the error, e(Vin) = offset(Vin) + I_needed(Vout, load) / Gm(Vin) with Vout = Vin - e, solved by repeated substitution;
+* the loop gain L(f) = Gm Zt(f), with Gm at mid-supply;
+* THD from one period of a 1 Vpp, 200 Hz sine about mid-supply in the high range, where the drive current is I_needed(Vout) plus the part that the output's motion needs through the loop's dynamics, Vout (1 / Zt(f) - 1 / Zt(0)), taken by FFT, and the first ten harmonics of Vout give the THD;
+* the output noise, the front end's input noise times abs(L / (1 + L)), integrated from 10 Hz to 1 kHz and set against a 1.2 Vpp sine's rms.
+
+The one-pole form of the loop, Zt = Rt / (1 + j f / fd) with fd = 1 / (2 pi Ro Cc (1 + abs(A))) and A = Rt / Ro, is printed as miller_pole beside the measured pole of Zt (transfer_pole). It holds in the low range (1.3 Hz against 1.7 Hz at tt) but not in the high range (157 Hz against 112 Hz), where the output stage's own gain into 5 kOhm is below 2 and the gate capacitance of the 19 parts is not small beside Cc (1 + A). The model therefore takes Zt as measured, and Ro and Cc serve only to check it. Gm Zt at 200 Hz agrees with the stability bench's loop gain within 0.1 dB in both ranges at tt (42.6 and 57.5 dB).
+
+Two whole-buffer runs stand beside it: the same staircase into the buffer at unity gain under its load (``buffer.sp``: 1 MOhm over 100 mV to VDD-100 mV, 5 kOhm over 150 mV to VDD-150 mV), and the output noise of the whole buffer with 1 MOhm (``buffer_noise.sp``). agreement_mv is the largest difference between the model's error and the transistors' at every level of both ranges. The bench also prints the transistors' own error span in each range, so the agreement can be read against the size of the error (``python3 -m model --evaluate FOLDER --vdd V`` repeats the composition on a kept run folder).
+
+.. list-table:: Model figures (model bench from ``make datasheet``, extracted input stage)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - thd_db (model)
+     - -88.1
+     - -84.4
+     - -89.5
+   * - dynamic_range_db (model)
+     - 87.5
+     - 87.3
+     - 87.5
+   * - agreement_mv (model against transistors)
+     - 0.027
+     - 0.031
+     - 0.043
+   * - transistors' error span, low range (mV)
+     - 0.049
+     - 0.056
+     - 0.058
+   * - transistors' error span, high range (mV)
+     - 0.117
+     - 0.106
+     - 0.154
+   * - Gm at mid-supply, low and high range (uS)
+     - 0.99, 15.9
+     - 0.82, 14.1
+     - 1.14, 18.3
+   * - loop gain at 200 Hz, low and high range (dB)
+     - 42.6, 57.5
+     - 39.7, 54.2
+     - 45.3, 60.1
+   * - settling_residual_mv
+     - 0.019
+     - 0.041
+     - 0.068
+
+The static error is a few tens of microvolts, so the agreement of 0.03 to 0.04 mV is a third of the error itself or less. The staircase's remaining settling, the largest move of any level in its last 20 us (settling_residual_mv, which fails the bench above 0.15 mV), and ngspice's time-step error are the same order. The model reads Gm at 25 mV steps of the input and the error at the same steps, so a feature narrower than a step would be missed by both alike. THD is set by the dynamic part of the error: at 200 Hz the loop gain in the high range is 54 to 60 dB, so about 0.5 mV of the 0.5 V amplitude is error, in quadrature, and the 5% variation of Gm across the sine turns it into harmonics near -85 to -90 dB. The low range's noise is flicker noise of the folding sinks (11.5 uV of the 17.9 uV in the band, ngspice's noise contributions at tt), then the PMOS mirror (4.0 uV) and the folding cascodes. ``doc/plots/error.png``, ``doc/plots/noise.png`` and ``doc/plots/thd.png`` draw the model against the transistors at tt.
+
+The model's circuit fault, ``tests/faults/folding_mirror_at_minimum_length.patch``, draws the folding mirror's diode and both sinks at minimum length with the same 1:4 ratio (0.42/0.15 and 1.68/0.15 um in place of 3/8 and 12/8 um). The bias holds, but the sinks' flicker noise rises. A run outside CI, the model command on the faulted netlist at each corner, gave:
+
+.. list-table:: Model and transistors with the folding mirror at minimum length (run outside CI)
+   :header-rows: 1
+
+   * - Corner
+     - dynamic_range_db, model
+     - the same from the whole buffer's .noise
+     - healthy model
+     - agreement_mv
+     - error span, low and high range (mV)
+     - thd_db
+   * - tt
+     - 68.64
+     - 68.64
+     - 87.51
+     - 0.022
+     - 0.145, 0.265
+     - -80.7
+   * - ss_cold
+     - 61.62
+     - 61.62
+     - 87.33
+     - 0.105
+     - 0.649, 0.673
+     - -71.9
+   * - ff_hot
+     - 71.88
+     - 71.88
+     - 87.47
+     - 0.021
+     - 0.098, 0.137
+     - -87.5
+
+The noise in the band is 6 to 19 times the healthy one, and the model's dynamic range follows the whole buffer's within 0.001 dB. The short sinks also lower the output resistance at GP and GN, five times at ss_cold in the low range (1.38 to 0.27 GOhm), so there the static error spans 0.65 mV in the low range, twelve times the healthy 0.056 mV, and the model follows it within 0.105 mV. The faults check of ``signoff run signoff/buffer.toml`` reruns dynamic_range_low with the patch and must see it fail.
+
 Design failures
 ---------------
 
@@ -238,6 +347,24 @@ Share rows on an extracted netlist
 
 Drawing the input stage
    The DRC and LVS runs of the analog configuration, while the script was written, found these. The kit's generator draws a finger about an origin other than its channel centre, so the script measures the channel's box in each generated cell and places the cell by it. Vias whose centres fell on an odd 5 nm step had edges off the manufacturing grid and were lost, so every via centre is rounded to 10 nm. The via1 enclosure, the metal1 spacing where a dummy's strap meets its neighbour's strip, the offset of the nfet generator's gate contact, and the distance from each device to a tap for latch-up each needed the geometry typed at the head of the script. The area is 11764 um2, most of it the steering device's 250 fingers and the two pairs.
+
+Block sweeps by DC analysis
+   The model's block benches were first DC sweeps, with the loop balanced by an ideal servo. Every point needed ngspice's dynamic gmin stepping (about 900 iterations a point, 1.5 s), and some points of the servo version settled on wrong solutions with tens of microamps in the holding source. The reference alone needs gmin stepping at each point of a DC sweep. The benches became transients that step the input in levels and read the end of each level; one range's front end takes about 20 s.
+
+Settling of the staircase
+   With 60 us levels the error still moved by up to 100 uV at the end of a level, and the front end's high-range offsets came out 0.1 mV off. A long step showed a tail of several hundred microseconds. Each level now holds 200 us and each current step 100 us in both ranges, and the model records how far each value moved in its last 20 us.
+
+One-pole loop in the high range
+   The loop gain was first built as Gm Rt / (1 + j f / fd) from Ro, Rt and Cc alone. At 200 Hz in the high range this gave 62.0 dB against the stability bench's 57.5 dB at tt, because the pole came out at 157 Hz against a measured 112 Hz. The output transfer is now measured by an AC run with the loop opened for small signals, and Gm Zt matches the bench within 0.1 dB. The same open loop, held by 1 MH and 1 MF, still closed below 0.3 Hz in the low range, so the hold is now 1 GH and 1 GF.
+
+Output resistance at mid-supply
+   Ro was first taken as the gate's move over the drive's move between open and loaded at mid-supply, where the load draws no current, so it came out as 0.75 MOhm in one range and negative in the other. It is now fitted over every level at least 0.2 V from mid-supply.
+
+The model's first noise figure
+   The first noise deck read the closed loop's own output noise, so the model and the transistors agreed by construction. The front end's input noise now comes from the loop opened for small signals, and the transistors' figure from a separate run of the whole buffer under its load.
+
+Noise faults that broke the bias
+   Shortening only the folding sinks, with their diode kept at 8 um, changed the mirror ratio so far that the supply current went to 0.38 or 2.4 uA and the output railed, so the noise figure meant nothing. A fault that leaves the bias intact must scale the diode with the sinks. Shorter lengths of 2, 1 and 0.5 um lowered the dynamic range at tt only to 78.0, 73.8 and 71.9 dB; 0.15 um fails it at every corner. A wired-off output cascode (the gate of MK2 on VSS) moved THD by 4 dB and the dynamic range by 0.1 dB.
 
 Testbench faults
 ----------------

@@ -18,7 +18,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Low-range phase margin with 10 pF and 1 MOhm at ff_hot, MIM capacitance low. The output pole left out the output gates' capacitance and each other pole was allowed at 5 times the unity-gain frequency, so 3 pF gave 41 to 53 degrees.
      - serious
      - Two 35 um square MIM capacitors (2.47 pF each) from OUT to GP and GN, the output pole computed with the gate capacitance.
-     - stability bench, rows phase_margin_low (worst 62.0 deg, ff_hot, INP at mid-supply) and phase_margin_high (worst 69.3 deg, ff_hot). The list of poles is not extracted yet (see the design notes).
+     - stability bench, rows phase_margin_low (worst 62.0 deg, ff_hot, INP at mid-supply) and phase_margin_high (worst 69.3 deg, ff_hot). The loop gain and phase of all six cases are plotted in ``doc/plots/loop_gain.png`` in place of a list of poles, which ngspice's pole-zero analysis could not give (see the design notes).
    * - DR2
      - Error sweep above about 1.15 V. A steering gate at a fixed VDD-0.55 V passed about 1e-5 of the tail, so pair 2 never took over.
      - serious
@@ -43,7 +43,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Model agreement at 150 mV from either rail in the high range. The model had no front-end gain and ran the output stage without its class-AB control.
      - serious
      - The front-end bench is to record offset, Gm and output resistance with the output stage attached, and the output stage is to run with its floating pair and stacks.
-     - Not built yet: the model and its rows stand in the pending list.
+     - model bench: model_agreement 0.027, 0.031 and 0.043 mV at tt, ss_cold and ff_hot against the transistors' error span of up to 0.154 mV (high range, ff_hot); thd_high -89.5 to -84.4 dB (model).
    * - DR7
      - Supply current at typical. The table left out the reference's output legs, counted the tail twice, and took the output quiescent current as exact.
      - serious

@@ -21,7 +21,7 @@ The input stage carries the constant-gm technique: two pfet_01v8_lvt pairs share
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C` on each bench of the buffer at tt, ss_cold and ff_hot: the same benches and netlists that `signoff run signoff/buffer.toml` judges. The input stage is simulated from its extracted layout (capacitance only), the other three leaves from their schematic netlists, with estimated wire loads at the top level. Every bench drives RANGE through 1 kOhm with a 1 ns edge. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.95 V, 70 C, passives low). Where a bench prints several values at a corner, the worst is given. The Source column says whether the input stage was extracted or on its schematic.
+Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C` on each bench of the buffer at tt, ss_cold and ff_hot: the same benches and netlists that `signoff run signoff/buffer.toml` judges. The input stage is simulated from its extracted layout (capacitance only), the other three leaves from their schematic netlists, with estimated wire loads at the top level. Every bench drives RANGE through 1 kOhm with a 1 ns edge. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.95 V, 70 C, passives low). Where a bench prints several values at a corner, the worst is given. The Source column says whether the input stage was extracted or on its schematic, or whether the figure comes from the error-and-noise model (the command bench `model`, built from block simulations of the same netlists). The [datasheet](doc/datasheet.rst) gives minimum, typical and maximum over the corners for these and further figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
@@ -34,9 +34,9 @@ Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C`
 | settling_high: 1 V step to 1% | at most 10 us | 5.14 | 6.98 | 3.94 | extracted | met |
 | supply_low: low-range supply current | at most 0.8 uA | 0.598 | not run | not run | extracted | met |
 | startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 66.2 | 93.7 | 51.9 | extracted | met |
-| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | | | | | pending: model not built |
-| dynamic_range_low: 1.2 Vpp against .noise | at least 72 dB | | | | | pending: model not built |
-| model_agreement: model against transistors | at most 0.3 mV | | | | | pending: model not built |
+| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | -88.1 | -84.4 | -89.5 | model | met |
+| dynamic_range_low: 1.2 Vpp against .noise | at least 72 dB | 87.5 | 87.3 | 87.5 | model | met |
+| model_agreement: model against transistors | at most 0.3 mV | 0.027 | 0.031 | 0.043 | model | met |
 | offset_sigma (stretch): 20 mismatch samples, mid-supply | at most 2 mV | 0.86 | not run | not run | extracted | met |
 | settling_low (stretch): 100 mV step to 1% | at most 60 us | 18.4 | 29.1 | 18.1 | extracted | met |
 | offset_high_sigma (stretch, project): 20 samples, VDD-150 mV | at most 2 mV | 1.32 | not run | not run | extracted | met |
@@ -53,6 +53,12 @@ Before the input stage was sized for matching (schematic, first landing, tt, 20 
 
 A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 kOhm and a 1 ns edge, gives a glitch of 21 to 25 mV, which recovers to within 5 mV in 20 to 34 us (follow bench, every corner). The 19 parts of the output devices and of the class-AB stacks join about 20 to 35 us after RANGE rises, once the reference has moved its bias, and are parked only after their join has opened when RANGE falls. The glitch is still above the 20 mV that the plan aims at, and is kept as a stretch row of the project's own configuration with three recorded attempts in the design notes.
 
+### Error-and-noise model
+
+The model bench composes the unity-gain error from the front end's offset and Gm and from the drive current that the output stage needs under the load, and compares it with the whole buffer at every input level of both ranges. The static error is below 0.16 mV at every corner, and the model follows it within 0.05 mV. THD (-84 to -90 dB) comes from the dynamic error over the loop gain at 200 Hz, and the dynamic range (87.3 to 87.5 dB) from the folding sinks' flicker noise. The planted fault for the model draws the folding mirror at minimum length and lowers the dynamic range to 61.6 to 71.9 dB, which the model follows within 0.03 dB. How the model is built is described in `doc/design_notes.rst`.
+
+![Error against input level](doc/plots/error.png)
+
 ### Input stage layout
 
 `layout/input_stage.tcl` draws the input stage in Magic from the kit's device generators (`make layout`). `signoff run signoff/input_stage.toml` (kind analog, three corners) reports no DRC violation, an LVS match of 14 devices and 8 ports, 1633 fF of extracted wiring capacitance, an area of 11764 um2 and input_gm_min and input_gm_max met at every corner, and catches the planted layout fault (a follower drawn without its deep n-well). The plot below is made by `layout/plot.py` (`make plots`).
@@ -67,11 +73,12 @@ The open items, rows and parts that are not built yet, are listed in `signoff/pe
 |---|---|
 | `make` | netlists the xschem schematics into `build/netlist/` and runs the whole buffer at the typical corner, printing its follow error, glitch, recovery and supply currents |
 | `make layout` | draws the input stage with Magic into `build/layout/input_stage.gds` |
-| `make plots` | draws `doc/plots/input_stage_layout.png` from that GDS, runs the stability, settling and psrr benches once at tt (one `signoff sim` into `build/plots/`) and draws `loop_gain.png`, `settling.png` and `psrr.png` into `doc/plots/` from the curves that they write, with `analysis/plots.py`; once `signoff/buffer.toml` has a bench named model, the same call runs it too and the script adds `error.png`, `noise.png` and `thd.png` |
+| `make plots` | draws `doc/plots/input_stage_layout.png` from that GDS, runs the stability, settling, psrr and model benches once at tt (one `signoff sim` into `build/plots/`) and draws `loop_gain.png`, `settling.png`, `psrr.png`, `error.png`, `noise.png` and `thd.png` into `doc/plots/` with `analysis/plots.py` |
+| `make datasheet` | runs the benches that the datasheet quotes at tt, ss_cold and ff_hot (`signoff sim`, into `build/datasheet/`) and writes its table of characteristics, `doc/datasheet_table.rst`, with `analysis/datasheet.py` |
 | `make offset-budget` | prints the input-referred offset sigma by matched group at tt (schematic) |
 | `make test` | runs the bench and netlist tests in `tests/`, then `signoff run` on each configuration in `signoff/`: `buffer.toml` (the buffer, extracted input stage), `input_stage.toml` (the drawn input stage: DRC, LVS, extraction, its gm rows and layout fault) and `input_stage_schematic.toml` (the input stage's share rows and schematic fault) |
 
-CI runs `.ci/run`, which installs what is missing, builds from source and calls `make test`.
+CI runs `.ci/run`, which installs what is missing (the Python packages pinned in `requirements.txt` among them), builds from source and calls `make test`.
 
 ## Pins
 
@@ -96,6 +103,7 @@ The project needs the `signoff` command, a tested sign-off tool installed on the
 | `benches/` | ngspice testbenches, one for each figure group of the limits and one for each block check, and `psrr.sp`, the supply rejection, which no row judges |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `layout/` | `input_stage.tcl`, the Magic script that draws the input stage, and `plot.py`, which plots its GDS |
-| `analysis/` | `offset_budget.py`, the offset budget by matched group, and `plots.py`, which draws the plots of `make plots` from the benches' run folders |
-| `tests/` | tests of the benches' measurements on behavioural stand-ins (`tests/cases/`), netlist rules, and planted faults (`tests/faults/`) |
-| `doc/` | the design review table, the design notes and their plots (`doc/plots/`) |
+| `model/` | the error-and-noise model in Python (numpy, scipy, spicelib), run by signoff as `python3 -m model`, and its block decks (`model/decks/`) |
+| `analysis/` | `offset_budget.py`, the offset budget by matched group, `plots.py`, which draws the plots of `make plots` from the benches' run folders, and `datasheet.py`, which writes the datasheet's table |
+| `tests/` | tests of the benches' measurements on behavioural stand-ins (`tests/cases/`), of the model's measurements on synthetic signals and broken raw files, of the plot script, netlist rules, and planted faults (`tests/faults/`) |
+| `doc/` | the datasheet, the design review table, the design notes and the plots (`doc/plots/`) |
