@@ -199,26 +199,25 @@ def noise(folder, _):
             "cc": printed["cc_pf"] * 1e-12}
 
 
-def buffer_noise_case(name):
+def loaded_case(stem, name):
     setting = RANGES[name]
-    return f"buffer_noise_{name}", "buffer_noise.sp", params(high=setting["high"], rload=setting["load"]), None
+    return f"{stem}_{name}", f"{stem}.sp", params(high=setting["high"], rload=setting["load"]), None
+
+
+def spectrum(folder, stem, vector):
+    operating_point(folder, ["supply_ua"])
+    vectors = read_raw(folder / f"{stem}.raw", ["frequency", vector])
+    return np.real(vectors["frequency"]), vectors[vector]
 
 
 def buffer_noise(folder, _):
-    operating_point(folder, ["supply_ua"])
-    vectors = read_raw(folder / "buffer_noise.raw", ["frequency", "onoise_spectrum"])
-    return {"frequency": np.real(vectors["frequency"]), "output": np.abs(vectors["onoise_spectrum"])}
-
-
-def transfer_case(name):
-    setting = RANGES[name]
-    return f"transfer_{name}", "transfer.sp", params(high=setting["high"], rload=setting["load"]), None
+    frequency, output = spectrum(folder, "buffer_noise", "onoise_spectrum")
+    return {"frequency": frequency, "output": np.abs(output)}
 
 
 def transfer(folder, _):
-    operating_point(folder, ["supply_ua"])
-    vectors = read_raw(folder / "transfer.raw", ["frequency", "v(out)"])
-    return {"frequency": np.real(vectors["frequency"]), "impedance": vectors["v(out)"]}
+    frequency, impedance = spectrum(folder, "transfer", "v(out)")
+    return {"frequency": frequency, "impedance": impedance}
 
 
 def cases(vdd):
@@ -229,9 +228,9 @@ def cases(vdd):
         table[("open", name)] = (output_stage_case(vdd, name, False), output_stage)
         table[("loaded", name)] = (output_stage_case(vdd, name, True), output_stage)
         table[("buffer", name)] = (whole_buffer_case(vdd, name), whole_buffer)
-        table[("transfer", name)] = (transfer_case(name), transfer)
+        table[("transfer", name)] = (loaded_case("transfer", name), transfer)
     table[("noise", "low")] = (noise_case("low"), noise)
-    table[("buffer_noise", "low")] = (buffer_noise_case("low"), buffer_noise)
+    table[("buffer_noise", "low")] = (loaded_case("buffer_noise", "low"), buffer_noise)
     return table
 
 
