@@ -25,9 +25,9 @@ def evaluate(results, vdd):
     noise = results[("noise", "low")]
     agreement = 0.0
 
-    for name, setting in blocks.RANGES.items():
+    for name in blocks.RANGES:
         front_end = FrontEnd(results[("front_end", name)])
-        output_stage = OutputStage(results[("open", name)], results[("loaded", name)], setting["load"])
+        output_stage = OutputStage(results[("open", name)], results[("loaded", name)])
         transistors = results[("buffer", name)]
         model = unity_gain_error(transistors["level"], front_end, output_stage)
         difference, where = worst_difference(transistors["level"], model, transistors["error"])

@@ -21,6 +21,8 @@ LEVEL_STEP = 0.025
 POWER_UP = 400e-6
 EDGE = 1e-6
 LOOKBACK = 20e-6
+# a running reference draws 0.46 uA or more in the low range; a dead one draws leakage
+SUPPLY_FLOOR_UA = 0.1
 
 
 class SimulationError(RuntimeError):
@@ -96,10 +98,10 @@ def settled(vectors, ends, name):
     return last, np.abs(last - sample(vectors, ends - EDGE - LOOKBACK, name))
 
 
-def alive(vectors, folder, floor_ua=0.1):
+def alive(vectors, folder):
     """The self-biased reference must be running at every point that is used."""
     supply = -1e6 * vectors["i(vsupply)"][vectors["time"] > POWER_UP]
-    if supply.min() < floor_ua:
+    if supply.min() < SUPPLY_FLOOR_UA:
         raise SimulationError(f"{folder}: supply current fell to {supply.min():.3g} uA, so the reference did not start")
 
 
@@ -153,8 +155,8 @@ def output_stage(folder, stairs):
 
     out, moved = settled(vectors, stairs.ends, "v(out)")
     gate, _ = settled(vectors, stairs.ends, "v(gp)")
-    injected, moved_current = settled(vectors, stairs.ends, "i(vmeter)")
-    return {"out": out, "gate": gate, "injected": injected, "moved": moved.max(), "moved_current": moved_current.max()}
+    injected, _ = settled(vectors, stairs.ends, "i(vmeter)")
+    return {"out": out, "gate": gate, "injected": injected, "moved": moved.max()}
 
 
 def whole_buffer_case(vdd, name):
@@ -187,7 +189,7 @@ def operating_point(folder, names):
     printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log.read_text(), re.M)) if log.is_file() else {}
     if not set(names) <= set(printed):
         raise SimulationError(f"{folder}: the operating point printed no {', '.join(sorted(set(names) - set(printed)))}")
-    if float(printed["supply_ua"]) < 0.1:
+    if float(printed["supply_ua"]) < SUPPLY_FLOOR_UA:
         raise SimulationError(f"{folder}: the operating point has the reference off ({printed['supply_ua']} uA)")
     return {name: float(printed[name]) for name in names}
 

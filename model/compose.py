@@ -21,8 +21,7 @@ class FrontEnd:
 class OutputStage:
     """Current into GP and GN that holds OUT at a level, open and under the range's load."""
 
-    def __init__(self, open_data, loaded_data, load):
-        self.load = load
+    def __init__(self, open_data, loaded_data):
         self.open = Curve(open_data["out"], open_data["injected"])
         self.loaded = Curve(loaded_data["out"], loaded_data["injected"])
         self.open_gate = Curve(open_data["out"], open_data["gate"])
