@@ -55,7 +55,7 @@ A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 
 
 ### Error-and-noise model
 
-The model bench composes the unity-gain error from the front end's offset and Gm and from the drive current that the output stage needs under the load, and compares it with the whole buffer at every input level of both ranges. The static error is below 0.16 mV at every corner, and the model follows it within 0.05 mV. THD (-84 to -90 dB) comes from the dynamic error over the loop gain at 200 Hz, and the dynamic range (87.3 to 87.5 dB) from the folding sinks' flicker noise. The planted fault for the model draws the folding mirror at minimum length and lowers the dynamic range to 61.6 to 71.9 dB, which the model follows within 0.03 dB. How the model is built is described in `doc/design_notes.rst`.
+The model bench composes the unity-gain error from the front end's offset and Gm and from the drive current that the output stage needs under the load, and compares it with the whole buffer at every input level of both ranges. In the model bench at tt, ss_cold and ff_hot (`make datasheet`, extracted input stage), the transistors' static error is below 0.16 mV at every corner, and the model follows it within 0.05 mV. The model's THD (-84 to -90 dB) comes from the dynamic error over the loop gain at 200 Hz, and its dynamic range (87.3 to 87.5 dB) from the folding sinks' flicker noise. The planted fault for the model draws the folding mirror at minimum length. In a run of the model command on the faulted netlists outside CI, it lowers the dynamic range to 61.6 to 71.9 dB, and the model follows the whole buffer's .noise within 0.03 dB. How the model is built is described in `doc/design_notes.rst`.
 
 ![Error against input level](doc/plots/error.png)
 
