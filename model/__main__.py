@@ -6,9 +6,10 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks
-from .compose import (FrontEnd, Loop, OutputStage, distortion, dynamic_range, miller_pole, output_noise,
-                      sine_response, unity_gain_error)
-from .measure import MeasureError, worst_difference
+from .compose import (NOISE_BAND, THD_FREQUENCY, THD_HARMONICS, FrontEnd, Loop, OutputStage, OutputTransfer,
+                      distortion, dynamic_range, input_noise, miller_pole, output_noise, sine_response,
+                      unity_gain_error)
+from .measure import MeasureError, harmonics, rms_noise, thd_db, worst_difference
 from .raw import RawError
 
 
@@ -22,7 +23,8 @@ def evaluate(results, vdd):
     if residual > SETTLED_MV:
         raise MeasureError(f"a level moved {residual:.3g} mV in its last 20 us, so the staircase is too short")
     figures["settling_residual_mv"] = residual
-    noise = results[("noise", "low")]
+    cc = results[("input_noise", "low")]["cc"]
+    figures["cc_pf"] = 1e12 * cc
     agreement = 0.0
 
     for name in blocks.RANGES:
@@ -36,36 +38,57 @@ def evaluate(results, vdd):
         figures[f"agreement_{name}_mv"] = 1e3 * difference
         figures[f"agreement_{name}_at_v"] = where
         figures[f"error_span_{name}_mv"] = 1e3 * np.ptp(transistors["error"])
+        figures[f"error_largest_{name}_mv"] = 1e3 * np.max(np.abs(transistors["error"]))
         curves[f"{name}_vin"] = transistors["level"]
         curves[f"{name}_error_transistors_mv"] = 1e3 * transistors["error"]
         curves[f"{name}_error_model_mv"] = 1e3 * model
 
-        loop = Loop(front_end, results[("transfer", name)], vdd)
+        transfer = OutputTransfer(results[("transfer", name)])
+        loop = Loop(front_end, transfer, vdd)
+        gain = 20 * np.log10(np.abs(front_end.gm(transfer.levels) * transfer(THD_FREQUENCY)[:, 0]))
         figures[f"gm_{name}_us"] = 1e6 * abs(loop.gm)
         figures[f"ro_{name}_gohm"] = 1e-9 * output_stage.resistance(vdd)
-        figures[f"loop_gain_{name}_200hz_db"] = 20 * np.log10(abs(loop(200.0)))
+        figures[f"loop_gain_{name}_200hz_db"] = 20 * np.log10(abs(loop(THD_FREQUENCY)))
+        figures[f"loop_gain_{name}_200hz_least_db"] = gain.min()
+        figures[f"loop_gain_{name}_200hz_most_db"] = gain.max()
         figures[f"transfer_pole_{name}_hz"] = loop.pole()
-        figures[f"miller_pole_{name}_hz"] = miller_pole(output_stage, noise["cc"], vdd)
+        figures[f"miller_pole_{name}_hz"] = miller_pole(output_stage, cc, vdd)
+        curves[f"{name}_transfer_level_v"] = transfer.levels
+        curves[f"{name}_loop_gain_200hz_db"] = gain
 
         if name == "high":
-            vin, vout = sine_response(vdd, front_end, output_stage, loop)
+            vin, vout = sine_response(vdd, front_end, output_stage, transfer)
             frequency, amplitude, thd = distortion(vout)
             figures["thd_db"] = thd
             curves["thd_frequency_hz"] = frequency
             curves["thd_amplitude_v"] = amplitude
+
+            out = results[("thd", name)]
+            figures["thd_transistor_db"] = thd_db(out["out"], out["cycles"], THD_HARMONICS)
+            figures["thd_gap_db"] = abs(figures["thd_db"] - figures["thd_transistor_db"])
+            curves["thd_amplitude_transistors_v"] = harmonics(out["out"], out["cycles"], THD_HARMONICS)
         else:
-            density = output_noise(noise["frequency"], noise["input"], loop)
-            figures["dynamic_range_db"] = dynamic_range(noise["frequency"], density)
+            stage = results[("input_noise", name)]
+            summing = results[("summing_noise", name)]
             transistors = results[("buffer_noise", name)]
-            if not np.array_equal(transistors["frequency"], noise["frequency"]):
-                raise MeasureError("the two noise runs have different frequencies")
-            figures["dynamic_range_transistors_db"] = dynamic_range(noise["frequency"], transistors["output"])
-            curves["noise_frequency_hz"] = noise["frequency"]
-            curves["noise_model_v_rthz"] = density
+            for other in (summing, transistors):
+                if not np.array_equal(other["frequency"], stage["frequency"]):
+                    raise MeasureError("the noise runs have different frequencies")
+            frequency = stage["frequency"]
+            density = input_noise(stage["input"], stage["gm"], summing["current"])
+            output = output_noise(frequency, density, loop)
+            figures["dynamic_range_db"] = dynamic_range(frequency, output)
+            figures["dynamic_range_transistors_db"] = dynamic_range(frequency, transistors["output"])
+            figures["noise_gap_db"] = abs(figures["dynamic_range_db"] - figures["dynamic_range_transistors_db"])
+            figures["noise_input_stage_uv"] = 1e6 * rms_noise(frequency, stage["input"], *NOISE_BAND)
+            figures["noise_summing_stage_uv"] = 1e6 * rms_noise(frequency, summing["current"] / stage["gm"], *NOISE_BAND)
+            curves["noise_frequency_hz"] = frequency
+            curves["noise_model_v_rthz"] = output
             curves["noise_transistors_v_rthz"] = transistors["output"]
+            curves["noise_input_stage_v_rthz"] = stage["input"]
+            curves["noise_summing_stage_v_rthz"] = summing["current"] / stage["gm"]
 
     figures["agreement_mv"] = 1e3 * agreement
-    figures["cc_pf"] = 1e12 * noise["cc"]
     return figures, curves
 
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .compose import THD_FREQUENCY, THD_POINTS, THD_SWING
 from .raw import read_raw
 
 DECKS = Path(__file__).parent / "decks"
@@ -21,6 +22,14 @@ LEVEL_STEP = 0.025
 POWER_UP = 400e-6
 EDGE = 1e-6
 LOOKBACK = 20e-6
+# output levels of the transfer deck about mid-supply, closest near it, where the class-AB current turns
+# from sourcing to sinking within some 15 mV at 5 kOhm
+TRANSFER_STEPS = np.array([0.0043, 0.0086, 0.017, 0.034, 0.069, 0.1375, 0.275, 0.41, 0.55])
+TRANSFER_OFFSETS = np.concatenate([-TRANSFER_STEPS[::-1], [0.0], TRANSFER_STEPS])
+# the transistors' sine: periods let settle, periods taken, and time steps a period
+THD_SETTLE_CYCLES = 2
+THD_CYCLES = 5
+THD_STEPS = 2500
 # a running reference draws 0.46 uA or more in the low range; a dead one draws leakage
 SUPPLY_FLOOR_UA = 0.1
 
@@ -60,8 +69,16 @@ def top_level(folder):
         raise SimulationError(f"{TOP}: no .subckt buffer found")
     probe = body.group(0).replace(".subckt buffer VDD VSS INP INN OUT RANGE", ".subckt buffer_probe VDD VSS INP INN OUT RANGE GP GN", 1)
     probe = probe.replace(".ends buffer", ".ends buffer_probe")
+
+    # the same again with the input stage's outputs apart from the folding nodes, for the block noise decks
+    split, count = re.subn(r"^(xinput .*) foldp foldn input_stage$", r"\1 foldp_in foldn_in input_stage", probe, flags=re.M)
+    if count != 1:
+        raise SimulationError(f"{TOP}: the input stage's instance does not end in foldp foldn input_stage")
+    split = split.replace("buffer_probe VDD VSS INP INN OUT RANGE GP GN", "buffer_split VDD VSS INP INN OUT RANGE GP GN foldp_in foldn_in foldp foldn", 1)
+    split = split.replace(".ends buffer_probe", ".ends buffer_split")
+
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (folder / "model.inc").write_text(f'.include "{header}"\n.include "{netlist}"\n{probe}\n')
+    (folder / "model.inc").write_text(f'.include "{header}"\n.include "{netlist}"\n{probe}\n{split}\n')
 
 
 def run_deck(folder, deck, case):
@@ -179,26 +196,17 @@ def whole_buffer(folder, shape):
     return {"level": inputs, "error": error, "moved": moved.max()}
 
 
-def noise_case(name):
-    return f"noise_{name}", "noise.sp", params(high=RANGES[name]["high"]), None
-
-
 def operating_point(folder, names):
     """Figures that a deck printed at its operating point; the reference must be running."""
     log = folder / "ngspice.log"
     printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log.read_text(), re.M)) if log.is_file() else {}
     if not set(names) <= set(printed):
         raise SimulationError(f"{folder}: the operating point printed no {', '.join(sorted(set(names) - set(printed)))}")
-    if float(printed["supply_ua"]) < SUPPLY_FLOOR_UA:
-        raise SimulationError(f"{folder}: the operating point has the reference off ({printed['supply_ua']} uA)")
+    supplies = [name for name in names if name.startswith("supply_ua")]
+    for name in supplies:
+        if float(printed[name]) < SUPPLY_FLOOR_UA:
+            raise SimulationError(f"{folder}: the operating point has the reference off ({name} = {printed[name]} uA)")
     return {name: float(printed[name]) for name in names}
-
-
-def noise(folder, _):
-    printed = operating_point(folder, ["supply_ua", "cc_pf"])
-    vectors = read_raw(folder / "noise.raw", ["frequency", "inoise_spectrum"])
-    return {"frequency": np.real(vectors["frequency"]), "input": np.abs(vectors["inoise_spectrum"]),
-            "cc": printed["cc_pf"] * 1e-12}
 
 
 def loaded_case(stem, name):
@@ -212,14 +220,66 @@ def spectrum(folder, stem, vector):
     return np.real(vectors["frequency"]), vectors[vector]
 
 
+def input_noise(folder, _):
+    printed = operating_point(folder, ["supply_ua", "cc_pf"])
+    vectors = read_raw(folder / "input_noise.raw", ["frequency", "onoise_spectrum", "inoise_spectrum"])
+    voltage = np.abs(vectors["inoise_spectrum"])
+    return {"frequency": np.real(vectors["frequency"]), "input": voltage,
+            "gm": np.abs(vectors["onoise_spectrum"]) / voltage, "cc": printed["cc_pf"] * 1e-12}
+
+
+def summing_noise(folder, _):
+    frequency, current = spectrum(folder, "summing_noise", "inoise_spectrum")
+    return {"frequency": frequency, "current": np.abs(current)}
+
+
 def buffer_noise(folder, _):
     frequency, output = spectrum(folder, "buffer_noise", "onoise_spectrum")
     return {"frequency": frequency, "output": np.abs(output)}
 
 
+def transfer_case(vdd, name):
+    setting = RANGES[name]
+    levels = vdd / 2 + TRANSFER_OFFSETS
+    case = (params(high=setting["high"], rload=setting["load"]) + f".csparam levels={len(levels)}\n"
+            + "".join(f".csparam level_{index}={level:.9g}\n" for index, level in enumerate(levels)))
+    return f"transfer_{name}", "transfer.sp", case, None
+
+
 def transfer(folder, _):
-    frequency, impedance = spectrum(folder, "transfer", "v(out)")
-    return {"frequency": frequency, "impedance": impedance}
+    """Zt(f) at each output level of the deck's list, in order of level."""
+    printed = operating_point(folder, [f"{figure}_{index}" for index in range(len(TRANSFER_OFFSETS))
+                                       for figure in ("supply_ua", "out_dc")])
+    levels, impedance = [], []
+    for index in range(len(TRANSFER_OFFSETS)):
+        vectors = read_raw(folder / f"transfer_{index}.raw", ["frequency", "v(out)"])
+        frequency = np.real(vectors["frequency"])
+        if impedance and not np.array_equal(frequency, first):
+            raise SimulationError(f"{folder}: the output levels were swept at different frequencies")
+        first = frequency
+        levels.append(printed[f"out_dc_{index}"])
+        impedance.append(vectors["v(out)"])
+    return {"frequency": first, "level": np.array(levels), "impedance": np.array(impedance)}
+
+
+def thd_case():
+    setting = RANGES["high"]
+    period = 1 / THD_FREQUENCY
+    stop = POWER_UP + (THD_SETTLE_CYCLES + THD_CYCLES) * period
+    case = params(rload=setting["load"], swing=THD_SWING, frequency=THD_FREQUENCY, start=POWER_UP,
+                  tstop=stop, tmax=period / THD_STEPS)
+    return "thd_high", "thd.sp", case, stop
+
+
+def thd(folder, stop):
+    """OUT over the last whole periods of the sine, resampled evenly for the FFT."""
+    vectors = read_raw(folder / "thd.raw", ["time", "v(out)", "i(vsupply)"])
+    alive(vectors, folder)
+    if vectors["time"][-1] < stop * (1 - 1e-9):
+        raise SimulationError(f"{folder}: the transient stopped at {vectors['time'][-1]:.4g} s, before {stop:.4g} s")
+    count = THD_CYCLES * THD_POINTS
+    times = stop - THD_CYCLES / THD_FREQUENCY + np.arange(count) / (THD_FREQUENCY * THD_POINTS)
+    return {"out": sample(vectors, times, "v(out)"), "cycles": THD_CYCLES}
 
 
 def cases(vdd):
@@ -230,9 +290,11 @@ def cases(vdd):
         table[("open", name)] = (output_stage_case(vdd, name, False), output_stage)
         table[("loaded", name)] = (output_stage_case(vdd, name, True), output_stage)
         table[("buffer", name)] = (whole_buffer_case(vdd, name), whole_buffer)
-        table[("transfer", name)] = (loaded_case("transfer", name), transfer)
-    table[("noise", "low")] = (noise_case("low"), noise)
+        table[("transfer", name)] = (transfer_case(vdd, name), transfer)
+    table[("input_noise", "low")] = (loaded_case("input_noise", "low"), input_noise)
+    table[("summing_noise", "low")] = (loaded_case("summing_noise", "low"), summing_noise)
     table[("buffer_noise", "low")] = (loaded_case("buffer_noise", "low"), buffer_noise)
+    table[("thd", "high")] = (thd_case(), thd)
     return table
 
 

@@ -56,40 +56,75 @@ def unity_gain_error(vin, front_end, output_stage, iterations=4):
 
 
 class Loop:
-    """L(f) = Gm Zt(f): Gm at mid-supply, and Zt the transfer from a current into GP and GN to OUT under the
-    load, measured with the loop open for small signals."""
+    """L(f) = Gm Zt(f) at mid-supply: Gm from the front end, and Zt the output transfer at the level nearest
+    mid-supply."""
 
     def __init__(self, front_end, transfer, vdd):
         self.gm = float(front_end.gm(vdd / 2))
-        self.frequency = transfer["frequency"]
-        impedance = transfer["impedance"]
-        self.magnitude = np.log(np.abs(impedance))
-        self.phase = np.unwrap(np.angle(impedance))
+        self.output = transfer
+        self.row = int(np.argmin(np.abs(transfer.levels - vdd / 2)))
 
     def transfer(self, frequency):
-        frequency = np.asarray(frequency, dtype=float)
-        if np.any(frequency > self.frequency[-1]):
-            raise MeasureError(f"the output transfer stops at {self.frequency[-1]:.3g} Hz")
-        position = np.log(np.clip(frequency, self.frequency[0], None))
-        grid = np.log(self.frequency)
-        return np.exp(np.interp(position, grid, self.magnitude) + 1j * np.interp(position, grid, self.phase))
+        impedance = self.output(frequency)[self.row]
+        return impedance if np.ndim(frequency) else impedance[0]
 
     def __call__(self, frequency):
         return self.gm * self.transfer(frequency)
 
     def pole(self):
         """Where |Zt| has fallen by 3 dB from its low-frequency value."""
-        falling = self.magnitude < self.magnitude[0] - np.log(np.sqrt(2))
+        magnitude = self.output.magnitude[self.row]
+        falling = magnitude < magnitude[0] - np.log(np.sqrt(2))
         if not falling.any():
             raise MeasureError("the output transfer never falls by 3 dB")
-        return float(self.frequency[np.argmax(falling)])
+        return float(self.output.frequency[np.argmax(falling)])
 
-    def drive(self, vout, frequency):
-        """Current into GP and GN that the output's motion alone needs: Vout (1 / Zt(f) - 1 / Zt(0))."""
-        spectrum = np.fft.rfft(vout)
-        bins = np.fft.rfftfreq(len(vout), 1 / (frequency * len(vout)))
-        admittance = 1 / self.transfer(bins) - 1 / self.transfer(self.frequency[0])
-        return np.fft.irfft(spectrum * admittance, len(vout))
+
+class OutputTransfer:
+    """Zt(f, Vout): the transfer from a current into GP and GN to OUT at each of several output levels, since
+    the class-AB devices' current, and with it the output pole, moves across the swing."""
+
+    def __init__(self, transfer):
+        level = np.asarray(transfer["level"], dtype=float)
+        order = np.argsort(level)
+        self.levels = level[order]
+        if len(level) < 2 or np.any(np.diff(self.levels) <= 0):
+            raise MeasureError("the output transfer needs two or more distinct levels")
+        self.frequency = transfer["frequency"]
+        impedance = np.asarray(transfer["impedance"])[order]
+        self.magnitude = np.log(np.abs(impedance))
+        self.phase = np.unwrap(np.angle(impedance), axis=1)
+
+    def __call__(self, frequency):
+        """Zt at each level (rows) and frequency (columns)."""
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        if np.any(frequency > self.frequency[-1]):
+            raise MeasureError(f"the output transfer stops at {self.frequency[-1]:.3g} Hz")
+        position = np.log(np.clip(frequency, self.frequency[0], None))
+        grid = np.log(self.frequency)
+        magnitude = np.array([np.interp(position, grid, row) for row in self.magnitude])
+        phase = np.array([np.interp(position, grid, row) for row in self.phase])
+        return np.exp(magnitude + 1j * phase)
+
+    def admittance(self, frequency, vout):
+        """1 / Zt(f, Vout) - 1 / Zt(0, Vout) for each frequency (rows) at each output level (columns), linear
+        between the measured levels."""
+        vout = np.asarray(vout, dtype=float)
+        if np.any(vout < self.levels[0] - 1e-9) or np.any(vout > self.levels[-1] + 1e-9):
+            raise MeasureError(f"an output level lies outside the transfer's {self.levels[0]:.4g} to {self.levels[-1]:.4g} V")
+        table = 1 / self(frequency) - 1 / self(self.frequency[0])
+        return np.array([np.interp(vout, self.levels, column.real) + 1j * np.interp(vout, self.levels, column.imag)
+                         for column in table.T])
+
+    def drive(self, vout, frequency, count=THD_HARMONICS):
+        """Current into GP and GN that the output's motion alone needs, with each harmonic of Vout taken
+        through the admittance at the level where the output is at that instant."""
+        vout = np.asarray(vout, dtype=float)
+        spectrum = np.fft.rfft(vout) * 2 / len(vout)
+        harmonic = np.arange(1, count + 1)
+        admittance = self.admittance(frequency * harmonic, vout)
+        rotation = np.exp(2j * np.pi * np.outer(harmonic, np.arange(len(vout))) / len(vout))
+        return np.real(np.sum(spectrum[harmonic, None] * admittance * rotation, axis=0))
 
 
 def miller_pole(output_stage, cc, vdd):
@@ -99,13 +134,14 @@ def miller_pole(output_stage, cc, vdd):
     return 1 / (2 * np.pi * ro * cc * (1 + abs(gain)))
 
 
-def sine_response(vdd, front_end, output_stage, loop, iterations=6):
-    """One period of a 1 Vpp sine about mid-supply through e(Vin) and the loop at 200 Hz."""
+def sine_response(vdd, front_end, output_stage, transfer, iterations=6):
+    """One period of a 1 Vpp sine about mid-supply through e(Vin), with the drive that the output's level
+    and motion need at each instant."""
     phase = 2 * np.pi * np.arange(THD_POINTS) / THD_POINTS
     vin = vdd / 2 + THD_SWING / 2 * np.sin(phase)
     vout = vin.copy()
     for _ in range(iterations):
-        current = output_stage.needed(vout) + loop.drive(vout, THD_FREQUENCY)
+        current = output_stage.needed(vout) + transfer.drive(vout, THD_FREQUENCY)
         vout = vin - front_end.offset(vin) - current / front_end.gm(vin)
     return vin, vout
 
@@ -113,6 +149,12 @@ def sine_response(vdd, front_end, output_stage, loop, iterations=6):
 def distortion(vout):
     amplitude = harmonics(vout, 1, THD_HARMONICS)
     return THD_FREQUENCY * np.arange(1, THD_HARMONICS + 1), amplitude, thd_db(vout, 1, THD_HARMONICS)
+
+
+def input_noise(input_density, gm, summing_current):
+    """The input stage's own input noise, and the summing stage's noise current referred to the input
+    through the input stage's Gm, added in power."""
+    return np.sqrt(np.asarray(input_density) ** 2 + (np.asarray(summing_current) / np.asarray(gm)) ** 2)
 
 
 def output_noise(frequency, input_density, loop):
