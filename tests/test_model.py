@@ -10,8 +10,11 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.compose import FrontEnd, unity_gain_error  # noqa: E402
-from model.measure import Curve, MeasureError, dynamic_range_db, rms_noise, thd_db, worst_difference  # noqa: E402
+from model import blocks  # noqa: E402
+from model.compose import (FrontEnd, OutputStage, OutputTransfer, input_noise, output_noise, sine_response,  # noqa: E402
+                           unity_gain_error)
+from model.measure import (Curve, MeasureError, dynamic_range_db, harmonics, rms_noise, thd_db,  # noqa: E402
+                           worst_difference)
 from model.raw import RawError, read_raw  # noqa: E402
 
 VECTORS = ["time", "v(inp)", "v(out)", "i(vmeter)", "i(vsupply)"]
@@ -169,3 +172,122 @@ def test_model_prints_no_figure_from_a_bad_raw_file(raw_files, tmp_path, name, s
     assert done.returncode != 0
     assert says in done.stderr
     assert "=" not in done.stdout
+
+
+# block readers on known circuits: behavioural decks driven by the model's own staircases
+
+KNOWN_FRONT_END = {"offset_at_mid": 0.4e-3, "offset_curve": 2e-3, "gm_at_mid": 1e-6, "gm_slope": 0.2}
+KNOWN_OUTPUT = {"drive_slope": 2e-9, "gate_ohms": 2e5}
+
+
+def run_known(folder, deck, case, known):
+    folder.mkdir()
+    shutil.copy(ROOT / "tests" / "cases" / deck, folder)
+    (folder / "case.inc").write_text(case)
+    (folder / "known.inc").write_text("".join(f".param {name}={value!r}\n" for name, value in known.items()))
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_front_end_reads_offset_and_gm(tmp_path):
+    _, _, case, shape = blocks.front_end_case(1.8, "low")
+    run_known(tmp_path / "front_end", "front_end_known.sp", case, KNOWN_FRONT_END)
+    result = blocks.front_end(tmp_path / "front_end", shape)
+
+    level = result["level"] - 0.9
+    offset = KNOWN_FRONT_END["offset_at_mid"] + KNOWN_FRONT_END["offset_curve"] * level ** 2
+    gm = KNOWN_FRONT_END["gm_at_mid"] * (1 + KNOWN_FRONT_END["gm_slope"] * level)
+    assert result["level"][[0, -1]] == pytest.approx([0.1, 1.7])
+    assert result["offset"] == pytest.approx(offset, rel=1e-4, abs=1e-9)
+    assert result["gm"] == pytest.approx(gm, rel=1e-3)
+
+
+@pytest.fixture(scope="module")
+def known_output_stage(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("output_stage")
+    stages = {}
+    for load, cube in (("open", 0.0), ("loaded", 3e-8)):
+        _, _, case, stairs = blocks.output_stage_case(1.8, "high", load == "loaded")
+        run_known(folder / load, "output_stage_known.sp", case, KNOWN_OUTPUT | {"drive_cube": cube})
+        stages[load] = blocks.output_stage(folder / load, stairs)
+    return stages
+
+
+def test_output_stage_reads_level_drive_and_gate(known_output_stage):
+    loaded = known_output_stage["loaded"]
+    level = loaded["out"] - 0.9
+    assert loaded["out"][[0, -1]] == pytest.approx([0.075, 1.725])
+    assert loaded["injected"] == pytest.approx(2e-9 * level + 3e-8 * level ** 3, rel=1e-4, abs=1e-15)
+    assert loaded["gate"] == pytest.approx(0.3 + 0.2 * loaded["out"] + 2e5 * 3e-8 * level ** 3, abs=1e-9)
+
+
+def test_output_stage_composes_needed_current_transfer_and_resistance(known_output_stage):
+    stage = OutputStage(known_output_stage["open"], known_output_stage["loaded"])
+    vout = np.array([0.3, 0.9, 1.4])
+    assert stage.needed(vout) == pytest.approx(3e-8 * (vout - 0.9) ** 3, rel=1e-3, abs=1e-15)
+    assert stage.transfer(1.4) == pytest.approx(1 / (2e-9 + 9e-8 * 0.5 ** 2), rel=1e-3)
+    assert stage.resistance(1.8) == pytest.approx(2e5, rel=1e-3)
+
+
+# the loop's drive, the sine response and the output noise against closed forms
+
+def one_pole(resistance, pole, capacitance=0.0, levels=(0.4, 0.9, 1.4)):
+    """Zt(f, Vout) = R / (1 + j f / fp (1 + c (Vout - 0.9)^2)), the same pole at every level when c = 0."""
+    frequency = np.logspace(-2, 6, 161)
+    impedance = [resistance / (1 + 1j * frequency / pole * (1 + capacitance * (level - 0.9) ** 2)) for level in levels]
+    return OutputTransfer({"level": np.array(levels), "frequency": frequency, "impedance": np.array(impedance)})
+
+
+def test_drive_of_a_sine_through_one_pole():
+    angle = 2 * np.pi * np.arange(1024) / 1024
+    vout = 0.9 + 0.4 * np.sin(angle)
+    current = one_pole(1e9, 100.0).drive(vout, 200.0)
+    # 1 / Zt(f) - 1 / R = j f / (fp R), so the current leads the output by a quarter period
+    peak = 0.4 * 200.0 / (100.0 * 1e9)
+    assert current == pytest.approx(peak * np.cos(angle), abs=1e-3 * peak)
+
+
+def test_drive_needs_levels_that_the_transfer_holds():
+    with pytest.raises(MeasureError):
+        one_pole(1e9, 100.0).drive(np.full(64, 1.5), 200.0)
+
+
+class NoLoad:
+    def needed(self, vout):
+        return np.zeros_like(vout)
+
+
+def test_sine_response_of_a_level_dependent_drive_has_its_third_harmonic():
+    # the drive is j w C (1 + c u^2) with C = 1 / (2 pi fp R), so the error's third harmonic is w C c A^3 / (4 gm)
+    resistance, pole, curve, gm = 1e9, 100.0, 2.0, 1e-6
+    level = np.array([0.1, 0.9, 1.7])
+    end = FrontEnd({"level": level, "offset": np.zeros(3), "gm": np.full(3, gm)})
+    vin, vout = sine_response(1.8, end, NoLoad(), one_pole(resistance, pole, curve, levels=np.linspace(0.3, 1.5, 121)))
+
+    amplitude = harmonics(vout, 1, 5)
+    swing = 0.5
+    third = 2 * np.pi * 200.0 / (2 * np.pi * pole * resistance) * curve * swing ** 3 / (4 * gm)
+    assert amplitude[2] == pytest.approx(third, rel=0.02)
+    assert amplitude[1] < 1e-3 * third
+
+
+def test_input_noise_adds_the_summing_stage_through_gm():
+    assert input_noise(3e-9, 2e-6, 8e-15) == pytest.approx(5e-9, rel=1e-12)
+    assert input_noise(np.array([3e-9, 0.0]), 1e-6, np.array([0.0, 2e-15])) == pytest.approx([3e-9, 2e-9], rel=1e-12)
+
+
+def test_output_noise_of_flat_and_flicker_densities_through_one_pole():
+    # a loop L = L0 / (1 + j f / fp) closes to L0 / (1 + L0) / (1 + j f / fc), with fc = (1 + L0) fp
+    frequency = np.logspace(0, 5, 501)
+    gain, pole = 999.0, 0.5
+    corner = (1 + gain) * pole
+    closed = gain / (1 + gain)
+
+    flat = output_noise(frequency, np.full_like(frequency, 1e-7), lambda f: gain / (1 + 1j * f / pole))
+    expected = 1e-7 * closed * np.sqrt(corner * (np.arctan(1000 / corner) - np.arctan(10 / corner)))
+    assert rms_noise(frequency, flat, 10, 1000) == pytest.approx(expected, rel=2e-3)
+
+    flicker = output_noise(frequency, 1e-6 / np.sqrt(frequency), lambda f: gain / (1 + 1j * f / pole))
+    integral = np.log(1000 / 10) - 0.5 * np.log((1 + (1000 / corner) ** 2) / (1 + (10 / corner) ** 2))
+    assert rms_noise(frequency, flicker, 10, 1000) == pytest.approx(1e-6 * closed * np.sqrt(integral), rel=2e-3)
