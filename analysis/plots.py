@@ -33,9 +33,9 @@ MODEL_ARRAYS = {
     "error": ["low_vin", "low_error_transistors_mv", "low_error_model_mv",
               "high_vin", "high_error_transistors_mv", "high_error_model_mv"],
     "noise": ["noise_frequency_hz", "noise_model_v_rthz", "noise_transistors_v_rthz"],
-    "thd": ["thd_frequency_hz", "thd_amplitude_v"],
+    "thd": ["thd_frequency_hz", "thd_amplitude_v", "thd_amplitude_transistors_v"],
 }
-MODEL_SCALARS = ["thd_db", "dynamic_range_db", "agreement_mv"]
+MODEL_SCALARS = ["thd_db", "thd_transistor_db", "dynamic_range_db", "dynamic_range_transistors_db", "agreement_mv"]
 NOISE_BAND = (10, 1e3)
 THD_FUNDAMENTAL = 200
 
@@ -308,44 +308,47 @@ def model_noise(folder):
     figure, axis = plt.subplots(figsize=SIZE)
     axis.axvspan(*NOISE_BAND, color="0.85", label="10 Hz to 1 kHz")
     axis.loglog(data["noise_frequency_hz"], data["noise_transistors_v_rthz"], lw=1.4, label="transistors (.noise)")
-    axis.loglog(data["noise_frequency_hz"], data["noise_model_v_rthz"], lw=1.2, ls="--", label="model")
+    axis.loglog(data["noise_frequency_hz"], data["noise_model_v_rthz"], lw=1.2, ls="--",
+                label="model (input and summing stages' .noise)")
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel("output noise density (V/sqrt(Hz))", fontsize=8)
     axis.legend(fontsize=7)
-    title = (f"Output noise density, low range, 1 MOhm: "
-             f"dynamic_range_db = {data['dynamic_range_db']:.1f} dB")
+    title = (f"Output noise density, low range, 1 MOhm: dynamic_range_db = {data['dynamic_range_db']:.1f} dB (model), "
+             f"{data['dynamic_range_transistors_db']:.1f} dB (transistors)")
     return figure, [axis], title
 
 
 def model_thd(folder):
     data = model_archive(folder)
-    frequency, amplitude = data["thd_frequency_hz"], data["thd_amplitude_v"]
+    frequency = data["thd_frequency_hz"]
     at = np.flatnonzero(np.abs(frequency - THD_FUNDAMENTAL) <= 0.01 * THD_FUNDAMENTAL)
-    if at.size != 1 or amplitude[at[0]] <= 0:
+    sources = {"model": data["thd_amplitude_v"], "transistors (transient)": data["thd_amplitude_transistors_v"]}
+    if at.size != 1 or min(amplitude[at[0]] for amplitude in sources.values()) <= 0:
         raise PlotError(f"{shown(folder / 'model.npz')}: thd_frequency_hz holds no single bin at "
                         f"{THD_FUNDAMENTAL} Hz with a positive amplitude, so no harmonic can be given in dBc")
-    fundamental = amplitude[at[0]]
     harmonics = [index for index in range(frequency.size) if index != at[0]]
-    shown_bins = [index for index in harmonics if amplitude[index] > 0]
-    zero = [index for index in harmonics if amplitude[index] <= 0]
+    order = frequency[harmonics] / THD_FUNDAMENTAL
     figure, axis = plt.subplots(figsize=SIZE)
-    order = frequency[shown_bins] / THD_FUNDAMENTAL
-    level = 20 * np.log10(amplitude[shown_bins] / fundamental)
-    if shown_bins:
-        bottom = np.floor(level.min() / 20) * 20 - 20
-        axis.vlines(order, bottom, level, lw=2)
-        axis.plot(order, level, "o", ms=4, color="C0", label="model, harmonic bins")
-        axis.set_ylim(bottom, 0)
+    bottom, zero = 0.0, []
+    for shift, (name, amplitude) in zip((-0.12, 0.12), sources.items()):
+        shown_bins = [index for index in harmonics if amplitude[index] > 0]
+        zero += [f"{name} {frequency[index]:g} Hz" for index in harmonics if amplitude[index] <= 0]
+        if not shown_bins:
+            continue
+        level = 20 * np.log10(amplitude[shown_bins] / amplitude[at[0]])
+        bottom = min(bottom, np.floor(level.min() / 20) * 20 - 20)
+        line = axis.plot(frequency[shown_bins] / THD_FUNDAMENTAL + shift, level, "o", ms=4, label=name)[0]
+        axis.vlines(frequency[shown_bins] / THD_FUNDAMENTAL + shift, -200, level, lw=2, color=line.get_color())
+    axis.set_ylim(bottom or -120, 0)
     if zero:
-        words = ", ".join(f"{frequency[index]:g} Hz" for index in zero)
-        axis.text(0.02, 0.97, f"zero in the archive, not drawn: {words}", transform=axis.transAxes, va="top", fontsize=7)
+        axis.text(0.02, 0.97, f"zero, not drawn: {', '.join(zero)}", transform=axis.transAxes, va="top", fontsize=7)
     axis.set_xticks(order)
     axis.set_xticklabels([f"{value:g}" for value in order], fontsize=7)
     axis.set_xlabel(f"harmonic (multiple of {THD_FUNDAMENTAL} Hz)", fontsize=8)
     axis.set_ylabel("level against the fundamental (dBc)", fontsize=8)
-    if shown_bins:
-        axis.legend(fontsize=7, loc="upper right")
-    title = f"Model output spectrum of a 1 Vpp {THD_FUNDAMENTAL} Hz sine: thd_db = {data['thd_db']:.1f} dB"
+    axis.legend(fontsize=7, loc="upper right")
+    title = (f"Output spectrum of a 1 Vpp {THD_FUNDAMENTAL} Hz sine, 5 kOhm: thd_db = {data['thd_db']:.1f} dB (model), "
+             f"thd_transistor_db = {data['thd_transistor_db']:.1f} dB")
     return figure, [axis], title
 
 
