@@ -186,7 +186,7 @@ Layout of the input stage
 Error-and-noise model
 ---------------------
 
-The model (``model/``, run by signoff as the command bench ``model``) rebuilds the unity-gain error from three block simulations at the corner that signoff gives, each a deck of ``model/decks/`` run on the same netlists as the benches:
+The model (``model/``, run by signoff as the command bench ``model``) rebuilds the unity-gain error, the distortion and the noise from block simulations at the corner and mismatch sample that signoff gives, each a deck of ``model/decks/`` run on the same netlists as the benches:
 
 .. list-table::
    :header-rows: 1
@@ -198,23 +198,25 @@ The model (``model/``, run by signoff as the command bench ``model``) rebuilds t
      - The input, summing and output stages at unity gain with no load. The input steps over 100 mV to VDD-100 mV in 25 mV levels; at each level a current of 0.5 nA (low range) or 5 nA (high range) is stepped into GP and GN, half each. The error at zero current is the offset, and the input step that cancels the current is the transconductance Gm.
    * - Output stage (``output_stage.sp``)
      - The summing and output stages, with both inputs tied to the output's level so that the input stage feeds the folding nodes as in the loop, driven by a current into GP and GN. An ideal transconductor from OUT sets that current so OUT sits on each level, first open and then under the range's load. The difference is I_needed(Vout, load), the load's share of the drive. Its slope under the load is the output transfer Rt, and the gate's move per ampere between the two is the output resistance Ro at GP and GN.
-   * - Noise (``noise.sp``)
-     - The front end's input noise at mid-supply in the low range, with INN held to OUT for DC through 1 GH and held at its operating point for AC by 1 GF, so the loop is open for noise. The operating point also gives Cc, the two MIM capacitors read from ngspice.
    * - Output transfer (``transfer.sp``)
-     - The same open loop under the range's load, with an AC current into GP and GN: Zt(f), the transfer from that current to OUT, from 10 mHz to 1 MHz.
+     - The loop opened for small signals (INN held to OUT for DC through 1 GH and held for AC by 1 GF) under the range's load and 10 pF, with an AC current into GP and GN: Zt(f, Vout), the transfer from that current to OUT, from 10 mHz to 1 MHz at 19 output levels from mid-supply less 0.55 V to mid-supply plus 0.55 V. The levels are closest at mid-supply (4.3 mV apart), where the class-AB current turns from sourcing to sinking.
+   * - Input stage noise (``input_noise.sp``)
+     - The same open loop in the low range with 1 MOhm, and 0 V ammeters between the input stage's outputs and the folding nodes. The .noise of the difference of the two currents gives the input stage's own noise referred to INP, with the summing stage as its load, and the ratio of output to input noise gives its loaded Gm(f). The operating point also gives Cc, the two MIM capacitors read from ngspice.
+   * - Summing stage noise (``summing_noise.sp``)
+     - The same open loop, with the input stage feeding the folding nodes through 1 GH and its outputs held for AC by 1 GF, so that its noise stays out, and a differential test current into the folding nodes. The .noise at OUT referred to that current is the summing stage's noise current, with the output stage as its load; the output stage's own noise is referred the same way and included.
 
 The model then composes:
 
 * the error, e(Vin) = offset(Vin) + I_needed(Vout, load) / Gm(Vin) with Vout = Vin - e, solved by repeated substitution;
-* the loop gain L(f) = Gm Zt(f), with Gm at mid-supply;
-* THD from one period of a 1 Vpp, 200 Hz sine about mid-supply in the high range, where the drive current is I_needed(Vout) plus the part that the output's motion needs through the loop's dynamics, Vout (1 / Zt(f) - 1 / Zt(0)), taken by FFT, and the first ten harmonics of Vout give the THD;
-* the output noise, the front end's input noise times abs(L / (1 + L)), integrated from 10 Hz to 1 kHz and set against a 1.2 Vpp sine's rms.
+* the loop gain L(f) = Gm Zt(f), with Gm and Zt at mid-supply, and Gm(V) Zt(200 Hz, V) at each output level, printed as its least and largest value;
+* THD from one period of a 1 Vpp, 200 Hz sine about mid-supply in the high range. The drive current is I_needed(Vout) plus the part that the output's motion needs, the sum over the first ten harmonics V_k of Vout of Re(V_k Y(k f, Vout(t)) exp(j k w t)), with Y(f, V) = 1 / Zt(f, V) - 1 / Zt(0, V) taken at the level where the output is at that instant (linear between the measured levels). Vout = Vin - offset(Vin) - I / Gm(Vin) is solved by repeated substitution, and the first ten harmonics of Vout give the THD;
+* the input noise density, the input stage's own added in power to the summing stage's noise current over the input stage's Gm(f), carried to OUT by abs(L / (1 + L)), integrated from 10 Hz to 1 kHz and set against a 1.2 Vpp sine's rms.
 
-The one-pole form of the loop, Zt = Rt / (1 + j f / fd) with fd = 1 / (2 pi Ro Cc (1 + abs(A))) and A = Rt / Ro, is printed as miller_pole beside the measured pole of Zt (transfer_pole). It holds in the low range (1.3 Hz against 1.7 Hz at tt) but not in the high range (157 Hz against 112 Hz), where the output stage's own gain into 5 kOhm is below 2 and the gate capacitance of the 19 parts is not small beside Cc (1 + A). The model therefore takes Zt as measured, and Ro and Cc serve only to check it. Gm Zt at 200 Hz agrees with the stability bench's loop gain within 0.1 dB in both ranges at tt (42.6 and 57.5 dB).
+The one-pole form of the loop, Zt = Rt / (1 + j f / fd) with fd = 1 / (2 pi Ro Cc (1 + abs(A))) and A = Rt / Ro, is printed as miller_pole beside the measured pole of Zt (transfer_pole). It holds in the low range (1.3 Hz against 1.8 Hz at tt) but not in the high range (157 Hz against 112 Hz), where the output stage's own gain into 5 kOhm is below 2 and the gate capacitance of the 19 parts is not small beside Cc (1 + A). The model therefore takes Zt as measured, and Ro and Cc serve only to check it. Gm Zt at 200 Hz agrees with the stability bench's loop gain within 0.1 dB in both ranges at tt (42.6 and 57.5 dB).
 
-Two whole-buffer runs stand beside it: the same staircase into the buffer at unity gain under its load (``buffer.sp``: 1 MOhm over 100 mV to VDD-100 mV, 5 kOhm over 150 mV to VDD-150 mV), and the output noise of the whole buffer with 1 MOhm (``buffer_noise.sp``). agreement_mv is the largest difference between the model's error and the transistors' at every level of both ranges. The bench also prints the transistors' own error span in each range, so the agreement can be read against the size of the error (``python3 -m model --evaluate FOLDER --vdd V`` repeats the composition on a kept run folder).
+Three whole-buffer runs stand beside it, each held to the model by a row: the same staircase into the buffer at unity gain under its load (``buffer.sp``: 1 MOhm over 100 mV to VDD-100 mV, 5 kOhm over 150 mV to VDD-150 mV; rows model_agreement and model_agreement_mismatch), the output noise of the whole buffer with 1 MOhm (``buffer_noise.sp``; row model_noise_gap), and a transient of the whole buffer following a 1 Vpp, 200 Hz sine through 10 kOhm into 5 kOhm and 10 pF in the high range (``thd.sp``; row model_thd_gap). The transient lets two periods settle after the 400 us power-up, resamples the next five at 1024 points a period and takes their THD with the model's own tested function. The bench also prints the transistors' own error span and largest error in each range, so the agreement can be read against the size of the error (``python3 -m model --evaluate FOLDER --vdd V`` repeats the composition on a kept run folder).
 
-.. list-table:: Model figures (model bench from ``make datasheet``, extracted input stage)
+.. list-table:: Model figures against the transistors (``signoff sim signoff/buffer.toml model --corner C --samples 0``, extracted input stage)
    :header-rows: 1
 
    * - Figure
@@ -222,39 +224,133 @@ Two whole-buffer runs stand beside it: the same staircase into the buffer at uni
      - ss_cold
      - ff_hot
    * - thd_db (model)
-     - -88.1
-     - -84.4
-     - -89.5
-   * - dynamic_range_db (model)
-     - 87.5
-     - 87.3
-     - 87.5
+     - -78.2
+     - -75.3
+     - -81.2
+   * - thd_transistor_db (transient of the whole buffer)
+     - -78.4
+     - -76.4
+     - -81.0
+   * - thd_gap_db (row model_thd_gap, at most 3)
+     - 0.27
+     - 1.09
+     - 0.19
+   * - dynamic_range_db (model, from the block noise)
+     - 87.47
+     - 87.28
+     - 87.42
+   * - dynamic_range_transistors_db (whole buffer's .noise)
+     - 87.51
+     - 87.33
+     - 87.47
+   * - noise_gap_db (row model_noise_gap, at most 1)
+     - 0.047
+     - 0.044
+     - 0.051
+   * - noise in the band, input stage and summing stage, input-referred (uV)
+     - 4.6, 17.4
+     - 4.7, 17.7
+     - 4.6, 17.4
    * - agreement_mv (model against transistors)
      - 0.027
      - 0.031
      - 0.043
-   * - transistors' error span, low range (mV)
-     - 0.049
-     - 0.056
-     - 0.058
-   * - transistors' error span, high range (mV)
-     - 0.117
-     - 0.106
-     - 0.154
+   * - transistors' error span, low and high range (mV)
+     - 0.049, 0.117
+     - 0.056, 0.106
+     - 0.058, 0.154
    * - Gm at mid-supply, low and high range (uS)
      - 0.99, 15.9
      - 0.82, 14.1
      - 1.14, 18.3
-   * - loop gain at 200 Hz, low and high range (dB)
-     - 42.6, 57.5
-     - 39.7, 54.2
-     - 45.3, 60.1
-   * - settling_residual_mv
-     - 0.019
-     - 0.041
-     - 0.068
+   * - loop gain at 200 Hz, high range: mid-supply, and least to largest over the levels (dB)
+     - 57.5, 57.3 to 67.4
+     - 54.2, 54.0 to 64.9
+     - 60.1, 59.9 to 69.8
 
-The static error is a few tens of microvolts, so the agreement of 0.03 to 0.04 mV is a third of the error itself or less. The staircase's remaining settling, the largest move of any level in its last 20 us (settling_residual_mv, which fails the bench above 0.15 mV), and ngspice's time-step error are the same order. The model reads Gm at 25 mV steps of the input and the error at the same steps, so a feature narrower than a step would be missed by both alike. THD is set by the dynamic part of the error: at 200 Hz the loop gain in the high range is 54 to 60 dB, so about 0.5 mV of the 0.5 V amplitude is error, in quadrature, and the 5% variation of Gm across the sine turns it into harmonics near -85 to -90 dB. The low range's noise is flicker noise of the folding sinks (11.5 uV of the 17.9 uV in the band, ngspice's noise contributions at tt), then the PMOS mirror (4.0 uV) and the folding cascodes. ``doc/plots/error.png``, ``doc/plots/noise.png`` and ``doc/plots/thd.png`` draw the model against the transistors at tt.
+The static error is a few tens of microvolts without mismatch, so the agreement of 0.03 to 0.04 mV there is a third of the error itself or less. The staircase's remaining settling, the largest move of any level in its last 20 us (settling_residual_mv, which fails the bench above 0.15 mV), and ngspice's time-step error are the same order. The model reads Gm at 25 mV steps of the input and the error at the same steps, so a feature narrower than a step would be missed by both alike.
+
+THD is set by the dynamic part of the error, which changes across the sine. In the high range at 200 Hz the loop gain is 57.5 dB at mid-supply but 65 to 67 dB from 0.14 V away (tt), because the output devices idle at 3 uA and carry up to 100 uA into 5 kOhm at the sine's peaks. The error is therefore largest twice a period, where the output crosses mid-supply, and its odd harmonics (h3, h5, h7, h9 within 3 uV of each other in the model and the transistors at tt) set the THD. A single Zt at mid-supply gave -88.1 dB against the transistors' -78.4 dB, because it made the dynamic term linear in Vout.
+
+The low range's noise is mostly the summing stage's, whose deck carries the folding sinks' and the PMOS mirror's flicker noise (17.4 uV in the band at tt, input-referred); the input stage adds 4.6 uV. ``doc/plots/error.png``, ``doc/plots/noise.png`` and ``doc/plots/thd.png`` draw the model against the transistors at tt.
+
+Model under mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+Without mismatch the transistors' error spans 0.05 to 0.15 mV, below the 0.3 mV of model_agreement, so a model that predicted zero error would pass that row. Row model_agreement_mismatch runs the model command over 5 mismatch samples at tt, where each sample's offset and hand-over step are a millivolt or so. signoff gives every deck of one command run the same header, with the sample's seed, and the model's decks all instantiate the same buffer netlist in the same order, so each draws the same mismatch. ``signoff sim signoff/buffer.toml model --corner tt --samples 5`` shows it: in every sample the operating-point supply current of the input noise, summing noise, whole-buffer noise and transfer decks agrees to 8 digits, while it differs by up to 15% between samples, and the front end's offset at mid-supply agrees with the whole buffer's error there within 1.3 uV.
+
+.. list-table:: The model over 5 mismatch samples at tt (``signoff sim signoff/buffer.toml model --corner tt --samples 5``)
+   :header-rows: 1
+
+   * - Sample
+     - supply current, every small-signal deck (uA)
+     - error at mid-supply, whole buffer and front end (mV)
+     - error span, low and high range (mV)
+     - agreement_mv
+     - thd_db, model and transistors
+     - noise_gap_db
+   * - 1
+     - 0.6056
+     - 0.1157, 0.1149
+     - 1.71, 1.60
+     - 0.027
+     - -61.3, -61.4
+     - 0.19
+   * - 2
+     - 0.5504
+     - 0.0446, 0.0438
+     - 1.01, 0.97
+     - 0.025
+     - -65.3, -65.4
+     - 0.06
+   * - 3
+     - 0.6287
+     - 0.8725, 0.8712
+     - 1.57, 1.51
+     - 0.027
+     - -62.5, -62.3
+     - 0.07
+   * - 4
+     - 0.6336
+     - -1.5636, -1.5635
+     - 0.43, 0.34
+     - 0.029
+     - -73.8, -73.4
+     - 0.16
+   * - 5
+     - 0.6259
+     - -0.8201, -0.8204
+     - 0.98, 1.02
+     - 0.029
+     - -67.4, -67.6
+     - 0.06
+
+The model follows each sample within 0.03 mV where the error spans up to 1.7 mV and reaches 2.1 mV. With mismatch the static error's step at the pairs' hand-over lies inside the 1 Vpp sine, so THD falls to -61.3 dB in the worst of the 5 samples at tt, and the model follows it within 0.4 dB. The specification's THD row is taken without mismatch, so the project's stretch row thd_high_mismatch prints this figure; a run at ss_cold outside CI (``signoff sim signoff/buffer.toml model --corner ss_cold``, which ran the 5 samples there too) gave -63.2 to -73.6 dB and an agreement of 0.025 to 0.035 mV.
+
+Mutations of the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each mutation that the review named is a patch in ``tests/mutations/``. ``tests/test_model_mutations.py`` applies each to a copy of the model and its tests and runs ``tests/test_model.py`` there, which must fail; it prints which tests failed:
+
+.. list-table:: Mutations and the tests that catch them (pytest, ``tests/test_model_mutations.py``)
+   :header-rows: 1
+
+   * - Mutation
+     - Caught by
+   * - gm's sign flipped (``gm_sign_flipped``)
+     - test_front_end_reads_offset_and_gm
+   * - gm doubled (``gm_doubled``)
+     - test_front_end_reads_offset_and_gm
+   * - the gm step's edges swapped, the rising step's current against the falling step's voltage (``gm_step_edges_swapped``)
+     - test_front_end_reads_offset_and_gm
+   * - the offset's sign flipped (``offset_sign_flipped``)
+     - test_front_end_reads_offset_and_gm
+   * - the dynamic drive doubled (``dynamic_drive_doubled``)
+     - test_drive_of_a_sine_through_one_pole, test_sine_response_of_a_level_dependent_drive_has_its_third_harmonic
+   * - the output noise density doubled (``noise_density_doubled``)
+     - test_output_noise_of_flat_and_flicker_densities_through_one_pole
+
+No mutation is a listed miss. The block readers are tested on behavioural decks in ``tests/cases/`` (``front_end_known.sp``, ``output_stage_known.sp``) driven by the model's own staircases, with a known offset and Gm, and a known drive current and gate voltage, open and loaded.
 
 The model's circuit fault, ``tests/faults/folding_mirror_at_minimum_length.patch``, draws the folding mirror's diode and both sinks at minimum length with the same 1:4 ratio (0.42/0.15 and 1.68/0.15 um in place of 3/8 and 12/8 um). The bias holds, but the sinks' flicker noise rises. A run outside CI, the model command on the faulted netlist at each corner, gave:
 
@@ -363,6 +459,18 @@ Output resistance at mid-supply
 The model's first noise figure
    The first noise deck read the closed loop's own output noise, so the model and the transistors agreed by construction. The front end's input noise now comes from the loop opened for small signals, and the transistors' figure from a separate run of the whole buffer under its load.
 
+Noise of the whole front end
+   The second noise deck took the front end's input noise with the loop opened, which is the whole buffer's input noise, so the model matched the transistors' .noise to 0.0002 dB by construction and tested only the closed-loop transfer. The noise now comes from the input and summing stages' own decks, each loaded by its next stage, and is referred to the input through the input stage's Gm. The model and the whole buffer's .noise then differ by 0.04 to 0.05 dB without mismatch and by up to 0.19 dB over 5 mismatch samples.
+
+THD from one output transfer
+   With Zt taken at mid-supply alone, the model gave -88.1 dB at tt against -78.4 dB from a transient of the whole buffer, and the transistors' odd harmonics grew in proportion to frequency (-87.2 dB at 50 Hz against the model's -89.5 dB). The loop gain at 200 Hz moves by 10 dB across the sine, so Zt is now taken at each output level and the drive at each instant uses the level where the output is.
+
+Output transfer levels too far apart
+   The first level-dependent transfer took 11 levels 0.11 V apart and gave -74.7 dB against -78.4 dB at tt. The loop gain at 200 Hz is 57.5 dB at mid-supply, 62.9 dB 34 mV above and 65.0 dB 69 mV above it, and interpolating linearly across 0.11 V widened that dip. With 19 levels halving towards mid-supply (4.3 mV nearest) the model gives -78.2 dB.
+
+A loop variable in a file name
+   ngspice read ``transfer_$index.raw`` as the variable ``index.raw``, so the transfer deck failed with an error and wrote no file. The name is now written with braces around the variable.
+
 Noise faults that broke the bias
    Shortening only the folding sinks, with their diode kept at 8 um, changed the mirror ratio so far that the supply current went to 0.38 or 2.4 uA and the output railed, so the noise figure meant nothing. A fault that leaves the bias intact must scale the diode with the sinks. Shorter lengths of 2, 1 and 0.5 um lowered the dynamic range at tt only to 78.0, 73.8 and 71.9 dB; 0.15 um fails it at every corner. A wired-off output cascode (the gate of MK2 on VSS) moved THD by 4 dB and the dynamic range by 0.1 dB.
 
@@ -382,3 +490,6 @@ Device currents after a reset
 
 Measures inside a loop
    A bench that measures in a loop must not carry a figure from one pass into the next. With ngspice 45 each pass makes a new plot, so a failed ``meas`` left no vector rather than the old value, but every looping bench now removes its plots before it measures again (``destroy all``), checks each result with ``"$?&name"`` (quoted, because ngspice misparses it bare) and prints ``NAME = failed`` when it is missing. Two more traps came up while doing so: ``<`` inside ``let`` is taken as a redirection, so comparisons use ``lt``; and ``meas ... from=`` misses a crossing that falls in the first time step after ``from``, so the start-up bench searches for its last crossing from time zero. The settling bench also requires the output to settle before the last tenth of its window, so that a low range that never settles gives no time.
+
+Power of a negative number in a behavioural source
+   The known output stage of the model's tests first wrote its cubic drive as (v - 0.9) ** 3, which ngspice's B source evaluates as a power of the magnitude, so the cube lost its sign below mid-supply and the composition test failed. The deck writes the cube as a product.

@@ -284,7 +284,8 @@ def thd(folder, stop):
 
 def cases(vdd):
     """Every block simulation, keyed as the model reads it, with the reader of its results."""
-    table = {}
+    # the transient of the whole buffer is the longest run, so it starts first
+    table = {("thd", "high"): (thd_case(), thd)}
     for name in RANGES:
         table[("front_end", name)] = (front_end_case(vdd, name), front_end)
         table[("open", name)] = (output_stage_case(vdd, name, False), output_stage)
@@ -294,7 +295,6 @@ def cases(vdd):
     table[("input_noise", "low")] = (loaded_case("input_noise", "low"), input_noise)
     table[("summing_noise", "low")] = (loaded_case("summing_noise", "low"), summing_noise)
     table[("buffer_noise", "low")] = (loaded_case("buffer_noise", "low"), buffer_noise)
-    table[("thd", "high")] = (thd_case(), thd)
     return table
 
 
