@@ -386,7 +386,7 @@ The model's circuit fault, ``tests/faults/folding_mirror_at_minimum_length.patch
      - 0.098, 0.137
      - -87.5
 
-The noise in the band is 6 to 19 times the healthy one, and the model's dynamic range follows the whole buffer's within 0.001 dB. The short sinks also lower the output resistance at GP and GN, five times at ss_cold in the low range (1.38 to 0.27 GOhm), so there the static error spans 0.65 mV in the low range, twelve times the healthy 0.056 mV, and the model follows it within 0.105 mV. The faults check of ``signoff run signoff/buffer.toml`` reruns dynamic_range_low with the patch and must see it fail.
+The noise in the band is 6 to 19 times the healthy one. That table was made while the model took its noise from the whole front end; with the noise from the blocks, the same run at tt gives 68.56 dB from the model against 68.64 dB from the whole buffer's .noise, with the summing stage's input-referred noise in the band at 158 uV against a healthy 17.4 uV, and thd_db -77.2 against the transistors' -77.9 dB. The short sinks also lower the output resistance at GP and GN, five times at ss_cold in the low range (1.38 to 0.27 GOhm), so there the static error spans 0.65 mV in the low range, twelve times the healthy 0.056 mV, and the model follows it within 0.105 mV. The faults check of ``signoff run signoff/buffer.toml`` reruns dynamic_range_low with the patch and must see it fail.
 
 Design failures
 ---------------
