@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, with real loads and parasitics, and the budgets recomputed by hand from the SKY130 model cards. A second reading of the plan and the specification added the start-up case R1, and a review of the first landing added R2 to R4. Each finding below is a case that failed, with the fix that the design carries and the run that covers it.
+The plan was reviewed before design work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, with real loads and parasitics, and the budgets recomputed by hand from the SKY130 model cards. A second reading of the plan and the specification added the start-up case R1, a review of the first landing added R2 to R4, and a review of the error-and-noise model and its benches added M1 to M4 and R5 to R9. Each finding below is a case that failed, with the fix that the design carries and the run that covers it.
 
 Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.toml`` on every bench of the buffer at tt, ss_cold and ff_hot, with the input stage simulated from its extracted layout (capacitance only) and the other three leaves on their schematic netlists; these are the benches and netlists that ``signoff run signoff/buffer.toml`` judges. The tail-share rows come from ``signoff sim signoff/input_stage_schematic.toml input_share`` on the input stage's schematic, because an extracted netlist has no name for the steering device whose current they read. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
 
@@ -79,3 +79,23 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - moderate
      - Every bench feeds RANGE through 1 kOhm with a 1 ns edge. Inside the output and summing stages each park switch has a series switch driven two inverters after the join signal, so a part is parked only once its join has opened, and two more inverters sharpen the join edge so that the GP and GN gates switch within a nanosecond. No leaf or port is added.
      - follow bench, stretch row range_glitch 22.7 mV at tt, 21.2 mV at ss_cold and 24.6 mV at ff_hot, all now on the rising edge (the falling edge gives 9.6 to 12.1 mV); range_recovery 19.8 to 34.2 us. The rising-edge glitch comes from the bias ramp before the join; two further attempts on it, recorded in the design notes, made it worse, so range_glitch stays a missed stretch row.
+   * - M1
+     - THD of the model against the transistors. A transient of the whole buffer at tt (1 Vpp, 200 Hz, 5 kOhm and 10 pF, high range, FFT of five periods) gave -78.4 dB where the model printed -88.1 dB; at 50 Hz the two agreed (-87.2 against -89.5 dB). The model took one output transfer Zt at mid-supply, so its dynamic term was linear in Vout, while the class-AB current swings from about 3 uA to 100 uA across the sine and the loop gain at 200 Hz moves by 10 dB with it.
+     - serious
+     - Zt(f, Vout) is taken at 19 output levels across the 1 Vpp window, closest at mid-supply, and the drive at each instant of the sine takes each harmonic through the admittance at the level where the output is. The model command also runs the transient of the whole buffer and prints thd_transistor_db and thd_gap_db.
+     - model bench, project row model_thd_gap: 0.27, 1.09 and 0.19 dB at tt, ss_cold and ff_hot (model -78.2, -75.3, -81.2 dB against the transistors' -78.4, -76.4, -81.0 dB); under 5 mismatch samples at tt the two agree within 0.4 dB (design notes). ``doc/plots/thd.png`` draws both spectra.
+   * - M2
+     - Agreement that cannot fail. Without mismatch the transistors' own error span is 0.05 to 0.15 mV, so a model predicting zero error gives 0.110, 0.105 and 0.142 mV and passes the 0.3 mV row; so do a model with gm's sign flipped or doubled, the offset's sign flipped, or the gm step's edges swapped.
+     - serious
+     - Project row model_agreement_mismatch runs the model over 5 mismatch samples at tt, where each sample's error spans up to 1.7 mV and reaches 2.1 mV. Every deck of one sample draws the same mismatch as its whole-buffer run, shown in the design notes by the decks' supply currents and offsets.
+     - model bench, row model_agreement_mismatch: 0.025 to 0.029 mV over the 5 samples at tt; the front end's offset at mid-supply agrees with the whole buffer's error there within 1.3 uV in every sample (offsets -1.56 to 0.87 mV).
+   * - M3
+     - The model's noise was the whole buffer's input noise times the closed-loop transfer, so it matched the transistors to 0.0002 dB by construction and no figure tested its composition.
+     - moderate
+     - The input stage's .noise (loaded by the summing stage, its output currents read by ammeters) and the summing stage's .noise (loaded by the output stage, the input stage held out for AC) are referred to the input through the input stage's own Gm and carried to OUT by the closed loop. dynamic_range_low stays on the composed figure.
+     - model bench, project row model_noise_gap: 0.047, 0.044 and 0.051 dB at tt, ss_cold and ff_hot, and 0.06 to 0.19 dB over 5 mismatch samples at tt; dynamic_range_low 87.3 to 87.5 dB. The model's circuit fault still fails dynamic_range_low (68.6 dB at tt, outside CI; the faults check reruns it).
+   * - M4
+     - No test covered the model's composition. All 19 model tests still passed with gm's sign flipped, gm doubled, the dynamic drive doubled, the noise density doubled, the offset's sign flipped, or the gm step's edges swapped.
+     - moderate
+     - Known-answer tests of the front end and output stage readers on behavioural decks driven by the model's own staircases, of the drive through a one-pole transfer, of the sine response of a level-dependent drive against its closed-form third harmonic, and of the output noise of flat and 1/f densities through a one-pole loop. Each mutation is a patch in ``tests/mutations/``.
+     - ``tests/test_model_mutations.py`` applies each of the six mutations to a copy and requires ``tests/test_model.py`` to fail; every one is caught (the design notes list which test catches each). No mutation is a listed miss.
