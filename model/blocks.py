@@ -284,8 +284,7 @@ def thd(folder, stop):
 
 def cases(vdd):
     """Every block simulation, keyed as the model reads it, with the reader of its results."""
-    # the transient of the whole buffer is the longest run, so it starts first
-    table = {("thd", "high"): (thd_case(), thd)}
+    table = {}
     for name in RANGES:
         table[("front_end", name)] = (front_end_case(vdd, name), front_end)
         table[("open", name)] = (output_stage_case(vdd, name, False), output_stage)
@@ -295,6 +294,7 @@ def cases(vdd):
     table[("input_noise", "low")] = (loaded_case("input_noise", "low"), input_noise)
     table[("summing_noise", "low")] = (loaded_case("summing_noise", "low"), summing_noise)
     table[("buffer_noise", "low")] = (loaded_case("buffer_noise", "low"), buffer_noise)
+    table[("thd", "high")] = (thd_case(), thd)
     return table
 
 
@@ -307,9 +307,10 @@ def simulate_all(root, vdd, workers=3):
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     top_level(root)
-    table = cases(vdd)
+    # the transient of the whole buffer is the longest run, so it starts first
+    table = sorted(cases(vdd).values(), key=lambda entry: entry[0][1] != "thd.sp")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = [pool.submit(run_deck, root / folder, deck, case) for (folder, deck, case, _), _ in table.values()]
+        runs = [pool.submit(run_deck, root / folder, deck, case) for (folder, deck, case, _), _ in table]
         for run in runs:
             run.result()
     return read_all(root, vdd)
