@@ -34,9 +34,13 @@ Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C`
 | settling_high: 1 V step to 1% | at most 10 us | 5.14 | 6.98 | 3.94 | extracted | met |
 | supply_low: low-range supply current | at most 0.8 uA | 0.598 | not run | not run | extracted | met |
 | startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 66.2 | 93.7 | 51.9 | extracted | met |
-| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | -88.1 | -84.4 | -89.5 | model | met |
-| dynamic_range_low: 1.2 Vpp against .noise | at least 72 dB | 87.5 | 87.3 | 87.5 | model | met |
+| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | -78.2 | -75.3 | -81.2 | model | met |
+| dynamic_range_low: 1.2 Vpp against .noise | at least 72 dB | 87.5 | 87.3 | 87.4 | model | met |
 | model_agreement: model against transistors | at most 0.3 mV | 0.027 | 0.031 | 0.043 | model | met |
+| model_thd_gap (project): model THD against a transient of the whole buffer | at most 3 dB | 0.27 | 1.09 | 0.19 | model and extracted | met |
+| model_noise_gap (project): dynamic range from the blocks' .noise against the whole buffer's | at most 1 dB | 0.047 | 0.044 | 0.051 | model and extracted | met |
+| model_agreement_mismatch (project): model_agreement over 5 mismatch samples | at most 0.3 mV | 0.029 | not run | not run | model | met |
+| thd_high_mismatch (stretch, project): thd_high over 5 mismatch samples | at most -60 dB | -61.3 | not run | not run | model | met |
 | offset_sigma (stretch): 20 mismatch samples, mid-supply | at most 2 mV | 0.86 | not run | not run | extracted | met |
 | settling_low (stretch): 100 mV step to 1% | at most 60 us | 18.4 | 29.1 | 18.1 | extracted | met |
 | offset_high_sigma (stretch, project): 20 samples, VDD-150 mV | at most 2 mV | 1.32 | not run | not run | extracted | met |
@@ -47,7 +51,7 @@ Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C`
 | pair1_share_low_end, pair2_share_high_end (project): tail share at the ends | at least 0.95 | 1.000, 0.9998 | 1.000, 0.9999 | 1.000, 0.9952 | schematic | met |
 | steer_headroom (project): tail VSD at 99% share | at least 120 mV | 226 | 220 | 233 | schematic | met |
 
-The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration. The input gm rows are judged in `signoff/input_stage.toml` on the same extracted netlist and printed there. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.598 uA at tt, 0.459 uA at ss_cold and 0.851 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.96 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
+The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration. In the Source column, *model and extracted* marks a row that holds the model to a run of the whole buffer. The input gm rows are judged in `signoff/input_stage.toml` on the same extracted netlist and printed there. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.598 uA at tt, 0.459 uA at ss_cold and 0.851 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.96 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
 
 Before the input stage was sized for matching (schematic, first landing, tt, 20 samples), the offset sigma was 1.99 mV at mid-supply and 6.14 mV at VDD-150 mV, and the error change under mismatch spanned 0.10 to 13.48 mV with 16 of 20 samples above 1.5 mV. Now (extracted input stage) they are 0.86 mV, 1.32 mV, and 0.12 to 2.44 mV with 4 of 20 above 1.5 mV. The rows' 20 samples fall on the low side: 100 samples at tt, run outside CI, give an offset sigma of 1.43 mV at mid-supply and 1.87 mV at VDD-150 mV on the extracted stage (1.23 and 1.67 mV on the schematic). Larger pairs would lower the last figure further only by pulling the low-range phase margin below the design's 55-degree aim at ff_hot; the offset budget and the trade-off are in `doc/design_notes.rst`.
 
@@ -55,7 +59,7 @@ A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 
 
 ### Error-and-noise model
 
-The model bench composes the unity-gain error from the front end's offset and Gm and from the drive current that the output stage needs under the load, and compares it with the whole buffer at every input level of both ranges. In the model bench at tt, ss_cold and ff_hot (`make datasheet`, extracted input stage), the transistors' static error is below 0.16 mV at every corner, and the model follows it within 0.05 mV. The model's THD (-84 to -90 dB) comes from the dynamic error over the loop gain at 200 Hz, and its dynamic range (87.3 to 87.5 dB) from the folding sinks' flicker noise. The planted fault for the model draws the folding mirror at minimum length. In a run of the model command on the faulted netlists outside CI, it lowers the dynamic range to 61.6 to 71.9 dB, and the model follows the whole buffer's .noise within 0.03 dB. How the model is built is described in `doc/design_notes.rst`.
+The model bench composes the unity-gain error from the front end's offset and Gm and from the drive current that the output stage needs under the load, and compares it with the whole buffer at every input level of both ranges. Its THD takes the output transfer at 19 output levels, because the loop gain at 200 Hz moves by 10 dB across the sine as the class-AB current swings, and it is held within 3 dB of a transient of the whole buffer. Its noise comes from the input stage's and the summing stage's own .noise, each loaded by its next stage, and is held within 1 dB of the whole buffer's .noise. Without mismatch the transistors' static error is below 0.16 mV at every corner and the model follows it within 0.05 mV; over 5 mismatch samples at tt, where the error spans up to 1.7 mV, it follows within 0.03 mV. Under mismatch the static error's step at the pairs' hand-over sets the THD, -61.3 dB in the worst of the 5 samples. The figures above come from `signoff sim signoff/buffer.toml model --corner C` (`--samples 0` for the corners, `--samples 5` at tt). The planted fault for the model draws the folding mirror at minimum length, which lowers the dynamic range to 68.6 dB at tt (model bench on the faulted netlists, outside CI). How the model is built, and which test catches each mutation of it, is described in `doc/design_notes.rst`.
 
 ![Error against input level](doc/plots/error.png)
 
