@@ -44,7 +44,7 @@ C {lab_pin.sym} 220 570 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 180 600 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 220 630 0 1 {name=l19 lab=FOLDP}
 C {lab_pin.sym} 220 600 0 1 {name=l20 lab=VDD}
-T {pair 1, 160 um2 for flicker noise, body at vdd for drain headroom at the low end} 140 660 0 0 0.2 0.2 {}
+T {pair 1, 320 um2 a device for flicker noise and offset, body at vdd for drain headroom at the low end} 140 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 600 0 0 {name=M12 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 570 0 1 {name=l21 lab=TAIL}
 C {lab_pin.sym} 480 600 0 0 {name=l22 lab=INN}

@@ -16,13 +16,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RANGE}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RANGEB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {static logic, minimum size} -20 50 0 0 0.2 0.2 {}
+T {static logic, l=0.5 for leakage at ff_hot} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MINVN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=RANGEB}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=RANGE}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
-T {static logic, minimum size} -20 250 0 0 0.2 0.2 {}
+T {static logic, l=0.5 for leakage at ff_hot} -20 250 0 0 0.2 0.2 {}
 T {output pmos} 220 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=MPO1 L=0.5 W=3.85 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l9 lab=VDD}
@@ -185,7 +185,7 @@ T {fast release on range low} -40 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1200 0 0 {name=CDL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 1 {name=l121 lab=SLOW}
 C {lab_pin.sym} 220 1230 0 1 {name=l122 lab=VSS}
-T {20x20 mim sets the delay} 180 1260 0 0 0.2 0.2 {}
+T {20x20 mim, 0.8 pf: sets the delay with the 1.4 pf of gate in the chain} 180 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MDI1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 1 {name=l123 lab=VDD}
 C {lab_pin.sym} 380 1200 0 0 {name=l124 lab=SLOW}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 980 1200 0 0 {name=l136 lab=SHARPB}
 C {lab_pin.sym} 1020 1230 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 1020 1200 0 1 {name=l138 lab=VSS}
 T {l=0.5: threshold of the delay} 360 1260 0 0 0.2 0.2 {}
-T {sharpens the join edge} 760 1260 0 0 0.2 0.2 {}
+T {sharpens the join edge, l=0.5 for leakage} 760 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1450 0 0 {name=MDI3P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1420 0 1 {name=l139 lab=VDD}
 C {lab_pin.sym} 380 1450 0 0 {name=l140 lab=SHARP}

@@ -21,13 +21,13 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RANGE}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RANGEB}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {static logic, minimum size} -20 50 0 0 0.2 0.2 {}
+T {static logic, l=0.5 for leakage at ff_hot} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MINVN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=RANGEB}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=RANGE}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
-T {static logic, minimum size} -20 250 0 0 0.2 0.2 {}
+T {static logic, l=0.5 for leakage at ff_hot} -20 250 0 0 0.2 0.2 {}
 T {class-ab bias inputs} 220 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 240 0 0 0 {name=MABP L=4 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l9 lab=VDD}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1700 170 0 1 {name=l57 lab=NM}
 C {lab_pin.sym} 1660 200 0 0 {name=l58 lab=JOIN}
 C {lab_pin.sym} 1700 230 0 1 {name=l59 lab=NM19}
 C {lab_pin.sym} 1700 200 0 1 {name=l60 lab=VSS}
-T {switch, nm near 0.3} 1660 250 0 0 0.2 0.2 {}
+T {switch, nm near 0.5} 1660 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 200 0 0 {name=MPKN L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 170 0 1 {name=l61 lab=NM19}
 C {lab_pin.sym} 1900 200 0 0 {name=l62 lab=RANGEB}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1700 -30 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1660 0 0 0 {name=l66 lab=VCP}
 C {lab_pin.sym} 1700 30 0 1 {name=l67 lab=VCP}
 C {lab_pin.sym} 1700 0 0 1 {name=l68 lab=VDD}
-T {narrow, long diode: 0.15 v of mirror vsd} 1660 50 0 0 0.2 0.2 {}
+T {narrow, long diode: at least 0.15 v of mirror vsd} 1660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MCD L=4 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l69 lab=IB_CASP}
 C {lab_pin.sym} -20 600 0 0 {name=l70 lab=IB_CASP}
@@ -306,7 +306,7 @@ T {fast release on range low} -40 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 1400 0 0 {name=CDL model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 1370 0 1 {name=l197 lab=SLOW}
 C {lab_pin.sym} 220 1430 0 1 {name=l198 lab=VSS}
-T {22x22 mim sets the delay} 180 1460 0 0 0.2 0.2 {}
+T {22x22 mim, 1 pf: sets the delay with the 1.4 pf of gate in the chain} 180 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1400 0 0 {name=MDI1P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l199 lab=VDD}
 C {lab_pin.sym} 380 1400 0 0 {name=l200 lab=SLOW}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 980 1400 0 0 {name=l212 lab=SHARPB}
 C {lab_pin.sym} 1020 1430 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 1020 1400 0 1 {name=l214 lab=VSS}
 T {l=0.5: threshold of the delay} 360 1460 0 0 0.2 0.2 {}
-T {sharpens the join edge} 760 1460 0 0 0.2 0.2 {}
+T {sharpens the join edge, l=0.5 for leakage} 760 1460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1650 0 0 {name=MDI3P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1620 0 1 {name=l215 lab=VDD}
 C {lab_pin.sym} 380 1650 0 0 {name=l216 lab=SHARP}
