@@ -2,30 +2,50 @@
 
 .param tramp=1m rhigh=0
 .include ../build/netlist/reference.spice
+.include ../build/netlist/input_stage.spice
+.include ../build/netlist/summing_stage.spice
+.include ../build/netlist/output_stage.spice
 
+* the reference has a supply of its own, so that its core current can be told from the stages'
+vref vref 0 pwl(0 0 {tramp} {vdd})
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vmid mid 0 pwl(0 0 {tramp} {vdd/2})
 vrange rangesrc 0 pwl(0 0 {tramp} {vdd*rhigh} 1.5m {vdd*rhigh} 1.500001m {vdd} 2.2m {vdd} 2.200001m {vdd*rhigh})
 rrange rangesrc range 1k
-xref vdd 0 range tail shift fold casp abn abp reference
+xref vref 0 range tail shift fold casp abn abp reference
 
-* receiving pmos diodes on the sunk ports
+* each leg loaded by the stage that receives it, as in the buffer: IB_TAIL and IB_SHIFT by the
+* input stage, the others by the summing stage, which drives the output stage at unity gain
+xinput vdd 0 mid out tail_d shift_d foldp foldn input_stage
+xsumming vdd 0 foldp foldn fold_d casp_d abn_d abp_d range gp gn summing_stage
+xoutput vdd 0 gp gn range out output_stage
+rload out mid 1meg
+cload out mid 10p
+
+* ammeters in series with each leg: sunk ports
 vmtail tail_d tail 0
-xdtail tail_d tail_d vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vmabp abp_d abp 0
-xdabp abp_d abp_d vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* receiving nmos diodes on the sourced ports
+* sourced ports
 vmshift shift shift_d 0
-xdshift shift_d shift_d 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vmfold fold fold_d 0
-xdfold fold_d fold_d 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vmcasp casp casp_d 0
-xdcasp casp_d casp_d 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vmabn abn abn_d 0
-xdabn abn_d abn_d 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gear integration, because the trapezoidal rule leaves the ammeters' currents ringing by several
+* percent from one time step to the next once the stages' gate capacitance hangs on the legs
+.option method=gear
+
+* estimated wire loads of the bias lines
+cw_tail tail 0 15f
+cw_shift shift 0 15f
+cw_fold fold 0 15f
+cw_casp casp 0 15f
+cw_abn abn 0 15f
+cw_abp abp 0 15f
 
 .control
-save i(vdd) i(vmtail) i(vmshift) i(vmfold) i(vmcasp) i(vmabn) i(vmabp)
+save i(vref) i(vmtail) i(vmshift) i(vmfold) i(vmcasp) i(vmabn) i(vmabp)
 
 * 1 ms ramp with range low, then a range edge each way
 tran 0.2u 2.8m
@@ -58,7 +78,8 @@ meas tran tr90 when i(vmfold)=$&rise90 rise=1 td=1.5m
 meas tran tf90 when i(vmfold)=$&rise90 fall=1 td=2.2m
 meas tran tf10 when i(vmfold)=$&rise10 fall=1 td=2.2m
 
-let supply = -i(vdd) - i(vmtail) - i(vmshift) - i(vmfold) - i(vmcasp) - i(vmabn) - i(vmabp)
+* the sunk legs are fed from the stages' supply, so only the sourced legs leave through vref
+let supply = -i(vref) - i(vmshift) - i(vmfold) - i(vmcasp) - i(vmabn)
 meas tran coreavg avg supply from=1.3m to=1.45m
 
 let k = 0

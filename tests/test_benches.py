@@ -12,14 +12,17 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 
 
-def run(tmp_path, bench, case, vdd=1.8, stands_for="cells/buffer.spice"):
-    """Run a bench deck with a test case standing in for the netlist that it includes, without the kit's models."""
+def run(tmp_path, bench, case, vdd=1.8, stands_for="cells/buffer.spice", others=None):
+    """Run a bench deck with test cases standing in for the netlists that it includes, without the kit's models."""
     (tmp_path / "benches").mkdir()
     (tmp_path / "cells").mkdir()
     shutil.copy(ROOT / "benches" / f"{bench}.sp", tmp_path / "benches")
+    stand_ins = dict(others or {})
     if case:
-        (tmp_path / stands_for).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(CASES / f"{case}.spice", tmp_path / stands_for)
+        stand_ins[stands_for] = case
+    for path, name in stand_ins.items():
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / f"{name}.spice", tmp_path / path)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck = tmp_path / "run.sp"
     deck.write_text(f"* {bench} with {case}\n.param vdd={vdd}\n.include benches/{bench}.sp\n.end\n")
@@ -132,13 +135,28 @@ def test_input_share_gives_no_headroom_where_pair_2_never_takes_99_percent(tmp_p
     assert figures["share2_high_end"] == pytest.approx([1.0, 0.98], abs=0.001)
 
 
-def test_input_gm_is_taken_at_each_scale(tmp_path):
-    # 1 mV across a gm of 4 I_B / 50 mV at 20 nA and 400 nA, flat across the span
+def test_input_gm_is_taken_in_each_range(tmp_path):
+    # 1 mV across a gm of 4 I_B / 50 mV at 20 nA and 400 nA, flat across the span, with the
+    # summing stage's stand-in holding the folding nodes at 100 mV
     _, figures = run(tmp_path, "input_gm", "steering_short_at_high_bias",
-                     stands_for="build/netlist/input_stage.spice")
+                     stands_for="build/netlist/input_stage.spice",
+                     others={"build/netlist/reference.spice": "legs_20n_400n",
+                             "build/netlist/summing_stage.spice": "summing_at_100mv",
+                             "build/netlist/output_stage.spice": "output_follows_gp"})
     assert figures["gm_mid"] == pytest.approx([1.6e-6, 3.2e-5], rel=0.01)
     assert figures["gm_min_rel"] == pytest.approx([1.0, 1.0], abs=0.001)
     assert figures["gm_max_rel"] == pytest.approx([1.0, 1.0], abs=0.001)
+    assert figures["foldp_mv"] == pytest.approx([100, 100], abs=0.01)
+
+
+def test_input_gm_gives_no_figure_without_a_reference(tmp_path):
+    _, figures = run(tmp_path, "input_gm", "steering_short_at_high_bias",
+                     stands_for="build/netlist/input_stage.spice",
+                     others={"build/netlist/reference.spice": "legs_dead",
+                             "build/netlist/summing_stage.spice": "summing_at_100mv",
+                             "build/netlist/output_stage.spice": "output_follows_gp"})
+    assert len(figures["gm_min_rel"]) == 2
+    assert all(math.isnan(value) for value in figures["gm_min_rel"] + figures["gm_max_rel"])
 
 
 # supply and offset
