@@ -6,7 +6,7 @@ Figures that name a bench come from ``signoff sim signoff/buffer.toml BENCH --co
 Operating point
 ---------------
 
-The reference's output legs carry 19.7 to 19.8 nA at tt, 15.2 nA at ss_cold and 25.4 to 25.6 nA at ff_hot in the low range (reference_legs bench). Its Delta-VGS is 123 mV at tt (hand run of the reference's block deck, schematic) rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.8 to 21.3 times the low-range ones (reference_legs bench, every corner). The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
+The reference's output legs carry 19.8 to 20.0 nA at tt, 15.2 to 15.3 nA at ss_cold and 25.6 to 25.7 nA at ff_hot in the low range (reference_legs bench, each leg loaded by the stage that receives it). Its Delta-VGS is 123 mV at tt (hand run of the reference's block deck, schematic) rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.97 to 21.28 times the low-range ones (reference_legs bench, every corner). The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
 
 The folding nodes sit at about 0.10 V in the low range and 0.15 V in the high range, 3.5 to 4 VT at every corner, and the sinks deliver about 3.9 I_B rather than 4 (hand runs of the summing stage's block deck, schematic, first landing). The two class-AB stacks are fed from the opposite receiving diodes to a literal reading of the bias plan: the NMOS stack is fed by a PMOS copy of the IB_ABP diode, and the PMOS stack ends in an NMOS sink copied from the IB_ABN diode, because an NMOS diode can only make sinks and a PMOS diode only sources. No current is added.
 
@@ -436,13 +436,22 @@ RANGE glitch with RANGE driven like a logic gate
    The remaining glitch comes from the 1 parts of the output and the stacks carrying the ramping bias alone until the join; removing it needs parked gates held near their working voltage or a join that follows the ramp, which would be a new leaf circuit. range_glitch stays a missed stretch row.
 
 Leakage of the added join inverters
-   The four inverters added in each stage were first drawn at L = 0.15 um; they raised the low-range supply current at ff_hot from 0.851 to 0.962 uA (supply bench). At L = 0.5 um it is 0.851 uA again, and the glitch changes by less than 1 mV.
+   The four inverters added in each stage were first drawn at L = 0.15 um; they raised the low-range supply current at ff_hot from 0.851 to 0.962 uA (supply bench). At L = 0.5 um it was 0.851 uA again, and the glitch changed by less than 1 mV. The RANGE inverter and the second delay inverter of each stage (eight devices) were still at L = 0.15 um, and an off short device leaks tens of nanoamps at ff_hot. Drawn at L = 0.5 um they bring the low range to 0.795 uA at ff_hot and 0.597 uA at tt (supply bench), with the output quiescent currents unchanged, and the follow error, glitch and recovery move by less than 0.5 mV and 0.3 us at every corner (follow bench: glitch 22.8, 21.7 and 24.4 mV, recovery 28.0, 34.4 and 19.8 us at tt, ss_cold and ff_hot).
 
 Share rows on an extracted netlist
    The tail-share rows read the steering device's current by its name, M8, which an extracted netlist does not have: the 250 fingers become separate devices with generated names. The input gm rows, which need no device probe, moved to a bench of their own (input_gm), which runs on the extracted stage in ``signoff/input_stage.toml`` and on the schematic in ``signoff/input_stage_schematic.toml``, and the share rows and the follower-body fault run on the schematic in ``signoff/input_stage_schematic.toml``.
 
 Drawing the input stage
    The DRC and LVS runs of the analog configuration, while the script was written, found these. The kit's generator draws a finger about an origin other than its channel centre, so the script measures the channel's box in each generated cell and places the cell by it. Vias whose centres fell on an odd 5 nm step had edges off the manufacturing grid and were lost, so every via centre is rounded to 10 nm. The via1 enclosure, the metal1 spacing where a dummy's strap meets its neighbour's strip, the offset of the nfet generator's gate contact, and the distance from each device to a tap for latch-up each needed the geometry typed at the head of the script. The area is 11764 um2, most of it the steering device's 250 fingers and the two pairs.
+
+Block benches with stand-in loads
+   reference_legs loaded each leg with a 1/4 um diode, where the receiving gates are 20 to 320 um2 (about 1.8 pF on IB_TAIL), and input_gm fed the input stage from ideal bias currents with both folding nodes held at 120 mV, where the buffer holds them near 95 mV in the low range and 144 mV in the high range (tt). reference_legs now loads IB_TAIL and IB_SHIFT with the input stage and the other four legs with the summing stage, which drives the output stage at unity gain into 1 MOhm and 10 pF. input_gm drives the extracted input stage from the reference into the summing and output stages at unity gain, and reads gm from 0 V ammeters between the stages while a square wave of current into GP and GN moves the input difference by about 1 mV; the folding nodes now sit at 92 to 102 mV (low range) and 137 to 158 mV (high range), as in the buffer. The ratios moved by less than 0.2, the falling edge by less than 0.3 us, and the gm rows by less than 0.005 (reference_legs and input_gm benches, every corner). A small-signal form of input_gm, an operating point and a 1 Hz AC run at each level, agreed in the low range but in the high range fell back to a transient operating point with the tail at 258 nA and the folding nodes at 1.65 V, so the bench is a transient. Each of the two benches now takes about 80 to 90 s a corner, against a few seconds.
+
+Ringing ammeters under the trapezoidal rule
+   With the receiving stages as loads, the ammeter currents of reference_legs alternated by about 6% from one time step to the next under the trapezoidal rule, and the ss_cold rising edge read 21.5 us and the fast start 204 us. The old deck with only Gear integration added gave 10.6 us and 56.3 us, so those figures were integration artefacts. The bench integrates with Gear. Note that the ammeter reads the leg's own current, so the lag of a receiving diode behind it (C / gm, near 3 us at 20 nA) is not in range_edge_rise or range_edge_fall.
+
+Size labels that disagreed with their devices
+   Pair 1's label gave 160 um2, left from before the pairs were enlarged to 320 um2 a device. The inverters drawn at L = 0.5 um were labelled minimum size. The join delays' labels gave the MIM capacitor alone, while the 16 chain devices (0.5/20 um) add about 1.4 pF of gate; with the capacitor cut to 1 um the chain alone joins at 7.2 us at tt, against 23.9 us with the 20 um capacitor (scratch copy of the buffer, schematic), so the gates set about a third of the delay. NM was labelled near 0.3 V and sits at 0.45 to 0.54 V. The labels of all four schematics were read against their devices and these were corrected; no device changed.
 
 Block sweeps by DC analysis
    The model's block benches were first DC sweeps, with the loop balanced by an ideal servo. Every point needed ngspice's dynamic gmin stepping (about 900 iterations a point, 1.5 s), and some points of the servo version settled on wrong solutions with tens of microamps in the holding source. The reference alone needs gmin stepping at each point of a DC sweep. The benches became transients that step the input in levels and read the end of each level; one range's front end takes about 20 s.

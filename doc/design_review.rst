@@ -38,7 +38,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - RANGE from high to low at a sine peak into 1 MOhm and 10 pF. The bias legs fell twenty times at once and the output moved about 60 mV.
      - serious
      - The reference shapes its switched legs over about 10 us with a MIM capacitor and a boosted feed. The 19 parts of the output devices join about 24 us after RANGE rises and the stack copies a few microseconds later, each through a delay of its own cell (16 series pfet_01v8 of L = 20 um into a MIM capacitor).
-     - follow bench, function_typical (1.85 mV) and function_corners (worst 2.60 mV, ss_cold); reference_legs rows range_edge_rise (7.6 to 21.5 us) and range_edge_fall (10.1 to 14.8 us); range_recovery (worst 34.2 us). With the slow RANGE edge of the first landing the glitch was 18 to 22 mV, against 55 to 68 mV without the delayed join; for the glitch with RANGE driven like a logic gate see R4.
+     - follow bench, function_typical (1.85 mV) and function_corners (worst 2.60 mV, ss_cold); reference_legs rows range_edge_rise (7.2 to 10.6 us) and range_edge_fall (10.2 to 15.0 us), each leg loaded by its receiving stage; range_recovery (worst 34.2 us). With the slow RANGE edge of the first landing the glitch was 18 to 22 mV, against 55 to 68 mV without the delayed join; for the glitch with RANGE driven like a logic gate see R4.
    * - DR6
      - Model agreement at 150 mV from either rail in the high range. The model had no front-end gain and ran the output stage without its class-AB control.
      - serious
@@ -48,12 +48,12 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Supply current at typical. The table left out the reference's output legs, counted the tail twice, and took the output quiescent current as exact.
      - serious
      - Corrected budget, and every translinear replica drawn from the finger width and length of the device it copies, ratios by finger count.
-     - supply bench, rows supply_low (0.598 uA at tt; 0.459 uA at ss_cold and 0.851 uA at ff_hot, where the row does not bind), output_quiescent_low (126 to 236 nA) and output_quiescent_high (2.0 to 4.7 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 125 to 209 nA (row output_quiescent_mismatch).
+     - supply bench, rows supply_low (0.597 uA at tt; 0.459 uA at ss_cold and 0.795 uA at ff_hot, where the row does not bind; see R5), output_quiescent_low (126 to 236 nA) and output_quiescent_high (2.0 to 4.7 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 125 to 209 nA (row output_quiescent_mismatch).
    * - DR8
      - Any input above the hand-over. With the follower body at VSS its gain is about 0.77, and gm fell 23%.
      - minor
      - Followers with their bodies on their own sources, in an isolated p-well.
-     - input_gm bench on the extracted stage in ``signoff/input_stage.toml``, rows input_gm_min (worst 0.913, ss_cold) and input_gm_max (worst 1.051, tt). The planted fault follower_body_on_vss, on the schematic in ``signoff/input_stage_schematic.toml``, takes input_gm_min to 0.836 at tt (0.832 to 0.839 at the three corners), and the faults check catches it; in the layout, the planted fault follower_without_deep_nwell is caught by LVS.
+     - input_gm bench on the extracted stage in ``signoff/input_stage.toml``, rows input_gm_min (worst 0.916, ss_cold) and input_gm_max (worst 1.050, tt), with the summing and output stages as its load (see R6). The planted fault follower_body_on_vss, on the schematic in ``signoff/input_stage_schematic.toml``, takes input_gm_min to 0.836 at tt (0.832 to 0.839 at the three corners), and the faults check catches it; in the layout, the planted fault follower_without_deep_nwell is caught by LVS.
    * - DR9
      - Low range at ff_hot with the input at 100 mV. Pair 1 kept only 50 to 70 mV of drain voltage and the loop gain fell about 20 dB.
      - minor
@@ -99,3 +99,18 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - moderate
      - Known-answer tests of the front end and output stage readers on behavioural decks driven by the model's own staircases, of the drive through a one-pole transfer, of the sine response of a level-dependent drive against its closed-form third harmonic, and of the output noise of flat and 1/f densities through a one-pole loop. Each mutation is a patch in ``tests/mutations/``.
      - ``tests/test_model_mutations.py`` applies each of the six mutations to a copy and requires ``tests/test_model.py`` to fail; every one is caught (the design notes list which test catches each). No mutation is a listed miss.
+   * - R5
+     - Low-range supply current at ff_hot. The RANGE inverter and the second delay inverter of the summing and output stages (eight devices) were drawn at L = 0.15 um, and the low range drew 0.851 uA at ff_hot.
+     - moderate
+     - The eight devices are drawn at L = 0.5 um with their labels saying so.
+     - supply bench: 0.795 uA at ff_hot and 0.597 uA at tt (supply_low); follow bench at every corner: glitch 22.8, 21.7 and 24.4 mV and range_recovery 28.0, 34.4 and 19.8 us at tt, ss_cold and ff_hot, within 0.5 mV and 0.3 us of their earlier figures.
+   * - R6
+     - Block benches without their next stage. reference_legs loaded each leg with a 1/4 um diode, where the receiving gates are 20 to 320 um2 (about 1.8 pF on IB_TAIL). input_gm used ideal bias currents and held FOLDP and FOLDN at 0.12 V, where the buffer holds them at about 0.10 V (low range) and 0.15 V (high range).
+     - moderate
+     - reference_legs loads IB_TAIL and IB_SHIFT with the input stage and the other legs with the summing stage driving the output stage at unity gain. input_gm runs the reference, the extracted input stage, ammeters, the summing and output stages at unity gain, so the folding nodes sit where the buffer holds them. reference_legs integrates with Gear, because its ammeters rang under the trapezoidal rule (design notes).
+     - reference_legs at every corner: range_ratio_min 19.97, range_ratio_max 21.28, range_edge_rise 7.2 to 10.6 us, range_edge_fall 10.2 to 15.0 us, reference_start within 108 us. input_gm in ``signoff/input_stage.toml``: input_gm_min 0.916 (ss_cold), input_gm_max 1.050 (tt), with the folding nodes at 92 to 102 mV (low range) and 137 to 158 mV (high range).
+   * - R9
+     - Size labels that disagreed with their devices: pair 1's label gave 160 um2 where each device is 320 um2, the join delays' labels credited the MIM capacitor alone with a delay that the 16 long PMOS gates (about 1.4 pF) share, the inverters at L = 0.5 um were labelled minimum size, and NM was labelled near 0.3 V.
+     - minor
+     - Every label of the four schematics (reference, input stage, summing stage, output stage) was read in full against its device and seven labels were corrected. No device changed.
+     - a scratch copy of the buffer with the join MIM cut to 1 um joined at 7.2 us at tt against 23.9 us (schematic); NM at 0.45 to 0.54 V at every corner (design notes).
