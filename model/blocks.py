@@ -247,19 +247,15 @@ def transfer_case(vdd, name):
 
 
 def transfer(folder, _):
-    """Zt(f) at each output level of the deck's list, in order of level."""
-    printed = operating_point(folder, [f"{figure}_{index}" for index in range(len(TRANSFER_OFFSETS))
-                                       for figure in ("supply_ua", "out_dc")])
-    levels, impedance = [], []
-    for index in range(len(TRANSFER_OFFSETS)):
-        vectors = read_raw(folder / f"transfer_{index}.raw", ["frequency", "v(out)"])
-        frequency = np.real(vectors["frequency"])
-        if impedance and not np.array_equal(frequency, first):
-            raise SimulationError(f"{folder}: the output levels were swept at different frequencies")
-        first = frequency
-        levels.append(printed[f"out_dc_{index}"])
-        impedance.append(vectors["v(out)"])
-    return {"frequency": first, "level": np.array(levels), "impedance": np.array(impedance)}
+    """Zt(f) at each output level of the deck's list."""
+    count = len(TRANSFER_OFFSETS)
+    printed = operating_point(folder, [f"{figure}_{index}" for index in range(count) for figure in ("supply_ua", "out_dc")])
+    spectra = [read_raw(folder / f"transfer_{index}.raw", ["frequency", "v(out)"]) for index in range(count)]
+    frequency = np.real(spectra[0]["frequency"])
+    if any(not np.array_equal(np.real(spectrum["frequency"]), frequency) for spectrum in spectra):
+        raise SimulationError(f"{folder}: the output levels were swept at different frequencies")
+    return {"frequency": frequency, "level": np.array([printed[f"out_dc_{index}"] for index in range(count)]),
+            "impedance": np.array([spectrum["v(out)"] for spectrum in spectra])}
 
 
 def thd_case():
