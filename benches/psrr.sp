@@ -1,4 +1,4 @@
-* psrr: supply rejection at unity gain, the small-signal transfer from VDD to OUT with INP at mid-supply, in each range
+* psrr: supply rejection at unity gain, the small-signal transfer from VDD to OUT with INP at mid-supply, in each range, and its notch
 .include ../cells/buffer.spice
 
 * high = 0: low range, 1 MOhm; high = 1: high range, 5 kOhm
@@ -51,6 +51,14 @@ foreach high 0 1
   set figure_100hz = psrr_{$range_name}_100hz_db
   set figure_10khz = psrr_{$range_name}_10khz_db
 
+  * the notch, the lowest rejection over the sweep; a lowest point at either end of the sweep is no notch
+  let points = length(psrr_db)
+  let notch_db = vecmin(psrr_db)
+  let notch_hz = vecmax((psrr_db le notch_db) * real(frequency))
+  let inside = (notch_hz gt real(frequency[0])) & (notch_hz lt real(frequency[points - 1]))
+  set figure_min = psrr_{$range_name}_min_db
+  set figure_min_at = psrr_{$range_name}_min_khz
+
   * destroy all dropped the earlier range's values, so a measure that fails leaves its name undefined
   * $?&name must be quoted, because ngspice misparses it bare
   set found = "$?&at_100hz$?&at_10khz"
@@ -65,10 +73,22 @@ foreach high 0 1
       echo "$figure_100hz = failed"
       echo "$figure_10khz = failed"
     end
+    if inside
+      let $figure_min = notch_db
+      let $figure_min_at = notch_hz / 1000
+      print $figure_min
+      print $figure_min_at
+    else
+      echo "the lowest rejection of the $range_name range lies at an end of the sweep"
+      echo "$figure_min = failed"
+      echo "$figure_min_at = failed"
+    end
   else
     echo "the operating point draws less than the floor of the $range_name range, so the reference may be off"
     echo "$figure_100hz = failed"
     echo "$figure_10khz = failed"
+    echo "$figure_min = failed"
+    echo "$figure_min_at = failed"
   end
 end
 .endc

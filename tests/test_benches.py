@@ -171,11 +171,67 @@ def test_psrr_of_a_high_pass_from_the_supply(tmp_path):
         assert curve[100.0] == pytest.approx(60.0, abs=0.05)
 
 
+def test_psrr_finds_the_notch_of_a_band_pass(tmp_path):
+    # 100 kHz high-pass then 100 kHz low-pass: a gain of 1/2 at 100 kHz, 6.02 dB of rejection
+    _, figures = run(tmp_path, "psrr", "supply_band_pass")
+    for name in ("low", "high"):
+        assert one(figures, f"psrr_{name}_min_db") == pytest.approx(6.02, abs=0.05)
+        assert one(figures, f"psrr_{name}_min_khz") == pytest.approx(100, rel=0.01)
+
+
+def test_psrr_gives_no_notch_when_the_rejection_falls_to_the_end_of_the_sweep(tmp_path):
+    _, figures = run(tmp_path, "psrr", "supply_high_pass")
+    for name in ("psrr_low_min_db", "psrr_low_min_khz", "psrr_high_min_db", "psrr_high_min_khz"):
+        assert math.isnan(one(figures, name))
+
+
 def test_psrr_gives_no_figure_when_the_operating_point_draws_nothing(tmp_path):
     _, figures = run(tmp_path, "psrr", "dead")
-    for name in ("psrr_low_100hz_db", "psrr_low_10khz_db", "psrr_high_100hz_db", "psrr_high_10khz_db"):
+    for name in ("psrr_low_100hz_db", "psrr_low_10khz_db", "psrr_high_100hz_db", "psrr_high_10khz_db",
+                 "psrr_low_min_db", "psrr_low_min_khz", "psrr_high_min_db", "psrr_high_min_khz"):
         assert math.isnan(one(figures, name))
     assert not list(tmp_path.glob("psrr_*.dat"))
+
+
+
+# swing and output current
+
+def test_swing_of_a_clamped_and_current_limited_follower(tmp_path):
+    # stops at VDD-60 mV and 40 mV; 0.2 mA sourced holds 1 V on 5 kOhm to VSS, 0.3 mA sunk holds 0.3 V on 5 kOhm to VDD
+    _, figures = run(tmp_path, "swing", "swing_limits")
+    expected = {"mid_1meg": (60, 40), "mid_5k": (60.17, 40.17), "vss_5k": (800, 40), "vdd_5k": (60, 300)}
+    for name in ("low", "high"):
+        for load, (top, bottom) in expected.items():
+            assert one(figures, f"swing_{name}_{load}_top_mv") == pytest.approx(top, abs=0.2)
+            assert one(figures, f"swing_{name}_{load}_bottom_mv") == pytest.approx(bottom, abs=0.2)
+        assert one(figures, f"iout_{name}_source_ua") == pytest.approx(200, rel=0.001)
+        assert one(figures, f"iout_{name}_sink_ua") == pytest.approx(300, rel=0.001)
+
+
+def test_swing_gives_no_figure_when_the_output_never_follows(tmp_path):
+    _, figures = run(tmp_path, "swing", "dead")
+    for name in ("low", "high"):
+        for load in ("mid_1meg", "mid_5k", "vss_5k", "vdd_5k"):
+            assert math.isnan(one(figures, f"swing_{name}_{load}_top_mv"))
+            assert math.isnan(one(figures, f"swing_{name}_{load}_bottom_mv"))
+        assert math.isnan(one(figures, f"iout_{name}_source_ua"))
+        assert math.isnan(one(figures, f"iout_{name}_sink_ua"))
+
+
+# load step
+
+def test_load_step_of_an_integrating_follower(tmp_path):
+    # 100 Ohm against 5 kOhm drops OUT by 0.5 V x 100/5100 = 9.80 mV, which the integrator takes back with
+    # 1 us x 5100/5000, so it is within 1 mV after 1.02 us x ln(9.80) = 2.33 us
+    _, figures = run(tmp_path, "load_step", "integrating_follower")
+    assert one(figures, "load_step_peak_mv") == pytest.approx(9.80, abs=0.3)
+    assert one(figures, "load_step_recovery_us") == pytest.approx(2.33, abs=0.15)
+
+
+def test_load_step_gives_no_figure_when_the_output_never_follows(tmp_path):
+    _, figures = run(tmp_path, "load_step", "dead_beside_switches")
+    assert math.isnan(one(figures, "load_step_peak_mv"))
+    assert math.isnan(one(figures, "load_step_recovery_us"))
 
 
 # start-up
