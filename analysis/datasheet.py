@@ -66,9 +66,9 @@ CORNER_TABLES = {
         row
         for range_name, range_text in RANGES
         for row in (
-            ("Output current, sourced", f"{range_text}, OUT held at mid-supply", f"swing.iout_{range_name}_source_ua",
+            ("Output current, sourced", f"{range_text}, OUT held at mid-supply", f"output_current.iout_{range_name}_source_ua",
              "uA", "extracted", "min"),
-            ("Output current, sunk", f"{range_text}, OUT held at mid-supply", f"swing.iout_{range_name}_sink_ua",
+            ("Output current, sunk", f"{range_text}, OUT held at mid-supply", f"output_current.iout_{range_name}_sink_ua",
              "uA", "extracted", "min"),
         )
     ],
@@ -91,6 +91,9 @@ def read_summaries(folder):
             match = SUMMARY.match(line)
             if not match or match[2] != corner:
                 continue
+            # signoff shows the first 30 figures of a bench alone, so a longer list would lose the rest
+            if re.search(r" and \d+ more$", match[3]):
+                sys.exit(f"datasheet.py: {path}: {match[1]} printed more figures than its summary line shows")
             for name, value in FIGURE.findall(match[3]):
                 low, _, high = value.partition("..")
                 try:

@@ -1,10 +1,10 @@
-* swing: output swing at unity gain against load in each range, and the output current with OUT held at mid-supply
+* swing: output swing at unity gain against load in each range
 .include ../cells/buffer.spice
 
 * high = 0: low range; high = 1: high range
-* term: the load's far end as a fraction of VDD; rhold: 10 Ohm holds OUT at mid-supply, 1 TOhm leaves it free
+* term: the load's far end as a fraction of VDD
 * INP leaves mid-supply for VSS-over, rests for trest, ramps at rate (V/s) to VDD+over, rests, and ramps back
-.param high=0 rl=1meg term=0.5 rhold=1e12 rate=100 trest=300u
+.param high=0 rl=1meg term=0.5 rate=100 trest=300u
 .param over=0.1 t0=300u
 .param tramp={(vdd + 2*over)/rate}
 .param ta={t0 + 20u + trest} tb={ta + tramp} tc={tb + trest} td={tc + tramp}
@@ -21,11 +21,9 @@ xdut vdd 0 inp out out range buffer
 
 rload out term {rl}
 cload out term 10p
-vhold hold 0 pwl(0 0 10u {vdd/2})
-rhold out hold {rhold}
 
 .control
-save v(vdd) v(inp) v(out) v(hold)
+save v(vdd) v(inp) v(out)
 foreach high 0 1
   if $high = 0
     set range_name = low
@@ -44,7 +42,6 @@ foreach high 0 1
     alterparam high=$high
     alterparam rate=$ramp_rate
     alterparam trest=300u
-    alterparam rhold=1e12
     alterparam rl=5k
     alterparam term=0.5
     if $load = 1
@@ -119,52 +116,6 @@ foreach high 0 1
     else
       echo "$figure_bottom = failed"
     end
-  end
-
-  * output current: OUT held at mid-supply through 10 Ohm, INP driven 0.1 V past each rail for 300 us
-  destroy all
-  alterparam high=$high
-  alterparam rate=1e6
-  alterparam trest=300u
-  alterparam rhold=10
-  alterparam rl=1meg
-  alterparam term=0.5
-  reset
-  tran 1u 1.3m 0 $step_limit
-  let supply = v(vdd)[length(v(vdd)) - 1]
-  let ta = 300u + 20u + 300u
-  let tc = ta + (supply + 0.2) / 1e6 + 300u
-  let iout = (v(out) - v(hold)) / 10
-  meas tran sink_end find iout at=ta
-  meas tran sink_before find iout at=ta-60u
-  meas tran source_end find iout at=tc
-  meas tran source_before find iout at=tc-60u
-  set figure_source = iout_{$range_name}_source_ua
-  set figure_sink = iout_{$range_name}_sink_ua
-
-  * the current must have levelled off within 1% over the last fifth of each rest, and exceed 1 uA, which
-  * an output that does not drive at all stays below
-  set found = "$?&source_end$?&source_before"
-  let steady = 0
-  if $found = 11
-    let steady = (abs(source_end - source_before) lt 0.01 * abs(source_end)) & (source_end gt 1u)
-  end
-  if steady
-    let $figure_source = 1e6 * source_end
-    print $figure_source
-  else
-    echo "$figure_source = failed"
-  end
-  set found = "$?&sink_end$?&sink_before"
-  let steady = 0
-  if $found = 11
-    let steady = (abs(sink_end - sink_before) lt 0.01 * abs(sink_end)) & (sink_end lt -1u)
-  end
-  if steady
-    let $figure_sink = -1e6 * sink_end
-    print $figure_sink
-  else
-    echo "$figure_sink = failed"
   end
 end
 .endc

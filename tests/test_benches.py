@@ -204,8 +204,6 @@ def test_swing_of_a_clamped_and_current_limited_follower(tmp_path):
         for load, (top, bottom) in expected.items():
             assert one(figures, f"swing_{name}_{load}_top_mv") == pytest.approx(top, abs=0.2)
             assert one(figures, f"swing_{name}_{load}_bottom_mv") == pytest.approx(bottom, abs=0.2)
-        assert one(figures, f"iout_{name}_source_ua") == pytest.approx(200, rel=0.001)
-        assert one(figures, f"iout_{name}_sink_ua") == pytest.approx(300, rel=0.001)
 
 
 def test_swing_gives_no_figure_when_the_output_never_follows(tmp_path):
@@ -214,6 +212,18 @@ def test_swing_gives_no_figure_when_the_output_never_follows(tmp_path):
         for load in ("mid_1meg", "mid_5k", "vss_5k", "vdd_5k"):
             assert math.isnan(one(figures, f"swing_{name}_{load}_top_mv"))
             assert math.isnan(one(figures, f"swing_{name}_{load}_bottom_mv"))
+
+
+def test_output_current_of_a_current_limited_follower(tmp_path):
+    _, figures = run(tmp_path, "output_current", "swing_limits")
+    for name in ("low", "high"):
+        assert one(figures, f"iout_{name}_source_ua") == pytest.approx(200, rel=0.001)
+        assert one(figures, f"iout_{name}_sink_ua") == pytest.approx(300, rel=0.001)
+
+
+def test_output_current_gives_no_figure_when_the_output_never_drives(tmp_path):
+    _, figures = run(tmp_path, "output_current", "dead")
+    for name in ("low", "high"):
         assert math.isnan(one(figures, f"iout_{name}_source_ua"))
         assert math.isnan(one(figures, f"iout_{name}_sink_ua"))
 

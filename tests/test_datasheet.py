@@ -111,3 +111,12 @@ def test_a_load_step_printed_as_failed_stops_the_tables(tmp_path):
     assert done.returncode != 0
     assert "load_step.load_step_recovery_us printed 'failed'" in done.stderr
     assert not list(tmp_path.glob("*.rst"))
+
+
+def test_a_summary_line_cut_short_stops_the_tables(tmp_path):
+    summaries(tmp_path)
+    log = tmp_path / "tt.log"
+    log.write_text(log.read_text().replace("load_step_recovery_us=10..20", "load_step_recovery_us=10..20 and 4 more", 1))
+    done = generate(tmp_path)
+    assert done.returncode != 0
+    assert "load_step printed more figures than its summary line shows" in done.stderr
