@@ -55,6 +55,10 @@ CORNER_TABLES = {
     ] + [
         ("Frequency of the lowest rejection", range_text, f"psrr.psrr_{range_name}_min_khz", "kHz", "extracted", "min")
         for range_name, range_text in RANGES
+    ] + [
+        ("Highest corner of a first-order VDD filter", f"{range_text}, OUT within a tenth of the ripple",
+         f"psrr.psrr_{range_name}_filter_khz", "kHz", "extracted", "min")
+        for range_name, range_text in RANGES
     ],
     "swing": [
         row

@@ -59,6 +59,13 @@ foreach high 0 1
   set figure_min = psrr_{$range_name}_min_db
   set figure_min_at = psrr_{$range_name}_min_khz
 
+  * the highest corner of a first-order filter on VDD that keeps OUT within a tenth of the ripple at every
+  * frequency: where the gain g exceeds 0.1, the corner must lie below f / sqrt((10 g)^2 - 1)
+  let excess = 100 * mag(v(out) / v(vdd)) ^ 2 - 1
+  let needed = excess gt 0
+  let filter_hz = vecmin(needed * real(frequency) / sqrt(abs(excess) + 1e-30) + (1 - needed) * 1e12)
+  set figure_filter = psrr_{$range_name}_filter_khz
+
   * destroy all dropped the earlier range's values, so a measure that fails leaves its name undefined
   * $?&name must be quoted, because ngspice misparses it bare
   set found = "$?&at_100hz$?&at_10khz"
@@ -72,6 +79,13 @@ foreach high 0 1
     else
       echo "$figure_100hz = failed"
       echo "$figure_10khz = failed"
+    end
+    if filter_hz lt 1e12
+      let $figure_filter = filter_hz / 1000
+      print $figure_filter
+    else
+      echo "the $range_name range keeps OUT within a tenth of the ripple at every frequency, so it needs no filter"
+      echo "$figure_filter = failed"
     end
     if inside
       let $figure_min = notch_db
@@ -89,6 +103,7 @@ foreach high 0 1
     echo "$figure_10khz = failed"
     echo "$figure_min = failed"
     echo "$figure_min_at = failed"
+    echo "$figure_filter = failed"
   end
 end
 .endc

@@ -5,6 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -197,6 +198,18 @@ def test_psrr_finds_the_notch_of_a_band_pass(tmp_path):
         assert one(figures, f"psrr_{name}_min_khz") == pytest.approx(100, rel=0.01)
 
 
+def test_psrr_gives_the_filter_corner_that_keeps_a_tenth_of_the_ripple(tmp_path):
+    # 100 kHz high-pass onto OUT: the corner is the least of f / sqrt(100 g^2 - 1) over the sweep's points
+    _, figures = run(tmp_path, "psrr", "supply_high_pass")
+    frequency = 0.1 * 10 ** (np.arange(0, 181) / 20)
+    ratio = frequency / 100e3
+    excess = 100 * ratio ** 2 / (1 + ratio ** 2) - 1
+    expected = np.min(frequency[excess > 0] / np.sqrt(excess[excess > 0])) / 1000
+    for name in ("low", "high"):
+        assert one(figures, f"psrr_{name}_filter_khz") == pytest.approx(expected, rel=1e-3)
+    assert 10 < expected < 12
+
+
 def test_psrr_gives_no_notch_when_the_rejection_falls_to_the_end_of_the_sweep(tmp_path):
     _, figures = run(tmp_path, "psrr", "supply_high_pass")
     for name in ("psrr_low_min_db", "psrr_low_min_khz", "psrr_high_min_db", "psrr_high_min_khz"):
@@ -206,7 +219,8 @@ def test_psrr_gives_no_notch_when_the_rejection_falls_to_the_end_of_the_sweep(tm
 def test_psrr_gives_no_figure_when_the_operating_point_draws_nothing(tmp_path):
     _, figures = run(tmp_path, "psrr", "dead")
     for name in ("psrr_low_100hz_db", "psrr_low_10khz_db", "psrr_high_100hz_db", "psrr_high_10khz_db",
-                 "psrr_low_min_db", "psrr_low_min_khz", "psrr_high_min_db", "psrr_high_min_khz"):
+                 "psrr_low_min_db", "psrr_low_min_khz", "psrr_high_min_db", "psrr_high_min_khz",
+                 "psrr_low_filter_khz", "psrr_high_filter_khz"):
         assert math.isnan(one(figures, name))
     assert not list(tmp_path.glob("psrr_*.dat"))
 
