@@ -122,20 +122,13 @@ def worst_at(figures, figure, corner, worst):
     return high if worst == "max" else low
 
 
+def list_table(columns):
+    return [".. list-table::", "   :header-rows: 1", "   :widths: 22 34 8 8 8 7 13", "",
+            f"   * - {columns[0]}"] + [f"     - {column}" for column in columns[1:]]
+
+
 def table(figures):
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "   :widths: 22 34 8 8 8 7 13",
-        "",
-        "   * - Parameter",
-        "     - Conditions",
-        "     - Min",
-        "     - Typ",
-        "     - Max",
-        "     - Unit",
-        "     - Source",
-    ]
+    lines = list_table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Source"])
     for parameter, condition, figure, unit, source, worst in ROWS:
         values = {corner: worst_at(figures, figure, corner, worst) for corner in CORNERS}
         every = [value for (name, _), pair in figures.items() if name == figure for value in pair]
@@ -152,17 +145,7 @@ def table(figures):
 
 
 def corner_table(figures, rows):
-    lines = [
-        ".. list-table::",
-        "   :header-rows: 1",
-        "   :widths: 22 34 8 8 8 7 13",
-        "",
-        "   * - Parameter",
-        "     - Conditions",
-    ] + [f"     - {corner}" for corner in CORNERS] + [
-        "     - Unit",
-        "     - Source",
-    ]
+    lines = list_table(["Parameter", "Conditions", *CORNERS, "Unit", "Source"])
     for parameter, condition, figure, unit, source, worst in rows:
         lines += [f"   * - {parameter}", f"     - {condition}"]
         lines += [f"     - {number(worst_at(figures, figure, corner, worst))}" for corner in CORNERS]
