@@ -109,6 +109,11 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - moderate
      - reference_legs loads IB_TAIL and IB_SHIFT with the input stage and the other legs with the summing stage driving the output stage at unity gain. input_gm runs the reference, the extracted input stage, ammeters, the summing and output stages at unity gain, so the folding nodes sit where the buffer holds them. reference_legs integrates with Gear, because its ammeters rang under the trapezoidal rule (design notes).
      - reference_legs at every corner: range_ratio_min 19.97, range_ratio_max 21.28, range_edge_rise 7.2 to 10.6 us, range_edge_fall 10.2 to 15.0 us, reference_start within 108 us. input_gm in ``signoff/input_stage.toml``: input_gm_min 0.916 (ss_cold), input_gm_max 1.050 (tt), with the folding nodes at 92 to 102 mV (low range) and 137 to 158 mV (high range).
+   * - R8
+     - Supply rejection with a notch that the datasheet hid. The low range's rejection is 16.3 dB at 10 kHz and falls to 5.6 dB at 50 kHz (tt); the high range's lowest is 15.0 dB at 630 kHz. The datasheet said only that it falls with frequency and gave 100 Hz and 10 kHz. Ripple of 10 mV at 50 kHz puts about 5 mV on OUT.
+     - moderate
+     - No circuit change. The psrr bench prints the lowest rejection and its frequency in each range, and the highest corner of a first-order VDD filter that keeps OUT within a tenth of the ripple; the datasheet gives them at each corner with a line on supply filtering. The datasheet also gains tables of output swing against load with the largest output current, and of a 5 kOhm load step.
+     - psrr bench, no row: lowest rejection 5.05 to 6.16 dB at 40 to 71 kHz (low range) and 12.9 to 17.0 dB at 0.40 to 0.89 MHz (high range) over the corners; a VDD filter at 5 kHz or lower keeps OUT within a tenth of the ripple at every corner (datasheet, ``make datasheet``). swing, output_current and load_step benches, no row, in the datasheet.
    * - R9
      - Size labels that disagreed with their devices: pair 1's label gave 160 um2 where each device is 320 um2, the join delays' labels credited the MIM capacitor alone with a delay that the 16 long PMOS gates (about 1.4 pF) share, the inverters at L = 0.5 um were labelled minimum size, and NM was labelled near 0.3 V.
      - minor
