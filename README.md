@@ -78,7 +78,7 @@ The open items, rows and parts that are not built yet, are listed in `signoff/pe
 | `make` | netlists the xschem schematics into `build/netlist/` and runs the whole buffer at the typical corner, printing its follow error, glitch, recovery and supply currents |
 | `make layout` | draws the input stage with Magic into `build/layout/input_stage.gds` |
 | `make plots` | draws `doc/plots/input_stage_layout.png` from that GDS, runs the stability, settling, psrr and model benches once at tt (one `signoff sim` into `build/plots/`) and draws `loop_gain.png`, `settling.png`, `psrr.png`, `error.png`, `noise.png` and `thd.png` into `doc/plots/` with `analysis/plots.py` |
-| `make datasheet` | runs the benches that the datasheet quotes at tt, ss_cold and ff_hot (`signoff sim`, into `build/datasheet/`) and writes its table of characteristics, `doc/datasheet_table.rst`, with `analysis/datasheet.py` |
+| `make datasheet` | runs the benches that the datasheet quotes at tt, ss_cold and ff_hot (`signoff sim`, into `build/datasheet/`) and writes its tables, `doc/datasheet_table.rst` and the supply rejection, swing and load step tables beside it, with `analysis/datasheet.py` |
 | `make offset-budget` | prints the input-referred offset sigma by matched group at tt (schematic) |
 | `make test` | runs the bench and netlist tests in `tests/`, then `signoff run` on each configuration in `signoff/`: `buffer.toml` (the buffer, extracted input stage), `input_stage.toml` (the drawn input stage: DRC, LVS, extraction, its gm rows and layout fault) and `input_stage_schematic.toml` (the input stage's share rows and schematic fault) |
 
@@ -104,10 +104,10 @@ The project needs the `signoff` command, a tested sign-off tool installed on the
 | Folder | Contents |
 |---|---|
 | `cells/` | the four leaf cells as xschem schematics, and `buffer.spice`, the hand-written top level |
-| `benches/` | ngspice testbenches, one for each figure group of the limits and one for each block check, and `psrr.sp`, the supply rejection, which no row judges |
+| `benches/` | ngspice testbenches, one for each figure group of the limits and one for each block check, and the datasheet's benches that no row judges: `psrr.sp` (supply rejection), `swing.sp` (output swing against load), `output_current.sp` and `load_step.sp` |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `layout/` | `input_stage.tcl`, the Magic script that draws the input stage, and `plot.py`, which plots its GDS |
 | `model/` | the error-and-noise model in Python (numpy, scipy, spicelib), run by signoff as `python3 -m model`, and its block decks (`model/decks/`) |
 | `analysis/` | `offset_budget.py`, the offset budget by matched group, `plots.py`, which draws the plots of `make plots` from the benches' run folders, and `datasheet.py`, which writes the datasheet's table |
-| `tests/` | tests of the benches' measurements on behavioural stand-ins (`tests/cases/`), of the model's measurements on synthetic signals and broken raw files, of the plot script, netlist rules, and planted faults (`tests/faults/`) |
+| `tests/` | tests of the benches' measurements on behavioural stand-ins (`tests/cases/`), of the model's measurements on synthetic signals and broken raw files, of its block readers and composition on known answers, with the mutations of the model that those tests must catch (`tests/mutations/`), of the plot and datasheet scripts, netlist rules, and planted faults (`tests/faults/`) |
 | `doc/` | the datasheet, the design review table, the design notes and the plots (`doc/plots/`) |
