@@ -36,7 +36,7 @@ def evaluate(results, vdd):
         agreement = max(agreement, difference)
 
         figures[f"agreement_{name}_mv"] = 1e3 * difference
-        figures[f"agreement_{name}_at_v"] = where
+        curves[f"agreement_{name}_at_v"] = where
         figures[f"error_span_{name}_mv"] = 1e3 * np.ptp(transistors["error"])
         figures[f"error_largest_{name}_mv"] = 1e3 * np.max(np.abs(transistors["error"]))
         curves[f"{name}_vin"] = transistors["level"]
@@ -49,8 +49,6 @@ def evaluate(results, vdd):
         figures[f"gm_{name}_us"] = 1e6 * abs(loop.gm)
         figures[f"ro_{name}_gohm"] = 1e-9 * output_stage.resistance(vdd)
         figures[f"loop_gain_{name}_200hz_db"] = 20 * np.log10(abs(loop(THD_FREQUENCY)))
-        figures[f"loop_gain_{name}_200hz_least_db"] = gain.min()
-        figures[f"loop_gain_{name}_200hz_most_db"] = gain.max()
         figures[f"transfer_pole_{name}_hz"] = loop.pole()
         figures[f"miller_pole_{name}_hz"] = miller_pole(output_stage, cc, vdd)
         curves[f"{name}_transfer_level_v"] = transfer.levels
@@ -67,6 +65,8 @@ def evaluate(results, vdd):
             figures["thd_transistor_db"] = thd_db(out["out"], out["cycles"], THD_HARMONICS)
             figures["thd_gap_db"] = abs(figures["thd_db"] - figures["thd_transistor_db"])
             curves["thd_amplitude_transistors_v"] = harmonics(out["out"], out["cycles"], THD_HARMONICS)
+            figures["loop_gain_high_200hz_least_db"] = gain.min()
+            figures["loop_gain_high_200hz_most_db"] = gain.max()
         else:
             stage = results[("input_noise", name)]
             summing = results[("summing_noise", name)]
