@@ -451,7 +451,7 @@ Ringing ammeters under the trapezoidal rule
    With the receiving stages as loads, the ammeter currents of reference_legs alternated by about 6% from one time step to the next under the trapezoidal rule, and the ss_cold rising edge read 21.5 us and the fast start 204 us. The old deck with only Gear integration added gave 10.6 us and 56.3 us, so those figures were integration artefacts. The bench integrates with Gear. Note that the ammeter reads the leg's own current, so the lag of a receiving diode behind it (C / gm, near 3 us at 20 nA) is not in range_edge_rise or range_edge_fall.
 
 Size labels that disagreed with their devices
-   Pair 1's label gave 160 um2, left from before the pairs were enlarged to 320 um2 a device. The inverters drawn at L = 0.5 um were labelled minimum size. The join delays' labels gave the MIM capacitor alone, while the 16 chain devices (0.5/20 um) add about 1.4 pF of gate; with the capacitor cut to 1 um the chain alone joins at 7.2 us at tt, against 23.9 us with the 20 um capacitor (scratch copy of the buffer, schematic), so the gates set about a third of the delay. NM was labelled near 0.3 V and sits at 0.45 to 0.54 V. The labels of all four schematics were read against their devices and these were corrected; no device changed.
+   Pair 1's label gave 160 um2, left from before the pairs were enlarged to 320 um2 a device. The inverters drawn at L = 0.5 um were labelled minimum size. The join delays' labels gave the MIM capacitor alone, while the 16 chain devices (0.5/20 um) add about 1.4 pF of gate; with the capacitor cut to 1 um the chain alone joins at 7.2 us at tt, against 23.9 us with the 20 um capacitor (scratch copy of the buffer, schematic), so the gates set about a third of the delay. NM was labelled near 0.3 V and sits at 0.45 to 0.54 V. All four schematics (reference, input stage, summing stage and output stage) were read in full, every label against its device, and these labels were corrected; no device changed.
 
 Block sweeps by DC analysis
    The model's block benches were first DC sweeps, with the loop balanced by an ideal servo. Every point needed ngspice's dynamic gmin stepping (about 900 iterations a point, 1.5 s), and some points of the servo version settled on wrong solutions with tens of microamps in the holding source. The reference alone needs gmin stepping at each point of a DC sweep. The benches became transients that step the input in levels and read the end of each level; one range's front end takes about 20 s.
