@@ -216,7 +216,7 @@ The one-pole form of the loop, Zt = Rt / (1 + j f / fd) with fd = 1 / (2 pi Ro C
 
 Three whole-buffer runs stand beside it, each held to the model by a row: the same staircase into the buffer at unity gain under its load (``buffer.sp``: 1 MOhm over 100 mV to VDD-100 mV, 5 kOhm over 150 mV to VDD-150 mV; rows model_agreement and model_agreement_mismatch), the output noise of the whole buffer with 1 MOhm (``buffer_noise.sp``; row model_noise_gap), and a transient of the whole buffer following a 1 Vpp, 200 Hz sine through 10 kOhm into 5 kOhm and 10 pF in the high range (``thd.sp``; row model_thd_gap). The transient lets two periods settle after the 400 us power-up, resamples the next five at 1024 points a period and takes their THD with the model's own tested function. The bench also prints the transistors' own error span and largest error in each range, so the agreement can be read against the size of the error (``python3 -m model --evaluate FOLDER --vdd V`` repeats the composition on a kept run folder).
 
-.. list-table:: Model figures against the transistors (``signoff sim signoff/buffer.toml model --corner C --samples 0``, extracted input stage)
+.. list-table:: Model figures against the transistors (model bench from ``make datasheet``, extracted input stage)
    :header-rows: 1
 
    * - Figure
@@ -225,15 +225,15 @@ Three whole-buffer runs stand beside it, each held to the model by a row: the sa
      - ff_hot
    * - thd_db (model)
      - -78.2
-     - -75.3
+     - -76.0
      - -81.2
    * - thd_transistor_db (transient of the whole buffer)
      - -78.4
      - -76.4
      - -81.0
    * - thd_gap_db (row model_thd_gap, at most 3)
-     - 0.27
-     - 1.09
+     - 0.26
+     - 0.43
      - 0.19
    * - dynamic_range_db (model, from the block noise)
      - 87.47
@@ -257,7 +257,7 @@ Three whole-buffer runs stand beside it, each held to the model by a row: the sa
      - 0.043
    * - transistors' error span, low and high range (mV)
      - 0.049, 0.117
-     - 0.056, 0.106
+     - 0.056, 0.115
      - 0.058, 0.154
    * - Gm at mid-supply, low and high range (uS)
      - 0.99, 15.9
@@ -325,7 +325,7 @@ Without mismatch the transistors' error spans 0.05 to 0.15 mV, below the 0.3 mV 
      - -67.4, -67.6
      - 0.06
 
-The model follows each sample within 0.03 mV where the error spans up to 1.7 mV and reaches 2.1 mV. With mismatch the static error's step at the pairs' hand-over lies inside the 1 Vpp sine, so THD falls to -61.3 dB in the worst of the 5 samples at tt, and the model follows it within 0.4 dB. The specification's THD row is taken without mismatch, so the project's stretch row thd_high_mismatch prints this figure; a run at ss_cold outside CI (``signoff sim signoff/buffer.toml model --corner ss_cold``, which ran the 5 samples there too) gave -63.2 to -73.6 dB and an agreement of 0.025 to 0.035 mV.
+The model follows each sample within 0.03 mV where the error spans up to 1.7 mV and reaches 2.1 mV. With mismatch the static error's step at the pairs' hand-over lies inside the 1 Vpp sine, so THD falls to -61.3 dB in the worst of the 5 samples at tt, and the model follows it within 0.4 dB. The specification's THD row is taken without mismatch, so the project's stretch row thd_high_mismatch prints this figure; a run at ss_cold outside CI (``signoff sim signoff/buffer.toml model --corner ss_cold``, which ran the 5 samples there too, before the inverters of R5 in the design review were lengthened) gave -63.2 to -73.6 dB and an agreement of 0.025 to 0.035 mV.
 
 Mutations of the model
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -83,7 +83,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - THD of the model against the transistors. A transient of the whole buffer at tt (1 Vpp, 200 Hz, 5 kOhm and 10 pF, high range, FFT of five periods) gave -78.4 dB where the model printed -88.1 dB; at 50 Hz the two agreed (-87.2 against -89.5 dB). The model took one output transfer Zt at mid-supply, so its dynamic term was linear in Vout, while the class-AB current swings from about 3 uA to 100 uA across the sine and the loop gain at 200 Hz moves by 10 dB with it.
      - serious
      - Zt(f, Vout) is taken at 19 output levels across the 1 Vpp window, closest at mid-supply, and the drive at each instant of the sine takes each harmonic through the admittance at the level where the output is. The model command also runs the transient of the whole buffer and prints thd_transistor_db and thd_gap_db.
-     - model bench, project row model_thd_gap: 0.27, 1.09 and 0.19 dB at tt, ss_cold and ff_hot (model -78.2, -75.3, -81.2 dB against the transistors' -78.4, -76.4, -81.0 dB); under 5 mismatch samples at tt the two agree within 0.4 dB (design notes). ``doc/plots/thd.png`` draws both spectra.
+     - model bench, project row model_thd_gap: 0.26, 0.43 and 0.19 dB at tt, ss_cold and ff_hot (model -78.2, -76.0, -81.2 dB against the transistors' -78.4, -76.4, -81.0 dB); under 5 mismatch samples at tt the two agree within 0.4 dB (design notes). ``doc/plots/thd.png`` draws both spectra.
    * - M2
      - Agreement that cannot fail. Without mismatch the transistors' own error span is 0.05 to 0.15 mV, so a model predicting zero error gives 0.110, 0.105 and 0.142 mV and passes the 0.3 mV row; so do a model with gm's sign flipped or doubled, the offset's sign flipped, or the gm step's edges swapped.
      - serious

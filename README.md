@@ -21,23 +21,23 @@ The input stage carries the constant-gm technique: two pfet_01v8_lvt pairs share
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C` on each bench of the buffer at tt, ss_cold and ff_hot: the same benches and netlists that `signoff run signoff/buffer.toml` judges. The input stage is simulated from its extracted layout (capacitance only), the other three leaves from their schematic netlists, with estimated wire loads at the top level. Every bench drives RANGE through 1 kOhm with a 1 ns edge. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.95 V, 70 C, passives low). Where a bench prints several values at a corner, the worst is given. The Source column says whether the input stage was extracted or on its schematic, or whether the figure comes from the error-and-noise model (the command bench `model`, built from block simulations of the same netlists). The [datasheet](doc/datasheet.rst) gives minimum, typical and maximum over the corners for these and further figures.
+Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C` on each bench of the buffer at tt, ss_cold and ff_hot (without mismatch, the runs of `make datasheet`; the mismatch rows from `signoff run signoff/buffer.toml`): the same benches and netlists that `signoff run signoff/buffer.toml` judges. The input stage is simulated from its extracted layout (capacitance only), the other three leaves from their schematic netlists, with estimated wire loads at the top level. Every bench drives RANGE through 1 kOhm with a 1 ns edge. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.95 V, 70 C, passives low). Where a bench prints several values at a corner, the worst is given. The Source column says whether the input stage was extracted or on its schematic, or whether the figure comes from the error-and-noise model (the command bench `model`, built from block simulations of the same netlists). The [datasheet](doc/datasheet.rst) gives minimum, typical and maximum over the corners for these and further figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | function_typical: 1 Vpp 100 Hz follow, both ranges | at most 5 mV | 1.85 | not run | not run | extracted | met |
 | function_corners: the same at every corner | at most 5 mV | 1.85 | 2.60 | 1.36 | extracted | met |
-| error_span_low: error change, 100 mV to VDD-100 mV, low range | at most 1.5 mV | 0.082 | 0.104 | 0.102 | extracted | met |
-| tracking_high: 150 mV to VDD-150 mV, 5 kOhm | at most 3 mV | 0.26 | 0.31 | 0.18 | extracted | met |
+| error_span_low: error change, 100 mV to VDD-100 mV, low range | at most 1.5 mV | 0.076 | 0.084 | 0.104 | extracted | met |
+| tracking_high: 150 mV to VDD-150 mV, 5 kOhm | at most 3 mV | 0.20 | 0.27 | 0.18 | extracted | met |
 | phase_margin_low: 10 pF and 1 MOhm | at least 50 deg | 63.4 | 66.0 | 62.0 | extracted | met |
 | phase_margin_high: 10 pF and 5 kOhm | at least 50 deg | 72.1 | 74.7 | 69.3 | extracted | met |
 | settling_high: 1 V step to 1% | at most 10 us | 5.14 | 6.98 | 3.94 | extracted | met |
-| supply_low: low-range supply current | at most 0.8 uA | 0.598 | not run | not run | extracted | met |
-| startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 66.2 | 93.7 | 51.9 | extracted | met |
-| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | -78.2 | -75.3 | -81.2 | model | met |
+| supply_low: low-range supply current | at most 0.8 uA | 0.597 | not run | not run | extracted | met |
+| startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 66.2 | 93.7 | 51.5 | extracted | met |
+| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | -78.2 | -76.0 | -81.2 | model | met |
 | dynamic_range_low: 1.2 Vpp against .noise | at least 72 dB | 87.5 | 87.3 | 87.4 | model | met |
 | model_agreement: model against transistors | at most 0.3 mV | 0.027 | 0.031 | 0.043 | model | met |
-| model_thd_gap (project): model THD against a transient of the whole buffer | at most 3 dB | 0.27 | 1.09 | 0.19 | model and extracted | met |
+| model_thd_gap (project): model THD against a transient of the whole buffer | at most 3 dB | 0.26 | 0.43 | 0.19 | model and extracted | met |
 | model_noise_gap (project): dynamic range from the blocks' .noise against the whole buffer's | at most 1 dB | 0.047 | 0.044 | 0.051 | model and extracted | met |
 | model_agreement_mismatch (project): model_agreement over 5 mismatch samples | at most 0.3 mV | 0.029 | not run | not run | model | met |
 | thd_high_mismatch (stretch, project): thd_high over 5 mismatch samples | at most -60 dB | -61.3 | not run | not run | model | met |
@@ -45,21 +45,21 @@ Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C`
 | settling_low (stretch): 100 mV step to 1% | at most 60 us | 18.4 | 29.1 | 18.1 | extracted | met |
 | offset_high_sigma (stretch, project): 20 samples, VDD-150 mV | at most 2 mV | 1.32 | not run | not run | extracted | met |
 | error_span_mismatch (stretch, project): error_span_low over 20 samples | at most 1.5 mV | 2.44 | not run | not run | extracted | missed: 4 of 20 samples above 1.5 mV |
-| range_glitch (stretch, project): RANGE change at a sine peak | at most 20 mV | 22.7 | 21.2 | 24.6 | extracted | missed |
-| range_recovery (project): back within 5 mV | at most 100 us | 27.9 | 34.2 | 19.8 | extracted | met |
-| input_gm_min, input_gm_max (project, `signoff/input_stage.toml`): gm across 100 mV to VDD-100 mV against mid-supply | 0.9 to 1.1 | 0.960, 1.051 | 0.913, 1.037 | 0.951, 1.044 | extracted | met |
+| range_glitch (stretch, project): RANGE change at a sine peak | at most 20 mV | 22.8 | 21.6 | 24.3 | extracted | missed |
+| range_recovery (project): back within 5 mV | at most 100 us | 28.0 | 34.4 | 19.8 | extracted | met |
+| input_gm_min, input_gm_max (project, `signoff/input_stage.toml`): gm across 100 mV to VDD-100 mV against mid-supply | 0.9 to 1.1 | 0.961, 1.050 | 0.916, 1.037 | 0.955, 1.046 | extracted | met |
 | pair1_share_low_end, pair2_share_high_end (project): tail share at the ends | at least 0.95 | 1.000, 0.9998 | 1.000, 0.9999 | 1.000, 0.9952 | schematic | met |
 | steer_headroom (project): tail VSD at 99% share | at least 120 mV | 226 | 220 | 233 | schematic | met |
 
-The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration. In the Source column, *model and extracted* marks a row that holds the model to a run of the whole buffer. The input gm rows are judged in `signoff/input_stage.toml` on the same extracted netlist and printed there. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.598 uA at tt, 0.459 uA at ss_cold and 0.851 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.96 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
+The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration. In the Source column, *model and extracted* marks a row that holds the model to a run of the whole buffer. The input gm rows are judged in `signoff/input_stage.toml` on the same extracted netlist and printed there. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.597 uA at tt, 0.459 uA at ss_cold and 0.795 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.98 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
 
 Before the input stage was sized for matching (schematic, first landing, tt, 20 samples), the offset sigma was 1.99 mV at mid-supply and 6.14 mV at VDD-150 mV, and the error change under mismatch spanned 0.10 to 13.48 mV with 16 of 20 samples above 1.5 mV. Now (extracted input stage) they are 0.86 mV, 1.32 mV, and 0.12 to 2.44 mV with 4 of 20 above 1.5 mV. The rows' 20 samples fall on the low side: 100 samples at tt, run outside CI, give an offset sigma of 1.43 mV at mid-supply and 1.87 mV at VDD-150 mV on the extracted stage (1.23 and 1.67 mV on the schematic). Larger pairs would lower the last figure further only by pulling the low-range phase margin below the design's 55-degree aim at ff_hot; the offset budget and the trade-off are in `doc/design_notes.rst`.
 
-A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 kOhm and a 1 ns edge, gives a glitch of 21 to 25 mV, which recovers to within 5 mV in 20 to 34 us (follow bench, every corner). The 19 parts of the output devices and of the class-AB stacks join about 20 to 35 us after RANGE rises, once the reference has moved its bias, and are parked only after their join has opened when RANGE falls. The glitch is still above the 20 mV that the plan aims at, and is kept as a stretch row of the project's own configuration with three recorded attempts in the design notes.
+A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 kOhm and a 1 ns edge, gives a glitch of 22 to 24 mV, which recovers to within 5 mV in 20 to 34 us (follow bench, every corner). The 19 parts of the output devices and of the class-AB stacks join about 20 to 35 us after RANGE rises, once the reference has moved its bias, and are parked only after their join has opened when RANGE falls. The glitch is still above the 20 mV that the plan aims at, and is kept as a stretch row of the project's own configuration with three recorded attempts in the design notes.
 
 ### Error-and-noise model
 
-The model bench composes the unity-gain error from the front end's offset and Gm and from the drive current that the output stage needs under the load, and compares it with the whole buffer at every input level of both ranges. Its THD takes the output transfer at 19 output levels, because the loop gain at 200 Hz moves by 10 dB across the sine as the class-AB current swings, and it is held within 3 dB of a transient of the whole buffer. Its noise comes from the input stage's and the summing stage's own .noise, each loaded by its next stage, and is held within 1 dB of the whole buffer's .noise. Without mismatch the transistors' static error is below 0.16 mV at every corner and the model follows it within 0.05 mV; over 5 mismatch samples at tt, where the error spans up to 1.7 mV, it follows within 0.03 mV. Under mismatch the static error's step at the pairs' hand-over sets the THD, -61.3 dB in the worst of the 5 samples. The figures above come from `signoff sim signoff/buffer.toml model --corner C` (`--samples 0` for the corners, `--samples 5` at tt). The planted fault for the model draws the folding mirror at minimum length, which lowers the dynamic range to 68.6 dB at tt (model bench on the faulted netlists, outside CI). How the model is built, and which test catches each mutation of it, is described in `doc/design_notes.rst`.
+The model bench composes the unity-gain error from the front end's offset and Gm and from the drive current that the output stage needs under the load, and compares it with the whole buffer at every input level of both ranges. Its THD takes the output transfer at 19 output levels, because the loop gain at 200 Hz moves by 10 dB across the sine as the class-AB current swings, and it is held within 3 dB of a transient of the whole buffer. Its noise comes from the input stage's and the summing stage's own .noise, each loaded by its next stage, and is held within 1 dB of the whole buffer's .noise. Without mismatch the transistors' static error is below 0.16 mV at every corner and the model follows it within 0.05 mV; over 5 mismatch samples at tt, where the error spans up to 1.7 mV, it follows within 0.03 mV. Under mismatch the static error's step at the pairs' hand-over sets the THD, -61.3 dB in the worst of the 5 samples. The figures above come from the model bench of `make datasheet` at each corner and from `signoff run signoff/buffer.toml` over the 5 samples at tt. The planted fault for the model draws the folding mirror at minimum length, which lowers the dynamic range to 68.6 dB at tt (model bench on the faulted netlists, outside CI). How the model is built, and which test catches each mutation of it, is described in `doc/design_notes.rst`.
 
 ![Error against input level](doc/plots/error.png)
 
