@@ -29,8 +29,8 @@ build/layout/input_stage.gds: layout/input_stage.tcl
 # the datasheet's curves at tt, from one signoff sim of the benches that write them
 plots: netlist layout doc/plots/input_stage_layout.png
 	@benches=$$(python3 analysis/plots.py benches) || exit 1; \
-	echo "signoff sim signoff/buffer.toml $$benches --corner tt -j 3 --out build/plots"; \
-	signoff sim signoff/buffer.toml $$benches --corner tt -j 3 --out build/plots || { echo "make plots: signoff sim failed, so no plot is drawn"; exit 1; }
+	echo "signoff sim signoff/buffer.toml $$benches --corner tt --samples 0 -j 3 --out build/plots"; \
+	signoff sim signoff/buffer.toml $$benches --corner tt --samples 0 -j 3 --out build/plots || { echo "make plots: signoff sim failed, so no plot is drawn"; exit 1; }
 	python3 analysis/plots.py draw build/plots doc/plots
 
 doc/plots/input_stage_layout.png: layout/plot.py build/layout/input_stage.gds
