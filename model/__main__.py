@@ -75,18 +75,19 @@ def evaluate(results, vdd):
                 if not np.array_equal(other["frequency"], stage["frequency"]):
                     raise MeasureError("the noise runs have different frequencies")
             frequency = stage["frequency"]
+            referred = summing["current"] / stage["gm"]
             density = input_noise(stage["input"], stage["gm"], summing["current"])
             output = output_noise(frequency, density, loop)
             figures["dynamic_range_db"] = dynamic_range(frequency, output)
             figures["dynamic_range_transistors_db"] = dynamic_range(frequency, transistors["output"])
             figures["noise_gap_db"] = abs(figures["dynamic_range_db"] - figures["dynamic_range_transistors_db"])
             figures["noise_input_stage_uv"] = 1e6 * rms_noise(frequency, stage["input"], *NOISE_BAND)
-            figures["noise_summing_stage_uv"] = 1e6 * rms_noise(frequency, summing["current"] / stage["gm"], *NOISE_BAND)
+            figures["noise_summing_stage_uv"] = 1e6 * rms_noise(frequency, referred, *NOISE_BAND)
             curves["noise_frequency_hz"] = frequency
             curves["noise_model_v_rthz"] = output
             curves["noise_transistors_v_rthz"] = transistors["output"]
             curves["noise_input_stage_v_rthz"] = stage["input"]
-            curves["noise_summing_stage_v_rthz"] = summing["current"] / stage["gm"]
+            curves["noise_summing_stage_v_rthz"] = referred
 
     figures["agreement_mv"] = 1e3 * agreement
     return figures, curves

@@ -158,7 +158,7 @@ def input_noise(input_density, gm, summing_current):
 
 
 def output_noise(frequency, input_density, loop):
-    """Closed-loop output noise: the front end's input noise times |L / (1 + L)|."""
+    """Closed-loop output noise: the input noise times |L / (1 + L)|."""
     gain = loop(frequency)
     return input_density * np.abs(gain / (1 + gain))
 
