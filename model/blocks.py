@@ -202,9 +202,8 @@ def operating_point(folder, names):
     printed = dict(re.findall(r"^(\w+)\s*=\s*(\S+)", log.read_text(), re.M)) if log.is_file() else {}
     if not set(names) <= set(printed):
         raise SimulationError(f"{folder}: the operating point printed no {', '.join(sorted(set(names) - set(printed)))}")
-    supplies = [name for name in names if name.startswith("supply_ua")]
-    for name in supplies:
-        if float(printed[name]) < SUPPLY_FLOOR_UA:
+    for name in names:
+        if name.startswith("supply_ua") and float(printed[name]) < SUPPLY_FLOOR_UA:
             raise SimulationError(f"{folder}: the operating point has the reference off ({name} = {printed[name]} uA)")
     return {name: float(printed[name]) for name in names}
 
@@ -250,12 +249,12 @@ def transfer(folder, _):
     """Zt(f) at each output level of the deck's list."""
     count = len(TRANSFER_OFFSETS)
     printed = operating_point(folder, [f"{figure}_{index}" for index in range(count) for figure in ("supply_ua", "out_dc")])
-    spectra = [read_raw(folder / f"transfer_{index}.raw", ["frequency", "v(out)"]) for index in range(count)]
-    frequency = np.real(spectra[0]["frequency"])
-    if any(not np.array_equal(np.real(spectrum["frequency"]), frequency) for spectrum in spectra):
+    sweeps = [read_raw(folder / f"transfer_{index}.raw", ["frequency", "v(out)"]) for index in range(count)]
+    frequency = np.real(sweeps[0]["frequency"])
+    if any(not np.array_equal(np.real(sweep["frequency"]), frequency) for sweep in sweeps):
         raise SimulationError(f"{folder}: the output levels were swept at different frequencies")
     return {"frequency": frequency, "level": np.array([printed[f"out_dc_{index}"] for index in range(count)]),
-            "impedance": np.array([spectrum["v(out)"] for spectrum in spectra])}
+            "impedance": np.array([sweep["v(out)"] for sweep in sweeps])}
 
 
 def thd_case():
