@@ -480,6 +480,21 @@ Output transfer levels too far apart
 A loop variable in a file name
    ngspice read ``transfer_$index.raw`` as the variable ``index.raw``, so the transfer deck failed with an error and wrote no file. The name is now written with braces around the variable.
 
+Swing taken from mid-supply outward
+   The first swing bench ramped INP outward from mid-supply and took the first time the error passed 10 mV. In the low range with 5 kOhm to VSS the error at mid-supply was already 32 mV, because the low range sources only about 180 uA, so the measure found nothing and the run was void. The bench now ramps across the whole span and takes the last time the error leaves the bound on each ramp.
+
+A dead output read as a swing
+   On a stand-in that never starts, OUT sits at mid-supply and INP passes within 10 mV of it on its way, so the swing bench gave a window of zero width as a swing of 900 mV, and the output current bench read -0.9 nA as a sunk current. A swing now needs OUT to follow INP over at least 100 mV, and an output current must exceed 1 uA.
+
+Load switch too weak
+   The load step's first transmission gate (30/60 um) was about 270 Ohm on at mid-supply, where body effect weakens both devices. It is four times wider, about 65 Ohm at tt.
+
+Measures at the last time point
+   The load step's measures at 400 us, the run's last time point, failed as out of interval; the transient runs to 401 us. ngspice also stored ``set load_name = 1meg_mid`` as the number 1e6, so the swing bench's load names start with a letter.
+
+Figures lost from signoff's summary line
+   signoff's summary line shows the first 30 figures of a bench, and the datasheet reads that line. The swing bench with the output current inside it printed 42 names, and the model bench with its new figures 33, so the datasheet script stopped on the cut line. The output current moved into a bench of its own, the model keeps its test positions in its archive rather than printing them and prints the loop gain over the levels for the high range alone (29 figures), and ``analysis/datasheet.py`` stops with a message on any cut line.
+
 Noise faults that broke the bias
    Shortening only the folding sinks, with their diode kept at 8 um, changed the mirror ratio so far that the supply current went to 0.38 or 2.4 uA and the output railed, so the noise figure meant nothing. A fault that leaves the bias intact must scale the diode with the sinks. Shorter lengths of 2, 1 and 0.5 um lowered the dynamic range at tt only to 78.0, 73.8 and 71.9 dB; 0.15 um fails it at every corner. A wired-off output cascode (the gate of MK2 on VSS) moved THD by 4 dB and the dynamic range by 0.1 dB.
 
