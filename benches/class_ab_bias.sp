@@ -10,7 +10,8 @@ rsource signal inp 10k
 vrange rangesrc 0 pwl(0 0 3.1m 0 3.100001m {vdd})
 rrange rangesrc range 1k
 
-xdut vdd 0 inp out out range buffer
+xdut vdd 0 inp out out range en buffer
+ren vdd en 1k
 
 * at mid-supply the load carries no current, so one load serves both ranges
 rload out mid 1meg

@@ -10,7 +10,8 @@ rsource signal inp 10k
 vrange rangesrc 0 pwl(0 0 {ton} 0 {ton+1n} {vdd} {toff} {vdd} {toff+1n} 0)
 rrange rangesrc range 1k
 
-xdut vdd 0 inp out out range buffer
+xdut vdd 0 inp out out range en buffer
+ren vdd en 1k
 
 rload out mid 1meg
 cload out mid 10p

@@ -28,10 +28,11 @@ iinjp 0 gp pulse({-inject/2} {inject/2} {t0} 1u 1u {hold-1u} {2*hold})
 iinjn 0 gn pulse({-inject/2} {inject/2} {t0} 1u 1u {hold-1u} {2*hold})
 
 * unity gain, as the buffer is used
-xreference vdd 0 range ib_tail ib_shift ib_fold ib_casp ib_abn ib_abp reference
+xreference vdd 0 range en ib_tail ib_shift ib_fold ib_casp ib_abn ib_abp reference
 xinput vdd 0 inp out ib_tail_in ib_shift foldp_in foldn_in input_stage
-xsumming vdd 0 foldp foldn ib_fold ib_casp ib_abn ib_abp range gp gn summing_stage
-xoutput vdd 0 gp gn range out output_stage
+xsumming vdd 0 foldp foldn ib_fold ib_casp ib_abn ib_abp range en gp gn summing_stage
+xoutput vdd 0 gp gn range en out output_stage
+ren vdd en 1k
 
 * ammeters between the stages
 vmtail ib_tail_in ib_tail 0

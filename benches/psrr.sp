@@ -12,7 +12,8 @@ rsource mid inp 10k
 vrange rangesrc 0 {high*vdd}
 rrange rangesrc range 1k
 
-xdut vdd 0 inp out out range buffer
+xdut vdd 0 inp out out range en buffer
+ren vdd en 1k
 
 rload out mid {rl}
 cload out mid 10p

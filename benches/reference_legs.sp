@@ -12,13 +12,14 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vmid mid 0 pwl(0 0 {tramp} {vdd/2})
 vrange rangesrc 0 pwl(0 0 {tramp} {vdd*rhigh} 1.5m {vdd*rhigh} 1.500001m {vdd} 2.2m {vdd} 2.200001m {vdd*rhigh})
 rrange rangesrc range 1k
-xref vref 0 range tail shift fold casp abn abp reference
+xref vref 0 range en tail shift fold casp abn abp reference
 
 * each leg loaded by the stage that receives it, as in the buffer: IB_TAIL and IB_SHIFT by the
 * input stage, the others by the summing stage, which drives the output stage at unity gain
 xinput vdd 0 mid out tail_d shift_d foldp foldn input_stage
-xsumming vdd 0 foldp foldn fold_d casp_d abn_d abp_d range gp gn summing_stage
-xoutput vdd 0 gp gn range out output_stage
+xsumming vdd 0 foldp foldn fold_d casp_d abn_d abp_d range en gp gn summing_stage
+xoutput vdd 0 gp gn range en out output_stage
+ren vdd en 1k
 rload out mid 1meg
 cload out mid 10p
 

@@ -14,7 +14,8 @@ rsource signal inp 10k
 vrange rangesrc 0 {high*vdd}
 rrange rangesrc range 1k
 
-xdut vdd 0 inp inn out range buffer
+xdut vdd 0 inp inn out range en buffer
+ren vdd en 1k
 
 * the break: v(inn) = v(out) + vinject, and iinject enters INN
 vinject inn out dc 0 ac 1

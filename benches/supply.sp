@@ -8,7 +8,8 @@ rsource mid inp 10k
 vrange rangesrc 0 pwl(0 0 3m 0 3.000001m {vdd})
 rrange rangesrc range 1k
 
-xdut vdd 0 inp out out range buffer
+xdut vdd 0 inp out out range en buffer
+ren vdd en 1k
 
 rload out mid 1meg
 cload out mid 10p

@@ -17,7 +17,8 @@ rsource signal inp 10k
 vrange rangesrc 0 pwl(0 0 10u 0 10.001u {high*vdd})
 rrange rangesrc range 1k
 
-xdut vdd 0 inp out out range buffer
+xdut vdd 0 inp out out range en buffer
+ren vdd en 1k
 
 rload out term {rl}
 cload out term 10p

@@ -4,11 +4,11 @@
 .include ../build/netlist/summing_stage.spice
 .include ../build/netlist/output_stage.spice
 
-.subckt buffer VDD VSS INP INN OUT RANGE
-xreference VDD VSS RANGE ib_tail ib_shift ib_fold ib_casp ib_abn ib_abp reference
+.subckt buffer VDD VSS INP INN OUT RANGE EN
+xreference VDD VSS RANGE EN ib_tail ib_shift ib_fold ib_casp ib_abn ib_abp reference
 xinput VDD VSS INP INN ib_tail ib_shift foldp foldn input_stage
-xsumming VDD VSS foldp foldn ib_fold ib_casp ib_abn ib_abp RANGE gp gn summing_stage
-xoutput VDD VSS gp gn RANGE OUT output_stage
+xsumming VDD VSS foldp foldn ib_fold ib_casp ib_abn ib_abp RANGE EN gp gn summing_stage
+xoutput VDD VSS gp gn RANGE EN OUT output_stage
 
 * estimated wire loads
 * bias lines run across the macro, about 150 um of metal 2 each

@@ -9,17 +9,18 @@ C {iopin.sym} -400 20 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 40 0 0 {name=p3 lab=GP}
 C {ipin.sym} -400 60 0 0 {name=p4 lab=GN}
 C {ipin.sym} -400 80 0 0 {name=p5 lab=RANGE}
-C {opin.sym} -400 100 0 0 {name=p6 lab=OUT}
+C {ipin.sym} -400 100 0 0 {name=p20 lab=EN}
+C {opin.sym} -400 120 0 0 {name=p6 lab=OUT}
 T {range inverter} -20 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MINVP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RANGE}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RANGEB}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RN}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RANGEI}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {static logic, l=0.5 for leakage at ff_hot} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MINVN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=RANGEB}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=RANGE}
+C {lab_pin.sym} 20 170 0 1 {name=l5 lab=RANGEI}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=RN}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
 T {static logic, l=0.5 for leakage at ff_hot} -20 250 0 0 0.2 0.2 {}
@@ -50,7 +51,7 @@ C {lab_pin.sym} 980 0 0 1 {name=l24 lab=VDD}
 T {transmission gate, gp up to vdd-0.3} 940 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPKG L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l25 lab=PARK_HIGH}
-C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=RANGE}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=RANGEI}
 C {lab_pin.sym} 1220 30 0 1 {name=l27 lab=GP19}
 C {lab_pin.sym} 1220 0 0 1 {name=l28 lab=VDD}
 T {parks the 19 part at vdd} 1180 50 0 0 0.2 0.2 {}
@@ -262,3 +263,77 @@ C {lab_pin.sym} 1420 200 0 0 {name=l176 lab=PARK}
 C {lab_pin.sym} 1460 230 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 1460 200 0 1 {name=l178 lab=VSS}
 T {off until the join has opened} 1420 280 0 0 0.2 0.2 {}
+T {effective range: range and en} -20 1620 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1700 0 0 {name=MNAP1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1670 0 1 {name=le1 lab=VDD}
+C {lab_pin.sym} -20 1700 0 0 {name=le2 lab=RANGE}
+C {lab_pin.sym} 20 1730 0 1 {name=le3 lab=RN}
+C {lab_pin.sym} 20 1700 0 1 {name=le4 lab=VDD}
+T {first gate on the pin, l=8: little current at a mid level} 30 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 1700 0 0 {name=MNAP2 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 1670 0 1 {name=le5 lab=VDD}
+C {lab_pin.sym} 220 1700 0 0 {name=le6 lab=EN}
+C {lab_pin.sym} 260 1730 0 1 {name=le7 lab=RN}
+C {lab_pin.sym} 260 1700 0 1 {name=le8 lab=VDD}
+T {first gate on the pin, l=8} 270 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1700 0 0 {name=MNAN1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1670 0 1 {name=le9 lab=RN}
+C {lab_pin.sym} 460 1700 0 0 {name=le10 lab=RANGE}
+C {lab_pin.sym} 500 1730 0 1 {name=le11 lab=RNS}
+C {lab_pin.sym} 500 1700 0 1 {name=le12 lab=VSS}
+T {first gate on the pin, l=8} 510 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1700 0 0 {name=MNAN2 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1670 0 1 {name=le13 lab=RNS}
+C {lab_pin.sym} 700 1700 0 0 {name=le14 lab=EN}
+C {lab_pin.sym} 740 1730 0 1 {name=le15 lab=VSS}
+C {lab_pin.sym} 740 1700 0 1 {name=le16 lab=VSS}
+T {first gate on the pin, l=8} 750 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1700 0 0 {name=MINV2P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1670 0 1 {name=le17 lab=VDD}
+C {lab_pin.sym} 940 1700 0 0 {name=le18 lab=RANGEI}
+C {lab_pin.sym} 980 1730 0 1 {name=le19 lab=RANGEB}
+C {lab_pin.sym} 980 1700 0 1 {name=le20 lab=VDD}
+T {drives the delay chain, l=0.5 for leakage} 990 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1700 0 0 {name=MINV2N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1670 0 1 {name=le21 lab=RANGEB}
+C {lab_pin.sym} 1180 1700 0 0 {name=le22 lab=RANGEI}
+C {lab_pin.sym} 1220 1730 0 1 {name=le23 lab=VSS}
+C {lab_pin.sym} 1220 1700 0 1 {name=le24 lab=VSS}
+T {l=0.5 for leakage} 1230 1745 0 0 0.2 0.2 {}
+T {power-down park of gp and gn} -20 1820 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1900 0 0 {name=MENP L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1870 0 1 {name=le25 lab=VDD}
+C {lab_pin.sym} -20 1900 0 0 {name=le26 lab=EN}
+C {lab_pin.sym} 20 1930 0 1 {name=le27 lab=ENB}
+C {lab_pin.sym} 20 1900 0 1 {name=le28 lab=VDD}
+T {first gate on the pin, l=8} 30 1945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 1900 0 0 {name=MENN L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 1870 0 1 {name=le29 lab=ENB}
+C {lab_pin.sym} 220 1900 0 0 {name=le30 lab=EN}
+C {lab_pin.sym} 260 1930 0 1 {name=le31 lab=VSS}
+C {lab_pin.sym} 260 1900 0 1 {name=le32 lab=VSS}
+T {first gate on the pin, l=8} 270 1945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1900 0 0 {name=MEN2P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1870 0 1 {name=le33 lab=VDD}
+C {lab_pin.sym} 460 1900 0 0 {name=le34 lab=ENB}
+C {lab_pin.sym} 500 1930 0 1 {name=le35 lab=ENI}
+C {lab_pin.sym} 500 1900 0 1 {name=le36 lab=VDD}
+T {l=0.5 for leakage} 510 1945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1900 0 0 {name=MEN2N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1870 0 1 {name=le37 lab=ENI}
+C {lab_pin.sym} 700 1900 0 0 {name=le38 lab=ENB}
+C {lab_pin.sym} 740 1930 0 1 {name=le39 lab=VSS}
+C {lab_pin.sym} 740 1900 0 1 {name=le40 lab=VSS}
+T {l=0.5 for leakage} 750 1945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1900 0 0 {name=MPGP L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1870 0 1 {name=le41 lab=VDD}
+C {lab_pin.sym} 940 1900 0 0 {name=le42 lab=ENI}
+C {lab_pin.sym} 980 1930 0 1 {name=le43 lab=GP}
+C {lab_pin.sym} 980 1900 0 1 {name=le44 lab=VDD}
+T {4/0.5: holds gp against 39 ua through cc on a fast out edge} 990 1945 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1900 0 0 {name=MPGN L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1870 0 1 {name=le45 lab=GN}
+C {lab_pin.sym} 1180 1900 0 0 {name=le46 lab=ENB}
+C {lab_pin.sym} 1220 1930 0 1 {name=le47 lab=VSS}
+C {lab_pin.sym} 1220 1900 0 1 {name=le48 lab=VSS}
+T {2/0.5: holds gn likewise} 1230 1945 0 0 0.2 0.2 {}

@@ -7,25 +7,26 @@ E {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 20 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 40 0 0 {name=p3 lab=RANGE}
-C {iopin.sym} 0 60 0 0 {name=p4 lab=IB_TAIL}
-C {iopin.sym} 0 80 0 0 {name=p5 lab=IB_SHIFT}
-C {iopin.sym} 0 100 0 0 {name=p6 lab=IB_FOLD}
-C {iopin.sym} 0 120 0 0 {name=p7 lab=IB_CASP}
-C {iopin.sym} 0 140 0 0 {name=p8 lab=IB_ABN}
-C {iopin.sym} 0 160 0 0 {name=p9 lab=IB_ABP}
+C {ipin.sym} 0 60 0 0 {name=p20 lab=EN}
+C {iopin.sym} 0 80 0 0 {name=p4 lab=IB_TAIL}
+C {iopin.sym} 0 100 0 0 {name=p5 lab=IB_SHIFT}
+C {iopin.sym} 0 120 0 0 {name=p6 lab=IB_FOLD}
+C {iopin.sym} 0 140 0 0 {name=p7 lab=IB_CASP}
+C {iopin.sym} 0 160 0 0 {name=p8 lab=IB_ABN}
+C {iopin.sym} 0 180 0 0 {name=p9 lab=IB_ABP}
 T {range inverter} 180 220 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MIP L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=MIP L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l0s lab=VDD}
 C {lab_pin.sym} 180 300 0 0 {name=l0g lab=RANGE}
 C {lab_pin.sym} 220 330 0 1 {name=l0d lab=RANGEB}
 C {lab_pin.sym} 220 300 0 1 {name=l0b lab=VDD}
-T {static level, small} 230 345 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=MIN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {first gate on the pin, l=8: little current at a mid level} 230 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=MIN L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 270 0 1 {name=l1d lab=RANGEB}
 C {lab_pin.sym} 420 300 0 0 {name=l1g lab=RANGE}
 C {lab_pin.sym} 460 330 0 1 {name=l1s lab=VSS}
 C {lab_pin.sym} 460 300 0 1 {name=l1b lab=VSS}
-T {static level, small} 470 345 0 0 0.2 0.2 {}
+T {first gate on the pin, l=8} 470 345 0 0 0.2 0.2 {}
 T {core} 660 220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 300 0 0 {name=MP1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 700 270 0 1 {name=l2s lab=VDD}
@@ -126,7 +127,7 @@ C {lab_pin.sym} 460 730 0 1 {name=l17s lab=VSS}
 C {lab_pin.sym} 460 700 0 1 {name=l17b lab=VSS}
 T {weak sink, about 2 nA once running} 470 745 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 680 700 0 0 {name=MSW L=20 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 700 670 0 1 {name=l18s lab=VDD}
+C {lab_pin.sym} 700 670 0 1 {name=l18s lab=KS}
 C {lab_pin.sym} 660 700 0 0 {name=l18g lab=K}
 C {lab_pin.sym} 700 730 0 1 {name=l18d lab=NG}
 C {lab_pin.sym} 700 700 0 1 {name=l18b lab=VDD}
@@ -303,3 +304,64 @@ C {lab_pin.sym} 1860 1300 0 0 {name=l47g lab=RANGE}
 C {lab_pin.sym} 1900 1330 0 1 {name=l47d lab=GH}
 C {lab_pin.sym} 1900 1300 0 1 {name=l47b lab=VDD}
 T {pull-up switch, on in low range} 1910 1345 0 0 0.2 0.2 {}
+T {power-down} 180 1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1500 0 0 {name=MENP L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 1 {name=le1 lab=VDD}
+C {lab_pin.sym} 180 1500 0 0 {name=le2 lab=EN}
+C {lab_pin.sym} 220 1530 0 1 {name=le3 lab=ENB}
+C {lab_pin.sym} 220 1500 0 1 {name=le4 lab=VDD}
+T {first gate on the pin, l=8: little current at a mid level} 230 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1500 0 0 {name=MENN L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 1470 0 1 {name=le5 lab=ENB}
+C {lab_pin.sym} 420 1500 0 0 {name=le6 lab=EN}
+C {lab_pin.sym} 460 1530 0 1 {name=le7 lab=VSS}
+C {lab_pin.sym} 460 1500 0 1 {name=le8 lab=VSS}
+T {first gate on the pin, l=8} 470 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 680 1500 0 0 {name=MEN2P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 700 1470 0 1 {name=le9 lab=VDD}
+C {lab_pin.sym} 660 1500 0 0 {name=le10 lab=ENB}
+C {lab_pin.sym} 700 1530 0 1 {name=le11 lab=ENI}
+C {lab_pin.sym} 700 1500 0 1 {name=le12 lab=VDD}
+T {l=0.5 for leakage at ff_hot} 710 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 920 1500 0 0 {name=MEN2N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 940 1470 0 1 {name=le13 lab=ENI}
+C {lab_pin.sym} 900 1500 0 0 {name=le14 lab=ENB}
+C {lab_pin.sym} 940 1530 0 1 {name=le15 lab=VSS}
+C {lab_pin.sym} 940 1500 0 1 {name=le16 lab=VSS}
+T {l=0.5 for leakage at ff_hot} 950 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 1500 0 0 {name=MSWE L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1180 1470 0 1 {name=le17 lab=VDD}
+C {lab_pin.sym} 1140 1500 0 0 {name=le18 lab=ENB}
+C {lab_pin.sym} 1180 1530 0 1 {name=le19 lab=KS}
+C {lab_pin.sym} 1180 1500 0 1 {name=le20 lab=VDD}
+T {opens the kick while disabled} 1190 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1500 0 0 {name=MHK L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 1470 0 1 {name=le21 lab=K}
+C {lab_pin.sym} 1380 1500 0 0 {name=le22 lab=ENB}
+C {lab_pin.sym} 1420 1530 0 1 {name=le23 lab=VSS}
+C {lab_pin.sym} 1420 1500 0 1 {name=le24 lab=VSS}
+T {discharges k: the kick fires on wake} 1430 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 1500 0 0 {name=MHG L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1660 1470 0 1 {name=le25 lab=VDD}
+C {lab_pin.sym} 1620 1500 0 0 {name=le26 lab=ENI}
+C {lab_pin.sym} 1660 1530 0 1 {name=le27 lab=G}
+C {lab_pin.sym} 1660 1500 0 1 {name=le28 lab=VDD}
+T {holds g at vdd, l=1 for leakage} 1670 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1500 0 0 {name=MHNG L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 1470 0 1 {name=le29 lab=NG}
+C {lab_pin.sym} 1860 1500 0 0 {name=le30 lab=ENB}
+C {lab_pin.sym} 1900 1530 0 1 {name=le31 lab=VSS}
+C {lab_pin.sym} 1900 1500 0 1 {name=le32 lab=VSS}
+T {holds ng at vss, l=1 for leakage} 1910 1545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=MHGH L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 1670 0 1 {name=le33 lab=VDD}
+C {lab_pin.sym} 180 1700 0 0 {name=le34 lab=ENI}
+C {lab_pin.sym} 220 1730 0 1 {name=le35 lab=GH}
+C {lab_pin.sym} 220 1700 0 1 {name=le36 lab=VDD}
+T {holds gh at vdd} 230 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1700 0 0 {name=MHNGH L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 1670 0 1 {name=le37 lab=NGH}
+C {lab_pin.sym} 420 1700 0 0 {name=le38 lab=ENB}
+C {lab_pin.sym} 460 1730 0 1 {name=le39 lab=VSS}
+C {lab_pin.sym} 460 1700 0 1 {name=le40 lab=VSS}
+T {empties the 2.5 pf of ngh within 2 us} 470 1745 0 0 0.2 0.2 {}

@@ -13,18 +13,19 @@ C {ipin.sym} -400 100 0 0 {name=p6 lab=IB_CASP}
 C {ipin.sym} -400 120 0 0 {name=p7 lab=IB_ABN}
 C {ipin.sym} -400 140 0 0 {name=p8 lab=IB_ABP}
 C {ipin.sym} -400 160 0 0 {name=p9 lab=RANGE}
-C {opin.sym} -400 180 0 0 {name=p10 lab=GP}
-C {opin.sym} -400 200 0 0 {name=p11 lab=GN}
+C {ipin.sym} -400 180 0 0 {name=p20 lab=EN}
+C {opin.sym} -400 200 0 0 {name=p10 lab=GP}
+C {opin.sym} -400 220 0 0 {name=p11 lab=GN}
 T {range inverter} -20 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MINVP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RANGE}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RANGEB}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RN}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=RANGEI}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {static logic, l=0.5 for leakage at ff_hot} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MINVN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l5 lab=RANGEB}
-C {lab_pin.sym} -20 200 0 0 {name=l6 lab=RANGE}
+C {lab_pin.sym} 20 170 0 1 {name=l5 lab=RANGEI}
+C {lab_pin.sym} -20 200 0 0 {name=l6 lab=RN}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
 T {static logic, l=0.5 for leakage at ff_hot} -20 250 0 0 0.2 0.2 {}
@@ -74,7 +75,7 @@ C {lab_pin.sym} 1220 0 0 1 {name=l36 lab=VDD}
 T {switch, pm near vdd-0.7} 1180 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 0 0 0 {name=MPKP L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l37 lab=PARK_HIGH}
-C {lab_pin.sym} 1420 0 0 0 {name=l38 lab=RANGE}
+C {lab_pin.sym} 1420 0 0 0 {name=l38 lab=RANGEI}
 C {lab_pin.sym} 1460 30 0 1 {name=l39 lab=PM19}
 C {lab_pin.sym} 1460 0 0 1 {name=l40 lab=VDD}
 T {parks the 19 part at vdd} 1420 50 0 0 0.2 0.2 {}
@@ -383,3 +384,77 @@ C {lab_pin.sym} 2140 200 0 0 {name=l252 lab=PARK}
 C {lab_pin.sym} 2180 230 0 1 {name=l253 lab=VSS}
 C {lab_pin.sym} 2180 200 0 1 {name=l254 lab=VSS}
 T {off until the join has opened} 2140 280 0 0 0.2 0.2 {}
+T {effective range: range and en} -20 2220 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=MNAP1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2270 0 1 {name=le1 lab=VDD}
+C {lab_pin.sym} -20 2300 0 0 {name=le2 lab=RANGE}
+C {lab_pin.sym} 20 2330 0 1 {name=le3 lab=RN}
+C {lab_pin.sym} 20 2300 0 1 {name=le4 lab=VDD}
+T {first gate on the pin, l=8: little current at a mid level} 30 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 240 2300 0 0 {name=MNAP2 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 2270 0 1 {name=le5 lab=VDD}
+C {lab_pin.sym} 220 2300 0 0 {name=le6 lab=EN}
+C {lab_pin.sym} 260 2330 0 1 {name=le7 lab=RN}
+C {lab_pin.sym} 260 2300 0 1 {name=le8 lab=VDD}
+T {first gate on the pin, l=8} 270 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 2300 0 0 {name=MNAN1 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 2270 0 1 {name=le9 lab=RN}
+C {lab_pin.sym} 460 2300 0 0 {name=le10 lab=RANGE}
+C {lab_pin.sym} 500 2330 0 1 {name=le11 lab=RNS}
+C {lab_pin.sym} 500 2300 0 1 {name=le12 lab=VSS}
+T {first gate on the pin, l=8} 510 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2300 0 0 {name=MNAN2 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2270 0 1 {name=le13 lab=RNS}
+C {lab_pin.sym} 700 2300 0 0 {name=le14 lab=EN}
+C {lab_pin.sym} 740 2330 0 1 {name=le15 lab=VSS}
+C {lab_pin.sym} 740 2300 0 1 {name=le16 lab=VSS}
+T {first gate on the pin, l=8} 750 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2300 0 0 {name=MINV2P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2270 0 1 {name=le17 lab=VDD}
+C {lab_pin.sym} 940 2300 0 0 {name=le18 lab=RANGEI}
+C {lab_pin.sym} 980 2330 0 1 {name=le19 lab=RANGEB}
+C {lab_pin.sym} 980 2300 0 1 {name=le20 lab=VDD}
+T {drives the delay chain, l=0.5 for leakage} 990 2345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2300 0 0 {name=MINV2N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2270 0 1 {name=le21 lab=RANGEB}
+C {lab_pin.sym} 1180 2300 0 0 {name=le22 lab=RANGEI}
+C {lab_pin.sym} 1220 2330 0 1 {name=le23 lab=VSS}
+C {lab_pin.sym} 1220 2300 0 1 {name=le24 lab=VSS}
+T {l=0.5 for leakage} 1230 2345 0 0 0.2 0.2 {}
+T {power-down hold of the class-ab bias gates} -20 2420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MENP L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2470 0 1 {name=le25 lab=VDD}
+C {lab_pin.sym} -20 2500 0 0 {name=le26 lab=EN}
+C {lab_pin.sym} 20 2530 0 1 {name=le27 lab=ENB}
+C {lab_pin.sym} 20 2500 0 1 {name=le28 lab=VDD}
+T {first gate on the pin, l=8: little current at a mid level} 30 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 240 2500 0 0 {name=MENN L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 260 2470 0 1 {name=le29 lab=ENB}
+C {lab_pin.sym} 220 2500 0 0 {name=le30 lab=EN}
+C {lab_pin.sym} 260 2530 0 1 {name=le31 lab=VSS}
+C {lab_pin.sym} 260 2500 0 1 {name=le32 lab=VSS}
+T {first gate on the pin, l=8} 270 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 2500 0 0 {name=MEN2P L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 2470 0 1 {name=le33 lab=VDD}
+C {lab_pin.sym} 460 2500 0 0 {name=le34 lab=ENB}
+C {lab_pin.sym} 500 2530 0 1 {name=le35 lab=ENI}
+C {lab_pin.sym} 500 2500 0 1 {name=le36 lab=VDD}
+T {l=0.5 for leakage} 510 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2500 0 0 {name=MEN2N L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 2470 0 1 {name=le37 lab=ENI}
+C {lab_pin.sym} 700 2500 0 0 {name=le38 lab=ENB}
+C {lab_pin.sym} 740 2530 0 1 {name=le39 lab=VSS}
+C {lab_pin.sym} 740 2500 0 1 {name=le40 lab=VSS}
+T {l=0.5 for leakage} 750 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 2500 0 0 {name=MHVP L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2470 0 1 {name=le41 lab=VDD}
+C {lab_pin.sym} 940 2500 0 0 {name=le42 lab=ENI}
+C {lab_pin.sym} 980 2530 0 1 {name=le43 lab=VBP}
+C {lab_pin.sym} 980 2500 0 1 {name=le44 lab=VDD}
+T {holds vbp at vdd: mfpo off between the parked gp and gn} 990 2545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2500 0 0 {name=MHVN L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2470 0 1 {name=le45 lab=VBN}
+C {lab_pin.sym} 1180 2500 0 0 {name=le46 lab=ENB}
+C {lab_pin.sym} 1220 2530 0 1 {name=le47 lab=VSS}
+C {lab_pin.sym} 1220 2500 0 1 {name=le48 lab=VSS}
+T {holds vbn at vss: mfno off likewise} 1230 2545 0 0 0.2 0.2 {}

@@ -67,14 +67,14 @@ def top_level(folder):
     body = re.search(r"^\.subckt buffer .*?^\.ends buffer", text, re.S | re.M)
     if not body:
         raise SimulationError(f"{TOP}: no .subckt buffer found")
-    probe = body.group(0).replace(".subckt buffer VDD VSS INP INN OUT RANGE", ".subckt buffer_probe VDD VSS INP INN OUT RANGE GP GN", 1)
+    probe = body.group(0).replace(".subckt buffer VDD VSS INP INN OUT RANGE EN", ".subckt buffer_probe VDD VSS INP INN OUT RANGE EN GP GN", 1)
     probe = probe.replace(".ends buffer", ".ends buffer_probe")
 
     # the same again with the input stage's outputs apart from the folding nodes, for the block noise decks
     split, count = re.subn(r"^(xinput .*) foldp foldn input_stage$", r"\1 foldp_in foldn_in input_stage", probe, flags=re.M)
     if count != 1:
         raise SimulationError(f"{TOP}: the input stage's instance does not end in foldp foldn input_stage")
-    split = split.replace("buffer_probe VDD VSS INP INN OUT RANGE GP GN", "buffer_split VDD VSS INP INN OUT RANGE GP GN foldp_in foldn_in foldp foldn", 1)
+    split = split.replace("buffer_probe VDD VSS INP INN OUT RANGE EN GP GN", "buffer_split VDD VSS INP INN OUT RANGE EN GP GN foldp_in foldn_in foldp foldn", 1)
     split = split.replace(".ends buffer_probe", ".ends buffer_split")
 
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]

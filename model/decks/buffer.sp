@@ -8,7 +8,8 @@ vrange rangesrc 0 pwl(0 0 10u {high*vdd})
 rrange rangesrc range 1k
 rsource signal inp 10k
 
-xdut vdd 0 inp out out range gp gn buffer_probe
+xdut vdd 0 inp out out range en gp gn buffer_probe
+ren vdd en 1k
 rload out mid {rload}
 
 .tran 1u {tstop} 0 {tmax}

@@ -8,7 +8,8 @@ vrange rangesrc 0 pwl(0 0 10u {high*vdd})
 rrange rangesrc range 1k
 
 * both inputs at the output's level, so the input stage feeds the folding nodes as in the loop
-xdut vdd 0 level level out range gp gn buffer_probe
+xdut vdd 0 level level out range en gp gn buffer_probe
+ren vdd en 1k
 rload out mid {rload}
 
 * the drive current is set by a transconductor from OUT against the level, which keeps OUT on each

@@ -9,7 +9,8 @@ vmid mid 0 {vdd/2}
 vsignal signal 0 {vdd/2}
 rsource signal inp 10k
 
-xdut vdd 0 inp inn out range gp gn foldp_in foldn_in foldp foldn buffer_split
+xdut vdd 0 inp inn out range en gp gn foldp_in foldn_in foldp foldn buffer_split
+ren vdd en 1k
 rload out mid {rload}
 
 * INN follows OUT at DC, which sets the operating point, and is held for every frequency noise sees

@@ -9,7 +9,8 @@ rrange rangesrc range 1k
 vsignal signal 0 dc 0 sin({vdd/2} {swing/2} {frequency} {start})
 rsource signal inp 10k
 
-xdut vdd 0 inp out out range gp gn buffer_probe
+xdut vdd 0 inp out out range en gp gn buffer_probe
+ren vdd en 1k
 rload out mid {rload}
 cload out mid 10p
 

@@ -9,7 +9,8 @@ rrange rangesrc range 1k
 vlevel level 0 {vdd/2}
 rsource level inp 10k
 
-xdut vdd 0 inp inn out range gp gn buffer_probe
+xdut vdd 0 inp inn out range en gp gn buffer_probe
+ren vdd en 1k
 rload out mid {rload}
 cload out mid 10p
 

@@ -1,5 +1,5 @@
 * test case: a buffer that never starts, its output open, and switches that stand in for the kit's nfet_01v8 and pfet_01v8
-.subckt buffer VDD VSS INP INN OUT RANGE
+.subckt buffer VDD VSS INP INN OUT RANGE EN
 rleak OUT VSS 1g
 .ends buffer
 

@@ -1,5 +1,5 @@
 * test case: a follower that integrates its error with a 1 us time constant behind 100 Ohm, and switches that stand in for the kit's nfet_01v8 and pfet_01v8 (1 Ohm when the gate is driven past half the supply)
-.subckt buffer VDD VSS INP INN OUT RANGE
+.subckt buffer VDD VSS INP INN OUT RANGE EN
 bintegrate VSS x I = v(INP, INN) / 1meg
 cintegrate x VSS 1p ic=0
 rleak x VSS 1t

@@ -19,7 +19,7 @@ xmpo19 VSS gp19 VDD VDD stand_in_pfet
 xmno1 VDD gn VSS VSS stand_in_nfet
 xmno19 VDD gn19 VSS VSS stand_in_nfet
 .ends stand_in_output
-.subckt buffer VDD VSS INP INN OUT RANGE
+.subckt buffer VDD VSS INP INN OUT RANGE EN
 efollow OUT VSS INP VSS 1
 rquiescent VDD VSS 2.25meg
 xoutput VDD VSS RANGE stand_in_output

@@ -1,6 +1,6 @@
 * test case: summing stage that holds the folding nodes at 100 mV and turns their difference
 * current, and what is injected into GP, into GP across 1 TOhm
-.subckt summing_stage VDD VSS FOLDP FOLDN IB_FOLD IB_CASP IB_ABN IB_ABP RANGE GP GN
+.subckt summing_stage VDD VSS FOLDP FOLDN IB_FOLD IB_CASP IB_ABN IB_ABP RANGE EN GP GN
 vfp FOLDP VSS 0.1
 vfn FOLDN VSS 0.1
 bgp VSS GP I = i(vfn) - i(vfp)

@@ -1,5 +1,5 @@
 * test case: an ideal follower with the supply coupled onto its output through a 100 kHz high-pass, 1.8 uA in the low range and 10 uA more in the high range
-.subckt buffer VDD VSS INP INN OUT RANGE
+.subckt buffer VDD VSS INP INN OUT RANGE EN
 chp VDD hp 1n
 rhp hp VSS 1.59155k
 esum sum VSS INP VSS 1
