@@ -28,10 +28,12 @@ shold held held_a take 0 takeover
 .model takeover sw(vt=0.5 vh=0.1 ron=1 roff=1e15)
 vammeter held_a out 0
 
+* Gear integration, in the netlist so that each reset keeps it: the trapezoidal rule rings from one time step
+* to the next in a supply current of some nA
+.option method=gear
+
 .control
 save v(inp) v(out) vsupply#branch vammeter#branch
-* Gear integration: trapezoidal integration rings in the supply current at this level by some hundred nA
-.option method=gear
 foreach held 0 1
   * with EN low both stages are in their low-range state whatever RANGE is, so OUT is held in one range
   if $held = 1

@@ -20,6 +20,10 @@ xdut vdd 0 inp out out range en buffer
 rload out mid {rl}
 cload out mid 10p
 
+* Gear integration, in the netlist so that each reset keeps it: the trapezoidal rule rings in OUT by some mV
+* from one time step to the next after a join
+.option method=gear
+
 .control
 save v(inp) v(out) v(en) vsupply#branch
 foreach high 0 1

@@ -303,9 +303,106 @@ def test_startup_that_never_happens_gives_no_value(tmp_path, case):
 
 # missing and garbled inputs
 
-@pytest.mark.parametrize("bench, figure", [("follow", "error_mv"), ("stability", "pm_low_deg"), ("startup", "start_us")])
+@pytest.mark.parametrize("bench, figure", [("follow", "error_mv"), ("stability", "pm_low_deg"), ("startup", "start_us"),
+                                           ("shutdown", "idd_off_na"), ("wake", "wake_high_us"),
+                                           ("out_edge", "rail_excursion_mv"), ("mode", "together_us"),
+                                           ("pins", "sag_mv")])
 @pytest.mark.parametrize("case", [None, "garbled"])
 def test_missing_or_garbled_buffer_gives_no_figure(tmp_path, bench, figure, case):
     done, figures = run(tmp_path, bench, case)
     assert re.search(r"(?i)error", done.stdout + done.stderr)
     assert not [value for value in figures.get(figure, []) if not math.isnan(value)]
+
+
+# power-down mode and the logic pins
+
+def test_shutdown_current_and_out_leakage_of_an_enabled_follower(tmp_path):
+    # 5 nA with EN low in each of the 8 cases; 1 GOhm from OUT to VSS takes 0.1 nA at 0.1 V and 1.7 nA at 1.7 V
+    _, figures = run(tmp_path, "shutdown", "enabled_follower")
+    assert figures["idd_off_na"] == pytest.approx([5.0] * 8, abs=0.05)
+    assert sorted(figures["out_leak_na"]) == pytest.approx([0.1, 1.7], abs=0.01)
+
+
+def test_shutdown_gives_no_figure_when_the_buffer_never_ran(tmp_path):
+    # a current drawn with EN low means nothing unless the buffer was live before EN fell
+    _, figures = run(tmp_path, "shutdown", "dead")
+    assert len(figures["idd_off_na"]) == 8
+    assert all(math.isnan(value) for value in figures["idd_off_na"])
+    assert "out_leak_na" not in figures
+
+
+def test_wake_times_and_energy_of_an_enabled_follower(tmp_path):
+    # OUT is connected 51 us after EN rises; into 5 kOhm it then recovers 0.4 V x 100/5100 = 7.8 mV to 1 mV in
+    # about 3 us; the energy is 1.8 V x (1.805 uA low, 11.805 uA high) x the wake time
+    _, figures = run(tmp_path, "wake", "enabled_follower")
+    low = one(figures, "wake_low_us")
+    high = one(figures, "wake_high_us")
+    assert low == pytest.approx(51.0, abs=1.0)
+    assert high == pytest.approx(54.0, abs=1.5)
+    assert one(figures, "energy_low_nj") == pytest.approx(1.8 * 1.805e-6 * low * 1e3, rel=0.02)
+    assert one(figures, "energy_high_nj") == pytest.approx(1.8 * 11.805e-6 * high * 1e3, rel=0.02)
+
+
+def test_wake_gives_no_figure_when_the_buffer_ignores_en(tmp_path):
+    # a buffer that never turns off has no wake to time
+    _, figures = run(tmp_path, "wake", "offset_plus_2mv")
+    assert math.isnan(one(figures, "wake_low_us"))
+    assert math.isnan(one(figures, "wake_high_us"))
+    assert "energy_low_nj" not in figures and "energy_high_nj" not in figures
+
+
+def test_mode_cases_of_an_enabled_follower(tmp_path):
+    _, figures = run(tmp_path, "mode", "enabled_follower")
+    for name in ["toggle_low_us", "ramp_fast_us", "ramp_slow_us"]:
+        assert one(figures, name) == pytest.approx(51.0, abs=1.0), name
+    # the high range's cases add the recovery from the 5 kOhm load
+    for name in ["toggle_high_us", "together_us", "pulse_us"]:
+        assert one(figures, name) == pytest.approx(54.0, abs=1.5), name
+    for name in ["range_off_na", "ramp_fast_off_na", "ramp_slow_off_na"]:
+        assert one(figures, name) == pytest.approx(5.0, abs=0.05), name
+
+
+def test_mode_gives_no_figure_when_the_buffer_ignores_en(tmp_path):
+    # it follows INP with EN low, so it has started where it must not, and has no wake to time
+    _, figures = run(tmp_path, "mode", "offset_plus_2mv")
+    names = ["toggle_low_us", "toggle_high_us", "range_off_na", "together_us", "pulse_us", "ramp_fast_off_na",
+             "ramp_fast_us", "ramp_slow_off_na", "ramp_slow_us"]
+    for name in names:
+        assert math.isnan(one(figures, name)), name
+
+
+def test_out_edge_of_gates_coupled_to_out(tmp_path):
+    # 1 pF from OUT into 1 kOhm: 1.6 V in 100, 30 and 10 ns moves each gate by 16, 53 and 160 mV, less the
+    # 1 ns time constant's share at the start of each edge
+    _, figures = run(tmp_path, "out_edge", "enabled_follower")
+    for suffix, wanted in [("", 16.0), ("_30ns", 53.3), ("_10ns", 160.0)]:
+        for gate in ["gp", "gn"]:
+            values = figures[f"{gate}_excursion{suffix}_mv"]
+            assert len(values) == 2
+            assert values == pytest.approx([wanted] * 2, rel=0.1), (gate, suffix)
+    assert figures["rail_excursion_mv"] == pytest.approx(figures["gp_excursion_mv"], rel=0.05)
+
+
+def test_out_edge_gives_no_figure_when_the_buffer_never_ran(tmp_path):
+    _, figures = run(tmp_path, "out_edge", "dead")
+    assert not [value for value in figures.get("rail_excursion_mv", []) if not math.isnan(value)]
+
+
+def test_pins_currents_and_load_cases_of_an_enabled_follower(tmp_path):
+    # the supply current is 5 nA + EN/VDD x (1.8 uA + 10 uA x RANGE/VDD); the 5 kOhm load drops OUT by
+    # 0.5 V x 100/5100 = 9.8 mV, back within 5 mV after 1.02 us x ln(9.8/5) = 0.69 us
+    _, figures = run(tmp_path, "pins", "enabled_follower")
+    currents = {"idd_range_low_ua": 1.805, "idd_range_035_ua": 5.305, "idd_range_mid_ua": 6.805,
+                "idd_range_high_ua": 11.805, "idd_en_mid_ua": 0.905, "idd_en_035_ua": 0.635,
+                "idd_range_slow_peak_ua": 11.805, "idd_range_slow_avg_ua": 6.805}
+    for name, wanted in currents.items():
+        assert one(figures, name) == pytest.approx(wanted, rel=0.01), name
+    assert one(figures, "join_error_mv") == pytest.approx(9.8, abs=0.5)
+    assert one(figures, "sag_mv") == pytest.approx(9.8, abs=0.5)
+    assert one(figures, "sag_recover_us") == pytest.approx(0.69, abs=0.2)
+
+
+def test_pins_give_no_figure_when_the_buffer_never_follows(tmp_path):
+    _, figures = run(tmp_path, "pins", "dead")
+    for name in ["idd_range_slow_peak_ua", "join_error_mv", "sag_mv", "sag_recover_us"]:
+        assert math.isnan(one(figures, name)), name
