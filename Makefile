@@ -61,7 +61,8 @@ offset-budget: netlist
 # the datasheet's benches at every corner without mismatch, then its table of characteristics from what they
 # printed; signoff sim also judges rows outside the corners they bind (supply_low at ff_hot), so its exit
 # status is no gate here, and datasheet.py fails instead on any figure that a corner did not print
-DATASHEET_BENCHES := follow error_sweep tracking stability settling supply startup model psrr swing output_current load_step
+DATASHEET_BENCHES := follow error_sweep tracking stability settling supply startup model psrr swing output_current load_step \
+  shutdown wake mode out_edge pins
 datasheet: netlist layout
 	@mkdir -p build/datasheet
 	@for corner in tt ss_cold ff_hot; do \

@@ -16,9 +16,14 @@ ren vdd en 1k
 rload out mid 1meg
 cload out mid 10p
 
+* Gear integration: under the trapezoidal rule the glitch after RANGE rises read 20.3 to 30.5 mV at tt as the
+* largest time step went from 0.5 to 10 us, and under Gear 20.8 to 20.9 mV for every step from 1 to 10 us;
+* the largest step is 2 us, because with 10 us Gear timed the stand-in's 20 us recovery 2.7 us short
+.option method=gear
+
 .control
 save v(inp) v(out)
-tran 2u 40m 0 10u
+tran 2u 40m 0 2u
 let err = abs(v(out) - v(inp))
 
 * judged windows: after start-up, outside 100 us of each RANGE change

@@ -16,6 +16,9 @@ ren vdd en 1k
 rload out mid 5k
 cload out mid 10p
 
+* Gear integration, as in the follow bench: at tt the trapezoidal rule read 0.227 mV where Gear reads 0.202 mV
+.option method=gear
+
 .control
 save v(vdd) v(inp) v(out)
 tran 1u 9.1m 0 20u

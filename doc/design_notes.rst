@@ -388,6 +388,15 @@ The model's circuit fault, ``tests/faults/folding_mirror_at_minimum_length.patch
 
 The noise in the band is 6 to 19 times the healthy one. That table was made while the model took its noise from the whole front end; with the noise from the blocks, the same run at tt gives 68.56 dB from the model against 68.64 dB from the whole buffer's .noise, with the summing stage's input-referred noise in the band at 158 uV against a healthy 17.4 uV, and thd_db -77.2 against the transistors' -77.9 dB. The short sinks also lower the output resistance at GP and GN, five times at ss_cold in the low range (1.38 to 0.27 GOhm), so there the static error spans 0.65 mV in the low range, twelve times the healthy 0.056 mV, and the model follows it within 0.105 mV. The faults check of ``signoff run signoff/buffer.toml`` reruns dynamic_range_low with the patch and must see it fail.
 
+Power-down mode
+---------------
+
+EN reaches each of the reference, the summing stage and the output stage, and each forms its own two phases with a long-channel inverter (L = 8 um, W = 0.5 um) and a second inverter at L = 0.5 um. In the reference, EN low holds G and GH at VDD (MHG, MHGH) and NG and NGH at VSS (MHNG, MHNGH), discharges the start-up node K (MHK), and opens MSWE, which is in series with the kick device's source, so that the kick, which conducts whenever K is low, cannot feed the NG hold. When EN rises, K is at VSS and the kick fires as at power-up. The summing and output stages form RANGE AND EN with a NAND of L = 8 um devices, so EN low returns their split parts to the low-range state; MPGP and MPGN park GP at VDD and GN at VSS, and in the summing stage MHVP and MHVN hold the class-AB bias lines VBP at VDD and VBN at VSS.
+
+With every bias line at a rail, the shutdown current is the leakage of off devices. At ff_hot, the worst corner, the largest currents at the end of the shutdown bench's first case (low range, INP at mid-supply), read by hand with ``show m : id`` from the bench's own deck, are the park switches', the summing stage's mirror and sinks' and the low-range output devices', none reaching half the total. The total is the shutdown bench's figure (the datasheet's power-down table).
+
+The benches that drive EN use Gear integration, set in the netlist: the trapezoidal rule rings from one time step to the next in a supply current of some nA and in OUT by some mV after a join, and a ``.option`` inside the control block is undone by each ``reset`` (testbench faults, below).
+
 Design failures
 ---------------
 
@@ -498,6 +507,12 @@ Figures lost from signoff's summary line
 Noise faults that broke the bias
    Shortening only the folding sinks, with their diode kept at 8 um, changed the mirror ratio so far that the supply current went to 0.38 or 2.4 uA and the output railed, so the noise figure meant nothing. A fault that leaves the bias intact must scale the diode with the sinks. Shorter lengths of 2, 1 and 0.5 um lowered the dynamic range at tt only to 78.0, 73.8 and 71.9 dB; 0.15 um fails it at every corner. A wired-off output cascode (the gate of MK2 on VSS) moved THD by 4 dB and the dynamic range by 0.1 dB.
 
+Floating class-AB bias lines in shutdown
+   The first power-down cut parked GP and GN and held the reference's gate lines, but left the summing stage's class-AB bias lines floating. VBP settled near 1.2 V, so the floating PMOS MFPO stayed on between GP at VDD and GN at VSS, and the buffer drew 423 nA at tt 2 ms after EN fell (shutdown bench, first cut). Two switches of 0.5/0.5 um, MHVP holding VBP at VDD and MHVN holding VBN at VSS, turn the floating devices off; the shutdown rows are met at every corner since.
+
+Kick into the NG hold
+   With NG held at VSS and K discharged, the kick device MSW conducts from VDD into the NG hold for the whole of shutdown. MSWE in series with its source opens that path while EN is low. A scratch copy with MSWE always on drew 617.8 nA at tt (shutdown bench, outside CI).
+
 Testbench faults
 ----------------
 
@@ -517,3 +532,15 @@ Measures inside a loop
 
 Power of a negative number in a behavioural source
    The known output stage of the model's tests first wrote its cubic drive as (v - 0.9) ** 3, which ngspice's B source evaluates as a power of the magnitude, so the cube lost its sign below mid-supply and the composition test failed. The deck writes the cube as a product.
+
+Integration method undone by reset
+   The shutdown and mode benches set ``.option method=gear`` inside their control blocks before a loop of ``alterparam`` and ``reset``; each ``reset`` restores the netlist's options, so every pass ran with the trapezoidal rule, as the wake bench did, which set no option at all. OUT then rang from one 2 us time step to the next after the high range's join, and the last 1 mV crossing came late: wake_together read 167.7 us and wake_high 72.4 us at ss_cold, against 41.1 and 41.5 us once Gear took effect (``signoff sim`` of each bench at ss_cold, before and after). With 0.2 us steps the ringing was gone under either method. The option now stands in the netlist of every bench that drives EN, where ``reset`` keeps it.
+
+Names compared as vectors
+   ``if $case = toggle_low`` in an ngspice control block takes the word as a vector name and fails, so the mode and pins benches number their cases and set each case's figure name beside its number. ``"$?&{$name}_us"`` is not expanded inside quotes either, so those benches keep a flag that says whether a figure was printed.
+
+Current of a buffer never seen live
+   The pins bench first took the supply current with a pin held at a mid level from power-up. A buffer that never starts then printed 0 uA as if it were a figure (found by the bench tests on a dead stand-in). Each pin now moves to its level 0.5 ms after power-up, and a case prints a current only if the buffer drew its live current before the pin moved.
+
+Glitch figure set by the integration method
+   With EN added, the follow bench's glitch after RANGE rose read 27.3 mV at tt against 22.8 mV before (``make datasheet``, trapezoidal rule, largest step 10 us). Scratch runs of the follow deck to 12.7 ms at tt gave 20.3 to 30.5 mV under the trapezoidal rule as the largest step went from 0.5 to 10 us, with no trend, and 20.8 to 20.9 mV under Gear for every step from 1 to 10 us; the design before EN gave 20.9 mV under Gear as well, so EN did not move the glitch. The follow and tracking benches now integrate with Gear (tracking read 0.227 mV at tt under the trapezoidal rule and 0.202 mV under Gear), and the follow bench's largest step is 2 us, because with 10 us Gear timed the glitch_up stand-in's recovery 2.7 us short of its known 46.05 us. The settling, load_step and startup benches were run both ways at tt and agree within 1%, so they keep the trapezoidal rule. The glitch figures of the three attempts recorded under "RANGE glitch with RANGE driven like a logic gate" were taken under the trapezoidal rule with 10 us steps, so differences of a few mV between them are within that scatter.

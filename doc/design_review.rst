@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, with real loads and parasitics, and the budgets recomputed by hand from the SKY130 model cards. A second reading of the plan and the specification added the start-up case R1, a review of the first landing added R2 to R4, and a review of the error-and-noise model and its benches added M1 to M4 and R5 to R9. Each finding below is a case that failed, with the fix that the design carries and the run that covers it.
+The plan was reviewed before design work by working concrete cases through it: headroom, range, stability and start-up at the worst corner, with real loads and parasitics, and the budgets recomputed by hand from the SKY130 model cards. A second reading of the plan and the specification added the start-up case R1, a review of the first landing added R2 to R4, a review of the error-and-noise model and its benches added M1 to M4 and R5 to R9, and a review of the power-down plan added P1 to P4. Each finding below is a case that failed, with the fix that the design carries and the run that covers it. A row's figures are those of the run that covered the finding when its fix went in, brought to later runs where a bench that covers it was rerun; the current figures of every row are in the README's results table and the datasheet.
 
-Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.toml`` on every bench of the buffer at tt, ss_cold and ff_hot, with the input stage simulated from its extracted layout (capacitance only) and the other three leaves on their schematic netlists; these are the benches and netlists that ``signoff run signoff/buffer.toml`` judges. The tail-share rows come from ``signoff sim signoff/input_stage_schematic.toml input_share`` on the input stage's schematic, because an extracted netlist has no name for the steering device whose current they read. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
+Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.toml`` on every bench of the buffer at tt, ss_cold and ff_hot, with the input stage simulated from its extracted layout (capacitance only) and the other three leaves on their schematic netlists; these are the benches and netlists that ``signoff run signoff/buffer.toml`` judges. The tail-share rows come from ``signoff sim signoff/input_stage_schematic.toml input_share`` on the input stage's schematic, because an extracted netlist has no name for the steering device whose current they read. Every bench drives RANGE through 1 kOhm with a 1 ns edge, and ties EN high through 1 kOhm except the benches that drive it (shutdown, wake, mode, out_edge and pins), which drive it the same way.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Error sweep above about 1.15 V. A steering gate at a fixed VDD-0.55 V passed about 1e-5 of the tail, so pair 2 never took over.
      - serious
      - The steering gate is held by a pfet_01v8 diode of the same L at 1 I_B, and the steering device is 250 fingers of the diode's finger.
-     - input_share bench on the schematic, rows pair2_share_high_end (worst 0.9952, ff_hot) and steer_headroom (worst 220 mV, ss_cold); error_span_low on the extracted stage (worst 0.104 mV, ss_cold).
+     - input_share bench on the schematic, rows pair2_share_high_end (worst 0.9952, ff_hot) and steer_headroom (worst 220 mV, ss_cold); error_span_low on the extracted stage (worst 0.087 mV, ff_hot).
    * - DR3
      - High range at ss_cold. The PMOS class-AB loop needed 1.67 to 1.82 V against a 1.7 V supply.
      - serious
@@ -38,12 +38,12 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - RANGE from high to low at a sine peak into 1 MOhm and 10 pF. The bias legs fell twenty times at once and the output moved about 60 mV.
      - serious
      - The reference shapes its switched legs over about 10 us with a MIM capacitor and a boosted feed. The 19 parts of the output devices join about 24 us after RANGE rises and the stack copies a few microseconds later, each through a delay of its own cell (16 series pfet_01v8 of L = 20 um into a MIM capacitor).
-     - follow bench, function_typical (1.85 mV) and function_corners (worst 2.60 mV, ss_cold); reference_legs rows range_edge_rise (7.2 to 10.6 us) and range_edge_fall (10.2 to 15.0 us), each leg loaded by its receiving stage; range_recovery (worst 34.2 us). With the slow RANGE edge of the first landing the glitch was 18 to 22 mV, against 55 to 68 mV without the delayed join; for the glitch with RANGE driven like a logic gate see R4.
+     - follow bench, function_typical (1.85 mV) and function_corners (worst 2.60 mV, ss_cold); reference_legs rows range_edge_rise (7.2 to 10.6 us) and range_edge_fall (10.2 to 15.0 us), each leg loaded by its receiving stage; range_recovery (worst 34.3 us). With the slow RANGE edge of the first landing the glitch was 18 to 22 mV, against 55 to 68 mV without the delayed join; for the glitch with RANGE driven like a logic gate see R4.
    * - DR6
      - Model agreement at 150 mV from either rail in the high range. The model had no front-end gain and ran the output stage without its class-AB control.
      - serious
      - The front-end bench is to record offset, Gm and output resistance with the output stage attached, and the output stage is to run with its floating pair and stacks.
-     - model bench: model_agreement 0.027, 0.031 and 0.043 mV at tt, ss_cold and ff_hot against the transistors' error span of up to 0.154 mV (high range, ff_hot); thd_high -89.5 to -84.4 dB (model).
+     - model bench: model_agreement 0.027, 0.031 and 0.043 mV at tt, ss_cold and ff_hot against the transistors' error span of up to 0.155 mV (high range, ff_hot); thd_high -89.5 to -84.4 dB (model).
    * - DR7
      - Supply current at typical. The table left out the reference's output legs, counted the tail twice, and took the output quiescent current as exact.
      - serious
@@ -58,7 +58,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Low range at ff_hot with the input at 100 mV. Pair 1 kept only 50 to 70 mV of drain voltage and the loop gain fell about 20 dB.
      - minor
      - Folding nodes held near 0.1 V (3.5 VT) by the cascode bias, so pair 1 keeps its drain voltage at the 100 mV end.
-     - error_span_low at ff_hot (0.102 mV); folding_sink_vds includes the 100 mV end.
+     - error_span_low at ff_hot (0.087 mV); folding_sink_vds includes the 100 mV end.
    * - R1
      - Start-up with the reference stuck at zero current, high range, 1 ms ramp, INP at mid-supply. The load holds OUT at mid-supply, which is also its final value, so the row times about 0 us and passes.
      - serious
@@ -78,12 +78,12 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - RANGE from a logic gate. Every bench drove RANGE straight from an ideal source with a 100 ns edge. Driven through 1 kOhm with a 1 ns edge, the follow bench gave a glitch of 48.9 mV at tt, 77.1 mV at ss_cold and 28.6 mV at ff_hot (extracted stage), against 18 to 22 mV with the slow edge. On the falling edge the park switches, driven by RANGE itself, closed about 12 ns before the join switches opened, so the parked rails pulled GN, PM and NM through closed gates.
      - moderate
      - Every bench feeds RANGE through 1 kOhm with a 1 ns edge. Inside the output and summing stages each park switch has a series switch driven two inverters after the join signal, so a part is parked only once its join has opened, and two more inverters sharpen the join edge so that the GP and GN gates switch within a nanosecond. No leaf or port is added.
-     - follow bench, stretch row range_glitch 22.7 mV at tt, 21.2 mV at ss_cold and 24.6 mV at ff_hot, all now on the rising edge (the falling edge gives 9.6 to 12.1 mV); range_recovery 19.8 to 34.2 us. The rising-edge glitch comes from the bias ramp before the join; two further attempts on it, recorded in the design notes, made it worse, so range_glitch stays a missed stretch row.
+     - follow bench, stretch row range_glitch 22.7 mV at tt, 21.2 mV at ss_cold and 24.6 mV at ff_hot when the fix went in, all on the rising edge (the falling edge gives 9.6 to 12.1 mV). Those figures were taken under the trapezoidal rule, which scattered the glitch by several mV with the time step; under Gear, which the follow bench now uses, it is 20.8, 21.6 and 24.4 mV, and range_recovery 19.8 to 34.3 us (``make datasheet``; design notes). The rising-edge glitch comes from the bias ramp before the join; two further attempts on it, recorded in the design notes, made it worse, so range_glitch stays a missed stretch row.
    * - M1
      - THD of the model against the transistors. A transient of the whole buffer at tt (1 Vpp, 200 Hz, 5 kOhm and 10 pF, high range, FFT of five periods) gave -78.4 dB where the model printed -88.1 dB; at 50 Hz the two agreed (-87.2 against -89.5 dB). The model took one output transfer Zt at mid-supply, so its dynamic term was linear in Vout, while the class-AB current swings from about 3 uA to 100 uA across the sine and the loop gain at 200 Hz moves by 10 dB with it.
      - serious
      - Zt(f, Vout) is taken at 19 output levels across the 1 Vpp window, closest at mid-supply, and the drive at each instant of the sine takes each harmonic through the admittance at the level where the output is. The model command also runs the transient of the whole buffer and prints thd_transistor_db and thd_gap_db.
-     - model bench, project row model_thd_gap: 0.26, 0.43 and 0.19 dB at tt, ss_cold and ff_hot (model -78.2, -76.0, -81.2 dB against the transistors' -78.4, -76.4, -81.0 dB); under 5 mismatch samples at tt the two agree within 0.4 dB (design notes). ``doc/plots/thd.png`` draws both spectra.
+     - model bench, project row model_thd_gap: 0.26, 0.43 and 0.19 dB at tt, ss_cold and ff_hot (model -78.1, -76.0, -81.2 dB against the transistors' -78.4, -76.4, -81.0 dB); under 5 mismatch samples at tt the two agree within 0.4 dB (design notes). ``doc/plots/thd.png`` draws both spectra.
    * - M2
      - Agreement that cannot fail. Without mismatch the transistors' own error span is 0.05 to 0.15 mV, so a model predicting zero error gives 0.110, 0.105 and 0.142 mV and passes the 0.3 mV row; so do a model with gm's sign flipped or doubled, the offset's sign flipped, or the gm step's edges swapped.
      - serious
@@ -109,6 +109,11 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - moderate
      - reference_legs loads IB_TAIL and IB_SHIFT with the input stage and the other legs with the summing stage driving the output stage at unity gain. input_gm runs the reference, the extracted input stage, ammeters, the summing and output stages at unity gain, so the folding nodes sit where the buffer holds them. reference_legs integrates with Gear, because its ammeters rang under the trapezoidal rule (design notes).
      - reference_legs at every corner: range_ratio_min 19.97, range_ratio_max 21.28, range_edge_rise 7.2 to 10.6 us, range_edge_fall 10.2 to 15.0 us, reference_start within 108 us. input_gm in ``signoff/input_stage.toml``: input_gm_min 0.916 (ss_cold), input_gm_max 1.050 (tt), with the folding nodes at 92 to 102 mV (low range) and 137 to 158 mV (high range).
+   * - R7
+     - RANGE undriven or slow. The buffer draws a large current with RANGE at a mid level, and a 5 kOhm load switched on at the same instant as RANGE rises, with OUT 0.5 V from mid-supply, sags OUT by some hundred mV for as long as the join takes.
+     - serious for users
+     - The gates that decode RANGE and EN are drawn with L = 8 um devices, so the gates themselves conduct little at a mid level; RANGE at VDD/2 now reads as high and costs the high range's current, no more. The datasheet's section on the logic pins gives the drive rules (CMOS levels from the VDD domain, never floating), the current at mid-level inputs and during a slow edge, the order of a heavy-load reading (raise RANGE, wait for the join, connect the load; remove it before lowering RANGE), the least times between changes, and how EN and RANGE interact.
+     - pins bench at every corner, no row: the supply current with RANGE and with EN at 0.35 VDD and VDD/2, beside RANGE at 0 and VDD, the peak and mean current while RANGE rises in 1 ms, and the peak error with the 5 kOhm load connected 50 us after RANGE rises and at the same instant, with the time back within 5 mV (the datasheet's logic-pin table, ``make datasheet``).
    * - R8
      - Supply rejection with a notch that the datasheet hid. The low range's rejection is 16.3 dB at 10 kHz and falls to 5.6 dB at 50 kHz (tt); the high range's lowest is 15.0 dB at 630 kHz. The datasheet said only that it falls with frequency and gave 100 Hz and 10 kHz. Ripple of 10 mV at 50 kHz puts about 5 mV on OUT.
      - moderate
@@ -119,3 +124,23 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - minor
      - Every label of the four schematics (reference, input stage, summing stage, output stage) was read in full against its device and seven labels were corrected. No device changed.
      - a scratch copy of the buffer with the join MIM cut to 1 um joined at 7.2 us at tt against 23.9 us (schematic); NM at 0.45 to 0.54 V at every corner (design notes).
+   * - P1
+     - EN low, any corner. With NG held at VSS and K discharged, the kick device MSW (source VDD, gate K) conducts into the NG hold for the whole of shutdown.
+     - serious
+     - MSWE, a PMOS of 0.5/0.5 um in series with MSW's source, gated by EN's complement, opens the kick while EN is low; K is discharged by MHK, so the kick fires when EN rises.
+     - shutdown bench, rows shutdown_current_typical and shutdown_current, met at every corner (the datasheet's power-down table). A scratch copy with MSWE's gate tied to VSS, so that it never opens, drew 617.8 nA at tt (shutdown bench, outside CI). The planted fault ``tests/faults/start_node_not_discharged.patch`` leaves MHK out, so K keeps the charge of the last run, the reference does not start on wake, and wake_high gives no figure; the faults check of ``signoff run signoff/buffer.toml`` requires it to fail.
+   * - P2
+     - Shutdown current at ff_hot. An off short-channel pfet_01v8 with VDD across it leaks tens of nA, and an EN gate copied from a short-channel inverter would add as much in each stage.
+     - serious
+     - Every logic gate, old and new, at L = 0.5 um or longer, the gates on the pins at L = 8 um, each with its size and reason beside it. A first cut left the summing stage's class-AB bias lines VBP and VBN floating with EN low, so the floating PMOS stayed on between the parked GP and GN and the buffer drew 423 nA at tt; two 0.5/0.5 um switches now hold VBP at VDD and VBN at VSS (design notes).
+     - shutdown bench, rows shutdown_current_typical (tt) and shutdown_current (every corner), and the mode bench's rows range_change_shutdown, ramp_shutdown_fast and ramp_shutdown_slow, all met; the figures are in the datasheet's power-down table. The largest currents at ff_hot, read from the devices' operating points at the end of the shutdown bench's first case, are the park switches' and the summing stage's, each well under 1 nA (design notes).
+   * - P3
+     - EN low, another driver moves OUT by 1.6 V in 100 ns. Each Miller capacitor needs tens of uA; a small hold let GN and GP swing past the rails, forward-biasing junctions, and the low-range output devices conducted.
+     - moderate
+     - Park switches MPGP 4/0.5 um (GP to VDD) and MPGN 2/0.5 um (GN to VSS), gated by EN's two phases; the datasheet states the fastest OUT edge allowed while disabled, 1.6 V in 100 ns.
+     - out_edge bench, row out_edge_shutdown (the larger of GP's and GN's excursions, at most 300 mV), met at every corner in both RANGE levels; it also prints the excursions for 30 ns and 10 ns edges, which exceed 300 mV for GP (the datasheet's power-down table).
+   * - P4
+     - Wake timed to within 1 mV of INP. With the untrimmed offset, about half of all parts never come within 1 mV of INP, so the wake time and the reading's energy would have no end.
+     - moderate
+     - The wake is timed to within 1 mV of OUT's own settled value, its mean 0.9 to 1 ms after EN rises; the bench requires that value within 20 mV of INP and OUT off before EN rose, so a buffer that never wakes gives no figure.
+     - wake bench, rows wake_low and wake_high, and the mode bench's wake rows (toggle_low, toggle_high, wake_together, wake_after_pulse, wake_after_ramp_fast, wake_after_ramp_slow), all met at every corner; the wake bench also prints the energy of one reading in each range (the datasheet's power-down table).

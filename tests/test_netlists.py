@@ -45,3 +45,39 @@ def test_buffer_repeats_instances_instead_of_m():
     assert len(instances) == 4
     for line in instances:
         assert not re.search(r"\bm\s*=", line), line
+
+
+# nets that carry RANGE, EN and the logic derived from them in the reference, summing stage and output stage
+LOGIC_NETS = {"RANGE", "EN", "RN", "RANGEI", "RANGEB", "ENB", "ENI"}
+# the gates that decode a pin: their output nets
+FIRST_GATE_OUTPUTS = {"RANGEB", "RN", "RNS", "ENB"}
+
+
+def transistors(cell):
+    for line in elements(cell):
+        if "fet_01v8" in line:
+            fields = line.split()
+            length = re.search(r"\bL=(\S+)", line)
+            assert length, f"{cell}: no L on {line[:60]}"
+            yield fields[0], fields[1], fields[2], float(length[1])
+
+
+@pytest.mark.parametrize("cell", ["reference", "summing_stage", "output_stage"])
+def test_logic_gates_are_long_enough_to_leak_little(cell):
+    # an off pfet_01v8 of L = 0.15 um with VDD across it leaks tens of nA at ff_hot, against a shutdown budget of
+    # 100 nA for the whole buffer; every device gated by a logic net is drawn at L = 0.5 um or longer
+    gated = [(name, gate, length) for name, drain, gate, length in transistors(cell) if gate in LOGIC_NETS]
+    assert gated, f"{cell}: no device is gated by {sorted(LOGIC_NETS)}"
+    for name, gate, length in gated:
+        assert length >= 0.5, f"{cell}: {name} on {gate} is drawn at L = {length} um"
+
+
+@pytest.mark.parametrize("cell", ["reference", "summing_stage", "output_stage"])
+def test_the_gates_on_the_pins_are_long_channel(cell):
+    # RANGE and EN may sit at a mid level for a while; the gates that decode them are drawn at L = 8 um so that
+    # they conduct little there
+    decoding = [(name, length) for name, drain, gate, length in transistors(cell)
+                if gate in ("RANGE", "EN") and drain in FIRST_GATE_OUTPUTS]
+    assert decoding, f"{cell}: no gate decodes RANGE or EN"
+    for name, length in decoding:
+        assert length == 8, f"{cell}: {name} decodes a pin at L = {length} um"

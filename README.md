@@ -1,16 +1,16 @@
 # duiker-drive
 
-duiker-drive is a rail-to-rail, class-AB buffer in SKY130 that excites and reads out a resistive sensor or bridge on a batteryless wearable patch. It is used at unity gain, with OUT tied to INN outside the IP. RANGE selects a low range that holds a slow sensor bias on less than a microamp and drives 1 MOhm, or a high range that drives a 5 kOhm bridge and settles fast for an ADC sample. The supply is 1.7 to 1.95 V and the temperature 0 to 70 C. There is no trim.
+duiker-drive is a rail-to-rail, class-AB buffer in SKY130 that excites and reads out a resistive sensor or bridge on a batteryless wearable patch. It is used at unity gain, with OUT tied to INN outside the IP. RANGE selects a low range that holds a slow sensor bias on less than a microamp and drives 1 MOhm, or a high range that drives a 5 kOhm bridge and settles fast for an ADC sample. EN shuts the buffer down between readings: every bias current off, OUT at high impedance, leakage only, and a timed wake when EN rises. The supply is 1.7 to 1.95 V and the temperature 0 to 70 C. There is no trim.
 
 The input stage carries the constant-gm technique: two pfet_01v8_lvt pairs share one tail, pair 2 sits behind nfet_01v8 source followers in their own p-well, and a single steering PMOS, held by a diode of its own type and length, moves the tail to pair 2 as the input nears VDD. A folded-cascode summing stage with a cascoded PMOS mirror and floating class-AB control drives a class-AB output stage whose devices are split 1:19 by RANGE. A resistorless self-biased reference (Delta-VGS of a 1:8 PMOS pair across a triode PMOS) sends one current to each block and switches its extra legs with a shaped RANGE edge.
 
 ```
-                 RANGE ------------------------------------------------+
-                   |                                                   |
-             +-----------+   IB_TAIL IB_SHIFT   IB_FOLD IB_CASP        |
-             | reference |--------+-------------------+  IB_ABN IB_ABP |
-             +-----------+        |                   |                |
-                                  v                   v                v
+           RANGE, EN ----+-----------------------------------------------+
+                         |          (to every block but the input stage) |
+             +-----------+   IB_TAIL IB_SHIFT   IB_FOLD IB_CASP          |
+             | reference |--------+-------------------+  IB_ABN IB_ABP   |
+             +-----------+        |                   |                  |
+                                  v                   v                  v
  INP --+     +-------------+  FOLDP   +---------------+  GP  +--------------+
        +---->| input_stage |--------->| summing_stage |----->| output_stage |--+--> OUT
  INN --+     | (two pairs, |--------->| (folded       |----->| (1:19 split, |  |
@@ -21,20 +21,20 @@ The input stage carries the constant-gm technique: two pfet_01v8_lvt pairs share
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C` on each bench of the buffer at tt, ss_cold and ff_hot (without mismatch, the runs of `make datasheet`; the mismatch rows from `signoff run signoff/buffer.toml`): the same benches and netlists that `signoff run signoff/buffer.toml` judges. The input stage is simulated from its extracted layout (capacitance only), the other three leaves from their schematic netlists, with estimated wire loads at the top level. Every bench drives RANGE through 1 kOhm with a 1 ns edge. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.95 V, 70 C, passives low). Where a bench prints several values at a corner, the worst is given. The Source column says whether the input stage was extracted or on its schematic, or whether the figure comes from the error-and-noise model (the command bench `model`, built from block simulations of the same netlists). The [datasheet](doc/datasheet.rst) gives minimum, typical and maximum over the corners for these and further figures.
+Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C` on each bench of the buffer at tt, ss_cold and ff_hot (without mismatch, the runs of `make datasheet`; the mismatch rows from `signoff run signoff/buffer.toml`): the same benches and netlists that `signoff run signoff/buffer.toml` judges. The input stage is simulated from its extracted layout (capacitance only), the other three leaves from their schematic netlists, with estimated wire loads at the top level. Every bench drives RANGE through 1 kOhm with a 1 ns edge, and ties EN high through 1 kOhm except the benches that drive EN, which drive it the same way. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, 0 C, passives high) and ff_hot (ff, 1.95 V, 70 C, passives low). Where a bench prints several values at a corner, the worst is given. The Source column says whether the input stage was extracted or on its schematic, or whether the figure comes from the error-and-noise model (the command bench `model`, built from block simulations of the same netlists). The [datasheet](doc/datasheet.rst) gives minimum, typical and maximum over the corners for these and further figures.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
 | function_typical: 1 Vpp 100 Hz follow, both ranges | at most 5 mV | 1.85 | not run | not run | extracted | met |
-| function_corners: the same at every corner | at most 5 mV | 1.85 | 2.60 | 1.36 | extracted | met |
-| error_span_low: error change, 100 mV to VDD-100 mV, low range | at most 1.5 mV | 0.076 | 0.084 | 0.104 | extracted | met |
-| tracking_high: 150 mV to VDD-150 mV, 5 kOhm | at most 3 mV | 0.20 | 0.27 | 0.18 | extracted | met |
+| function_corners: the same at every corner | at most 5 mV | 1.85 | 2.60 | 1.37 | extracted | met |
+| error_span_low: error change, 100 mV to VDD-100 mV, low range | at most 1.5 mV | 0.080 | 0.086 | 0.087 | extracted | met |
+| tracking_high: 150 mV to VDD-150 mV, 5 kOhm | at most 3 mV | 0.20 | 0.26 | 0.18 | extracted | met |
 | phase_margin_low: 10 pF and 1 MOhm | at least 50 deg | 63.4 | 66.0 | 62.0 | extracted | met |
 | phase_margin_high: 10 pF and 5 kOhm | at least 50 deg | 72.1 | 74.7 | 69.3 | extracted | met |
-| settling_high: 1 V step to 1% | at most 10 us | 5.14 | 6.98 | 3.94 | extracted | met |
+| settling_high: 1 V step to 1% | at most 10 us | 5.14 | 6.96 | 3.94 | extracted | met |
 | supply_low: low-range supply current | at most 0.8 uA | 0.597 | not run | not run | extracted | met |
-| startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 66.2 | 93.7 | 51.5 | extracted | met |
-| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | -78.2 | -76.0 | -81.2 | model | met |
+| startup: 10 us and 1 ms ramps, both ranges | at most 500 us | 66.2 | 93.5 | 52.0 | extracted | met |
+| thd_high: 1 Vpp 200 Hz, 5 kOhm | at most -60 dB | -78.1 | -76.0 | -81.2 | model | met |
 | dynamic_range_low: 1.2 Vpp against .noise | at least 72 dB | 87.5 | 87.3 | 87.4 | model | met |
 | model_agreement: model against transistors | at most 0.3 mV | 0.027 | 0.031 | 0.043 | model | met |
 | model_thd_gap (project): model THD against a transient of the whole buffer | at most 3 dB | 0.26 | 0.43 | 0.19 | model and extracted | met |
@@ -45,17 +45,29 @@ Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C`
 | settling_low (stretch): 100 mV step to 1% | at most 60 us | 18.4 | 29.1 | 18.1 | extracted | met |
 | offset_high_sigma (stretch, project): 20 samples, VDD-150 mV | at most 2 mV | 1.32 | not run | not run | extracted | met |
 | error_span_mismatch (stretch, project): error_span_low over 20 samples | at most 1.5 mV | 2.44 | not run | not run | extracted | missed: 4 of 20 samples above 1.5 mV |
-| range_glitch (stretch, project): RANGE change at a sine peak | at most 20 mV | 22.8 | 21.6 | 24.3 | extracted | missed |
-| range_recovery (project): back within 5 mV | at most 100 us | 28.0 | 34.4 | 19.8 | extracted | met |
+| range_glitch (stretch, project): RANGE change at a sine peak | at most 20 mV | 20.8 | 21.6 | 24.4 | extracted | missed |
+| range_recovery (project): back within 5 mV | at most 100 us | 27.9 | 34.3 | 19.8 | extracted | met |
+| shutdown_current_typical (project): EN low, both ranges, INP at 0.1 V, mid-supply, VDD-0.1 V | at most 10 nA | 0.468 | not run | not run | extracted | met |
+| shutdown_current (project): the same at every corner | at most 100 nA | 0.468 | 0.417 | 0.904 | extracted | met |
+| out_leakage_shutdown (project): current into OUT held at 0.1 V and VDD-0.1 V, EN low | at most 1 nA | 0.017 | not run | not run | extracted | met |
+| wake_low (project): EN rising to OUT within 1 mV of its settled value, 1 MOhm | at most 200 us | 62.0 | 78.4 | 44.3 | extracted | met |
+| wake_high (project): the same in the high range, 5 kOhm | at most 200 us | 29.6 | 41.5 | 21.1 | extracted | met |
+| out_edge_shutdown (project): GP and GN from their rails, OUT moved 1.6 V in 100 ns, EN low | at most 300 mV | 112 | 148 | 85.9 | extracted | met |
+| toggle_low, toggle_high (project): EN low for 200 us, then the wake | at most 200 us | 60.1, 29.6 | 76.4, 40.9 | 41.8, 21.1 | extracted | met |
+| range_change_shutdown (project): RANGE changed while EN is low, no start | at most 100 nA | 0.428 | 0.382 | 0.745 | extracted | met |
+| wake_together (project): EN and RANGE rising together | at most 200 us | 29.5 | 41.1 | 21.2 | extracted | met |
+| wake_after_pulse (project): a 2 us EN low pulse, high range | at most 200 us | 29.3 | 40.4 | 21.1 | extracted | met |
+| ramp_shutdown_fast, ramp_shutdown_slow (project): EN low through a 10 us and a 1 ms supply ramp | at most 100 nA | 0.256, 0.262 | 0.211, 0.220 | 0.585, 0.596 | extracted | met |
+| wake_after_ramp_fast, wake_after_ramp_slow (project): EN raised after those ramps | at most 200 us | 52.8, 52.3 | 79.2, 78.6 | 35.8, 36.1 | extracted | met |
 | input_gm_min, input_gm_max (project, `signoff/input_stage.toml`): gm across 100 mV to VDD-100 mV against mid-supply | 0.9 to 1.1 | 0.961, 1.050 | 0.916, 1.037 | 0.955, 1.046 | extracted | met |
 | pair1_share_low_end, pair2_share_high_end (project): tail share at the ends | at least 0.95 | 1.000, 0.9998 | 1.000, 0.9999 | 1.000, 0.9952 | schematic | met |
 | steer_headroom (project): tail VSD at 99% share | at least 120 mV | 226 | 220 | 233 | schematic | met |
 
-The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration. In the Source column, *model and extracted* marks a row that holds the model to a run of the whole buffer. The input gm rows are judged in `signoff/input_stage.toml` on the same extracted netlist and printed there. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.597 uA at tt, 0.459 uA at ss_cold and 0.795 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.98 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
+The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration; the datasheet's power-down table gives the shutdown current and OUT leakage at every corner, with the energy of one reading and the OUT edge allowed while EN is low. In the Source column, *model and extracted* marks a row that holds the model to a run of the whole buffer. The input gm rows are judged in `signoff/input_stage.toml` on the same extracted netlist and printed there. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.597 uA at tt, 0.459 uA at ss_cold and 0.795 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.99 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
 
 Before the input stage was sized for matching (schematic, first landing, tt, 20 samples), the offset sigma was 1.99 mV at mid-supply and 6.14 mV at VDD-150 mV, and the error change under mismatch spanned 0.10 to 13.48 mV with 16 of 20 samples above 1.5 mV. Now (extracted input stage) they are 0.86 mV, 1.32 mV, and 0.12 to 2.44 mV with 4 of 20 above 1.5 mV. The rows' 20 samples fall on the low side: 100 samples at tt, run outside CI, give an offset sigma of 1.43 mV at mid-supply and 1.87 mV at VDD-150 mV on the extracted stage (1.23 and 1.67 mV on the schematic). Larger pairs would lower the last figure further only by pulling the low-range phase margin below the design's 55-degree aim at ff_hot; the offset budget and the trade-off are in `doc/design_notes.rst`.
 
-A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 kOhm and a 1 ns edge, gives a glitch of 22 to 24 mV, which recovers to within 5 mV in 20 to 34 us (follow bench, every corner). The 19 parts of the output devices and of the class-AB stacks join about 20 to 35 us after RANGE rises, once the reference has moved its bias, and are parked only after their join has opened when RANGE falls. The glitch is still above the 20 mV that the plan aims at, and is kept as a stretch row of the project's own configuration with three recorded attempts in the design notes.
+A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 kOhm and a 1 ns edge, gives a glitch of 21 to 24 mV, which recovers to within 5 mV in 20 to 34 us (follow bench, every corner, Gear integration; the trapezoidal rule, used before, scattered the glitch by several mV with the time step, as the design notes record). The 19 parts of the output devices and of the class-AB stacks join about 20 to 35 us after RANGE rises, once the reference has moved its bias, and are parked only after their join has opened when RANGE falls. The glitch is still above the 20 mV that the plan aims at, and is kept as a stretch row of the project's own configuration with three recorded attempts in the design notes.
 
 ### Error-and-noise model
 
@@ -78,7 +90,7 @@ The open items, rows and parts that are not built yet, are listed in `signoff/pe
 | `make` | netlists the xschem schematics into `build/netlist/` and runs the whole buffer at the typical corner, printing its follow error, glitch, recovery and supply currents |
 | `make layout` | draws the input stage with Magic into `build/layout/input_stage.gds` |
 | `make plots` | draws `doc/plots/input_stage_layout.png` from that GDS, runs the stability, settling, psrr and model benches once at tt (one `signoff sim` into `build/plots/`) and draws `loop_gain.png`, `settling.png`, `psrr.png`, `error.png`, `noise.png` and `thd.png` into `doc/plots/` with `analysis/plots.py` |
-| `make datasheet` | runs the benches that the datasheet quotes at tt, ss_cold and ff_hot (`signoff sim`, into `build/datasheet/`) and writes its tables, `doc/datasheet_table.rst` and the supply rejection, swing and load step tables beside it, with `analysis/datasheet.py` |
+| `make datasheet` | runs the benches that the datasheet quotes at tt, ss_cold and ff_hot (`signoff sim`, into `build/datasheet/`) and writes its tables, `doc/datasheet_table.rst` and the supply rejection, swing, load step, power-down and logic-pin tables beside it, with `analysis/datasheet.py` |
 | `make offset-budget` | prints the input-referred offset sigma by matched group at tt (schematic) |
 | `make test` | runs the bench and netlist tests in `tests/`, then `signoff run` on each configuration in `signoff/`: `buffer.toml` (the buffer, extracted input stage), `input_stage.toml` (the drawn input stage: DRC, LVS, extraction, its gm rows and layout fault) and `input_stage_schematic.toml` (the input stage's share rows and schematic fault) |
 
@@ -93,7 +105,10 @@ CI runs `.ci/run`, which installs what is missing (the Python packages pinned in
 | INP | input | non-inverting input, judged from 100 mV to VDD-100 mV |
 | INN | input | inverting input, tied to OUT or to a Kelvin sense line at the bridge |
 | OUT | output | rail-to-rail output |
-| RANGE | input | static logic level: low selects the low range, high the high range |
+| RANGE | input | CMOS logic level from the VDD domain, always driven: low selects the low range, high the high range |
+| EN | input | CMOS logic level from the VDD domain, always driven: high runs the buffer, low shuts it down (every bias current off, OUT at high impedance, leakage only) |
+
+The datasheet's section on the logic pins gives the drive rules: the current at a mid-level input, the order of a heavy-load reading (raise RANGE, wait for the join, then connect the load; remove it before lowering RANGE), the least times between changes, and how EN and RANGE interact.
 
 ## Sign-off
 
@@ -104,7 +119,7 @@ The project needs the `signoff` command, a tested sign-off tool installed on the
 | Folder | Contents |
 |---|---|
 | `cells/` | the four leaf cells as xschem schematics, and `buffer.spice`, the hand-written top level |
-| `benches/` | ngspice testbenches, one for each figure group of the limits and one for each block check, and the datasheet's benches that no row judges: `psrr.sp` (supply rejection), `swing.sp` (output swing against load), `output_current.sp` and `load_step.sp` |
+| `benches/` | ngspice testbenches, one for each figure group of the limits and one for each block check, the power-down benches `shutdown.sp`, `wake.sp`, `mode.sp` and `out_edge.sp`, which drive EN, and the datasheet's benches that no row judges: `psrr.sp` (supply rejection), `swing.sp` (output swing against load), `output_current.sp`, `load_step.sp` and `pins.sp` (the logic pins at mid levels and a heavy load after a RANGE change) |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
 | `layout/` | `input_stage.tcl`, the Magic script that draws the input stage, and `plot.py`, which plots its GDS |
 | `model/` | the error-and-noise model in Python (numpy, scipy, spicelib), run by signoff as `python3 -m model`, and its block decks (`model/decks/`) |
