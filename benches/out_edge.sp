@@ -31,7 +31,8 @@ sdrive drive out take 0 takeover
 
 .control
 save v(inp) v(out) v(vdd) v(xdut.gp) v(xdut.gn)
-* GP's excursion is measured from VDD and GN's from VSS, over both edges and 0.2 ms after the last
+* GP's excursion is measured from VDD and GN's from VSS, either way, over both edges and 0.2 ms after the last:
+* OUT rising lifts GP above VDD and GN above VSS, OUT falling pulls both down
 foreach high 0 1
   foreach tedge 100n 30n 10n
     destroy all
@@ -43,10 +44,10 @@ foreach high 0 1
     meas tran err_on find err at=0.59m
     meas tran out_low find v(out) at=0.99m
     meas tran out_top find v(out) at=1.19m
-    let gp_drop = v(vdd) - v(xdut.gp)
-    let gn_rise = v(xdut.gn)
-    meas tran gp_worst max gp_drop from=0.95m to=1.4m
-    meas tran gn_worst max gn_rise from=0.95m to=1.4m
+    let gp_off = abs(v(vdd) - v(xdut.gp))
+    let gn_off = abs(v(xdut.gn))
+    meas tran gp_worst max gp_off from=0.95m to=1.4m
+    meas tran gn_worst max gn_off from=0.95m to=1.4m
     set found = "$?&err_on$?&out_low$?&out_top$?&gp_worst$?&gn_worst"
     set name = "excursion"
     if $tedge = 10n
