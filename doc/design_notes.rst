@@ -156,20 +156,24 @@ Mismatch runs check the budget (``signoff sim signoff/buffer.toml offset error_s
      - first landing (schematic)
      - sized stage (schematic)
      - sized stage (extracted input stage)
+     - with the power-down devices (extracted input stage)
    * - offset_sigma, mid-supply (mV)
      - 1.99
      - 1.12
      - 0.86
+     - 1.24
    * - offset_high_sigma, VDD-150 mV (mV, stretch, at most 2)
      - 6.14
      - 1.51
      - 1.32
+     - 1.64
    * - error_span_mismatch (mV, stretch, at most 1.5)
      - 0.10 to 13.48, 16 of 20 above 1.5
      - 0.10 to 3.28, 6 of 20 above 1.5
      - 0.12 to 2.44, 4 of 20 above 1.5
+     - 0.11 to 3.73, 4 of 20 above 1.5
 
-A sigma from 20 samples carries a standard error of about 16%. The schematic runs agree with the budget within 1.3 standard errors; the extracted runs fall lower, at mid-supply 2.4 standard errors below it. The extracted netlist holds each finger as a device of its own, with its own random draw, so its samples are other draws than the schematic's; the kit's mismatch term, A_VT / sqrt(l w mult), gives the same sigma for a device of 16 fingers and for 16 devices of one. Runs of 100 samples outside CI (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, with and without ``--schematic``), where the standard error is about 7%, settle it: 1.23 mV at mid-supply and 1.67 mV at VDD-150 mV on the schematic, 1.43 and 1.87 mV on the extracted input stage, against 1.40 and 1.66 mV from the budget. The 20-sample figures of the rows are a draw on the low side; with 100 samples, the offset at VDD-150 mV stands at 1.87 mV, close to the 2 mV of offset_high_sigma.
+A sigma from 20 samples carries a standard error of about 16%. The schematic runs agree with the budget within 1.3 standard errors; the extracted runs fall lower, at mid-supply 2.4 standard errors below it. The extracted netlist holds each finger as a device of its own, with its own random draw, so its samples are other draws than the schematic's; the kit's mismatch term, A_VT / sqrt(l w mult), gives the same sigma for a device of 16 fingers and for 16 devices of one. Runs of 100 samples outside CI (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, with and without ``--schematic``), where the standard error is about 7%, settle it: 1.23 mV at mid-supply and 1.67 mV at VDD-150 mV on the schematic, 1.43 and 1.87 mV on the extracted input stage, against 1.40 and 1.66 mV from the budget. The 20-sample figures of the rows are a draw on the low side; with 100 samples, the offset at VDD-150 mV stands at 1.87 mV, close to the 2 mV of offset_high_sigma. With the power-down devices the reference, summing and output stages hold more devices, and the same seeds give other samples (last column, from ``signoff run signoff/buffer.toml``), though the input stage did not change; 100 samples on that netlist give 1.40 mV at mid-supply and 1.67 mV at VDD-150 mV (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, outside CI), where the budget predicts 1.40 and 1.66 mV. The two 100-sample runs at VDD-150 mV, 1.87 and 1.67 mV, differ by about one and a half of their standard errors.
 
 The trade-off that stops further progress: with pairs of 640 um2 a device (320/2 um, 32 fingers, schematic) offset_high_sigma fell only to 1.29 mV and error_span_mismatch still had 4 of 20 samples above 1.5 mV (worst 3.00 mV), while the low-range phase margin fell to 54.9 degrees at ff_hot, below the design's 55-degree aim: the pair's gate capacitance lowers the follower node's pole. An intermediate 160 um2 a device left 8 of 20 samples above 1.5 mV (worst 3.79 mV). For every one of 20 samples to stay within 1.5 mV, the hand-over step needs a sigma near 0.6 mV against the 1.48 mV predicted, which takes about six times the area in pair 1, pair 2, the followers and their sinks each; the follower pole would then fall below the unity-gain frequency unless the followers ran at several times their current, beyond the low range's 0.8 uA. The 320 um2 pairs are kept, with error_span_mismatch printed as a missed stretch row.
 
@@ -277,55 +281,49 @@ The low range's noise is mostly the summing stage's, whose deck carries the fold
 Model under mismatch
 ~~~~~~~~~~~~~~~~~~~~
 
-Without mismatch the transistors' error spans 0.05 to 0.15 mV, below the 0.3 mV of model_agreement, so a model that predicted zero error would pass that row. Row model_agreement_mismatch runs the model command over 5 mismatch samples at tt, where each sample's offset and hand-over step are a millivolt or so. signoff gives every deck of one command run the same header, with the sample's seed, and the model's decks all instantiate the same buffer netlist in the same order, so each draws the same mismatch. ``signoff sim signoff/buffer.toml model --corner tt --samples 5`` shows it: in every sample the operating-point supply current of the input noise, summing noise, whole-buffer noise and transfer decks agrees to 8 digits, while it differs by up to 15% between samples, and the front end's offset at mid-supply agrees with the whole buffer's error there within 1.3 uV.
+Without mismatch the transistors' error spans 0.05 to 0.16 mV, below the 0.3 mV of model_agreement, so a model that predicted zero error would pass that row. Row model_agreement_mismatch runs the model command over 5 mismatch samples at tt, where each sample's offset and hand-over step are a millivolt or so. signoff gives every deck of one command run the same header, with the sample's seed, and the model's decks all instantiate the same buffer netlist in the same order, so each draws the same mismatch. The samples of ``signoff run signoff/buffer.toml`` in CI show it: in every sample the operating-point supply current of the input noise and summing noise decks agrees to 8 digits, while it differs by up to 23% between samples. The netlists gained the power-down devices, so these samples are other draws than those of earlier landings, with the same seeds.
 
-.. list-table:: The model over 5 mismatch samples at tt (``signoff sim signoff/buffer.toml model --corner tt --samples 5``)
+.. list-table:: The model over 5 mismatch samples at tt (``signoff run signoff/buffer.toml``, row model_agreement_mismatch, in CI)
    :header-rows: 1
 
    * - Sample
-     - supply current, every small-signal deck (uA)
-     - error at mid-supply, whole buffer and front end (mV)
+     - supply current, input and summing noise decks (uA)
      - error span, low and high range (mV)
      - agreement_mv
      - thd_db, model and transistors
      - noise_gap_db
    * - 1
-     - 0.6056
-     - 0.1157, 0.1149
-     - 1.71, 1.60
-     - 0.027
-     - -61.3, -61.4
-     - 0.19
-   * - 2
-     - 0.5504
-     - 0.0446, 0.0438
-     - 1.01, 0.97
+     - 0.5615
+     - 0.29, 0.27
      - 0.025
-     - -65.3, -65.4
-     - 0.06
-   * - 3
-     - 0.6287
-     - 0.8725, 0.8712
-     - 1.57, 1.51
-     - 0.027
-     - -62.5, -62.3
+     - -73.4, -73.9
      - 0.07
+   * - 2
+     - 0.5358
+     - 0.65, 0.60
+     - 0.029
+     - -68.8, -69.0
+     - 0.17
+   * - 3
+     - 0.6579
+     - 0.88, 0.80
+     - 0.028
+     - -67.5, -67.2
+     - 0.06
    * - 4
-     - 0.6336
-     - -1.5636, -1.5635
-     - 0.43, 0.34
-     - 0.029
-     - -73.8, -73.4
-     - 0.16
+     - 0.6184
+     - 1.43, 1.33
+     - 0.031
+     - -64.9, -65.2
+     - 0.13
    * - 5
-     - 0.6259
-     - -0.8201, -0.8204
-     - 0.98, 1.02
-     - 0.029
-     - -67.4, -67.6
+     - 0.6394
+     - 0.10, 0.19
+     - 0.027
+     - -77.9, -78.4
      - 0.06
 
-The model follows each sample within 0.03 mV where the error spans up to 1.7 mV and reaches 2.1 mV. With mismatch the static error's step at the pairs' hand-over lies inside the 1 Vpp sine, so THD falls to -61.3 dB in the worst of the 5 samples at tt, and the model follows it within 0.4 dB. The specification's THD row is taken without mismatch, so the project's stretch row thd_high_mismatch prints this figure; a run at ss_cold outside CI (``signoff sim signoff/buffer.toml model --corner ss_cold``, which ran the 5 samples there too, before the inverters of R5 in the design review were lengthened) gave -63.2 to -73.6 dB and an agreement of 0.025 to 0.035 mV.
+The model follows each sample within 0.031 mV where the error spans up to 1.43 mV. With mismatch the static error's step at the pairs' hand-over lies inside the 1 Vpp sine, so THD falls to -64.9 dB in the worst of the 5 samples at tt, and the model follows the transistors within 0.5 dB in every sample. The specification's THD row is taken without mismatch, so the project's stretch row thd_high_mismatch prints this figure. With the samples of the fourth landing, other draws, the worst THD was -61.3 dB where the error spanned up to 1.7 mV; a run at ss_cold outside CI then (``signoff sim signoff/buffer.toml model --corner ss_cold``, which ran the 5 samples there too, before the inverters of R5 in the design review were lengthened) gave -63.2 to -73.6 dB and an agreement of 0.025 to 0.035 mV.
 
 Mutations of the model
 ~~~~~~~~~~~~~~~~~~~~~~

@@ -48,7 +48,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Supply current at typical. The table left out the reference's output legs, counted the tail twice, and took the output quiescent current as exact.
      - serious
      - Corrected budget, and every translinear replica drawn from the finger width and length of the device it copies, ratios by finger count.
-     - supply bench, rows supply_low (0.597 uA at tt; 0.459 uA at ss_cold and 0.795 uA at ff_hot, where the row does not bind; see R5), output_quiescent_low (126 to 236 nA) and output_quiescent_high (2.0 to 4.7 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 125 to 209 nA (row output_quiescent_mismatch).
+     - supply bench, rows supply_low (0.597 uA at tt; 0.459 uA at ss_cold and 0.795 uA at ff_hot, where the row does not bind; see R5), output_quiescent_low (126 to 236 nA) and output_quiescent_high (2.0 to 4.7 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 139 to 208 nA (row output_quiescent_mismatch).
    * - DR8
      - Any input above the hand-over. With the follower body at VSS its gain is about 0.77, and gm fell 23%.
      - minor
@@ -68,7 +68,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - The error under mismatch, with no trim. Without mismatch the low-range error change across 100 mV to VDD-100 mV was 0.07 to 0.09 mV. Over 20 mismatch samples at tt (error_sweep, signoff's default seed) it spanned 0.10 to 13.48 mV, and 16 of the 20 exceeded 1.5 mV. The offset at VDD-150 mV had a sigma of 6.14 mV against 1.99 mV at mid-supply (offset bench, 20 samples, schematic). Once the tail has moved, pair 2 (20/0.5 um, 10 um2 a device) and its followers (4/4 um) set the offset, and the hand-over steps the error by the difference between the two pairs' offsets.
      - serious
      - An offset budget by matched group (``make offset-budget``, in the design notes) sized the stage: both pairs 160/2 um pfet_01v8_lvt in 16 fingers (320 um2 a device), followers and their sinks 8/8 um in 2 fingers, folding sinks 12/8 um in 4 fingers, PMOS mirror 32/2 um in 8 fingers. The pairs are drawn as common-centroid rows with dummies on one axis of symmetry. Two stretch rows of the project's own print the figures.
-     - offset bench, offset_sigma 0.86 mV and stretch row offset_high_sigma 1.32 mV (tt, 20 samples, extracted stage; 1.43 and 1.87 mV over 100 samples run outside CI); stretch row error_span_mismatch 0.12 to 2.44 mV with 4 of 20 samples above 1.5 mV (tt), so it stays missed; the design notes give the trade-off that stops further progress. Every locked and project row is met at every corner; the lowest phase margin is 62.0 deg (ff_hot, low range).
+     - offset bench, offset_sigma 1.24 mV and stretch row offset_high_sigma 1.64 mV (tt, 20 samples, extracted stage; 1.40 and 1.67 mV over 100 samples run outside CI); stretch row error_span_mismatch 0.11 to 3.73 mV with 4 of 20 samples above 1.5 mV (tt), so it stays missed; the design notes give the trade-off that stops further progress. Every locked and project row is met at every corner; the lowest phase margin is 62.0 deg (ff_hot, low range).
    * - R3
      - A failed ``meas`` in a loop. A bench that measured inside a loop could print a figure for a case whose measure found nothing: stability's margin at an earlier case's crossing when the loop gain never crosses 1, settling's low-range pass after the high-range one, input_share's ``vsd99`` at the second scale, startup's ``last_out``. Run here with ngspice 45, a failed ``meas`` left no vector at all, because each pass makes a new plot, so the old value did not carry over in these benches; the structure still relied on it not doing so.
      - moderate
@@ -83,17 +83,17 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - THD of the model against the transistors. A transient of the whole buffer at tt (1 Vpp, 200 Hz, 5 kOhm and 10 pF, high range, FFT of five periods) gave -78.4 dB where the model printed -88.1 dB; at 50 Hz the two agreed (-87.2 against -89.5 dB). The model took one output transfer Zt at mid-supply, so its dynamic term was linear in Vout, while the class-AB current swings from about 3 uA to 100 uA across the sine and the loop gain at 200 Hz moves by 10 dB with it.
      - serious
      - Zt(f, Vout) is taken at 19 output levels across the 1 Vpp window, closest at mid-supply, and the drive at each instant of the sine takes each harmonic through the admittance at the level where the output is. The model command also runs the transient of the whole buffer and prints thd_transistor_db and thd_gap_db.
-     - model bench, project row model_thd_gap: 0.26, 0.43 and 0.19 dB at tt, ss_cold and ff_hot (model -78.1, -76.0, -81.2 dB against the transistors' -78.4, -76.4, -81.0 dB); under 5 mismatch samples at tt the two agree within 0.4 dB (design notes). ``doc/plots/thd.png`` draws both spectra.
+     - model bench, project row model_thd_gap: 0.26, 0.43 and 0.19 dB at tt, ss_cold and ff_hot (model -78.1, -76.0, -81.2 dB against the transistors' -78.4, -76.4, -81.0 dB); under 5 mismatch samples at tt the two agree within 0.5 dB (design notes). ``doc/plots/thd.png`` draws both spectra.
    * - M2
      - Agreement that cannot fail. Without mismatch the transistors' own error span is 0.05 to 0.15 mV, so a model predicting zero error gives 0.110, 0.105 and 0.142 mV and passes the 0.3 mV row; so do a model with gm's sign flipped or doubled, the offset's sign flipped, or the gm step's edges swapped.
      - serious
-     - Project row model_agreement_mismatch runs the model over 5 mismatch samples at tt, where each sample's error spans up to 1.7 mV and reaches 2.1 mV. Every deck of one sample draws the same mismatch as its whole-buffer run, shown in the design notes by the decks' supply currents and offsets.
-     - model bench, row model_agreement_mismatch: 0.025 to 0.029 mV over the 5 samples at tt; the front end's offset at mid-supply agrees with the whole buffer's error there within 1.3 uV in every sample (offsets -1.56 to 0.87 mV).
+     - Project row model_agreement_mismatch runs the model over 5 mismatch samples at tt, where each sample's error spans a millivolt or so. Every deck of one sample draws the same mismatch as its whole-buffer run, shown in the design notes by the decks' supply currents.
+     - model bench, row model_agreement_mismatch: 0.025 to 0.031 mV over the 5 samples at tt, where the error spans up to 1.43 mV; the input and summing noise decks of each sample draw the same mismatch, their supply currents agreeing to 8 digits (design notes). With the fourth landing's samples, other draws, the front end's offset at mid-supply agreed with the whole buffer's error within 1.3 uV in every sample.
    * - M3
      - The model's noise was the whole buffer's input noise times the closed-loop transfer, so it matched the transistors to 0.0002 dB by construction and no figure tested its composition.
      - moderate
      - The input stage's .noise (loaded by the summing stage, its output currents read by ammeters) and the summing stage's .noise (loaded by the output stage, the input stage held out for AC) are referred to the input through the input stage's own Gm and carried to OUT by the closed loop. dynamic_range_low stays on the composed figure.
-     - model bench, project row model_noise_gap: 0.047, 0.044 and 0.051 dB at tt, ss_cold and ff_hot, and 0.06 to 0.19 dB over 5 mismatch samples at tt; dynamic_range_low 87.3 to 87.5 dB. The model's circuit fault still fails dynamic_range_low (68.6 dB at tt, outside CI; the faults check reruns it).
+     - model bench, project row model_noise_gap: 0.047, 0.044 and 0.051 dB at tt, ss_cold and ff_hot, and 0.06 to 0.17 dB over 5 mismatch samples at tt; dynamic_range_low 87.3 to 87.5 dB. The model's circuit fault still fails dynamic_range_low (68.6 dB at tt, outside CI; the faults check reruns it).
    * - M4
      - No test covered the model's composition. All 19 model tests still passed with gm's sign flipped, gm doubled, the dynamic drive doubled, the noise density doubled, the offset's sign flipped, or the gm step's edges swapped.
      - moderate

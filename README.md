@@ -39,12 +39,12 @@ Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C`
 | model_agreement: model against transistors | at most 0.3 mV | 0.027 | 0.031 | 0.043 | model | met |
 | model_thd_gap (project): model THD against a transient of the whole buffer | at most 3 dB | 0.26 | 0.43 | 0.19 | model and extracted | met |
 | model_noise_gap (project): dynamic range from the blocks' .noise against the whole buffer's | at most 1 dB | 0.047 | 0.044 | 0.051 | model and extracted | met |
-| model_agreement_mismatch (project): model_agreement over 5 mismatch samples | at most 0.3 mV | 0.029 | not run | not run | model | met |
-| thd_high_mismatch (stretch, project): thd_high over 5 mismatch samples | at most -60 dB | -61.3 | not run | not run | model | met |
-| offset_sigma (stretch): 20 mismatch samples, mid-supply | at most 2 mV | 0.86 | not run | not run | extracted | met |
+| model_agreement_mismatch (project): model_agreement over 5 mismatch samples | at most 0.3 mV | 0.031 | not run | not run | model | met |
+| thd_high_mismatch (stretch, project): thd_high over 5 mismatch samples | at most -60 dB | -64.9 | not run | not run | model | met |
+| offset_sigma (stretch): 20 mismatch samples, mid-supply | at most 2 mV | 1.24 | not run | not run | extracted | met |
 | settling_low (stretch): 100 mV step to 1% | at most 60 us | 18.4 | 29.1 | 18.1 | extracted | met |
-| offset_high_sigma (stretch, project): 20 samples, VDD-150 mV | at most 2 mV | 1.32 | not run | not run | extracted | met |
-| error_span_mismatch (stretch, project): error_span_low over 20 samples | at most 1.5 mV | 2.44 | not run | not run | extracted | missed: 4 of 20 samples above 1.5 mV |
+| offset_high_sigma (stretch, project): 20 samples, VDD-150 mV | at most 2 mV | 1.64 | not run | not run | extracted | met |
+| error_span_mismatch (stretch, project): error_span_low over 20 samples | at most 1.5 mV | 3.73 | not run | not run | extracted | missed: 4 of 20 samples above 1.5 mV |
 | range_glitch (stretch, project): RANGE change at a sine peak | at most 20 mV | 20.8 | 21.6 | 24.4 | extracted | missed |
 | range_recovery (project): back within 5 mV | at most 100 us | 27.9 | 34.3 | 19.8 | extracted | met |
 | shutdown_current_typical (project): EN low, both ranges, INP at 0.1 V, mid-supply, VDD-0.1 V | at most 10 nA | 0.468 | not run | not run | extracted | met |
@@ -65,13 +65,13 @@ Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C`
 
 The rows marked not run at ss_cold and ff_hot are set at typical alone by their configuration; the datasheet's power-down table gives the shutdown current and OUT leakage at every corner, with the energy of one reading and the OUT edge allowed while EN is low. In the Source column, *model and extracted* marks a row that holds the model to a run of the whole buffer. The input gm rows are judged in `signoff/input_stage.toml` on the same extracted netlist and printed there. The share and headroom rows read the steering device's current by name, which an extracted netlist lacks, so they run on the schematic in `signoff/input_stage_schematic.toml`. The phase margin is taken at INP of 150 mV, mid-supply and VDD-150 mV, and the worst of the three is shown. The low range draws 0.597 uA at tt, 0.459 uA at ss_cold and 0.795 uA at ff_hot (supply bench), where the reference current rises with temperature; the row binds at tt alone. The output devices idle at 164 nA in the low range and 2.99 uA in the high range at tt (126 to 236 nA and 2.0 to 4.7 uA over the corners).
 
-Before the input stage was sized for matching (schematic, first landing, tt, 20 samples), the offset sigma was 1.99 mV at mid-supply and 6.14 mV at VDD-150 mV, and the error change under mismatch spanned 0.10 to 13.48 mV with 16 of 20 samples above 1.5 mV. Now (extracted input stage) they are 0.86 mV, 1.32 mV, and 0.12 to 2.44 mV with 4 of 20 above 1.5 mV. The rows' 20 samples fall on the low side: 100 samples at tt, run outside CI, give an offset sigma of 1.43 mV at mid-supply and 1.87 mV at VDD-150 mV on the extracted stage (1.23 and 1.67 mV on the schematic). Larger pairs would lower the last figure further only by pulling the low-range phase margin below the design's 55-degree aim at ff_hot; the offset budget and the trade-off are in `doc/design_notes.rst`.
+Before the input stage was sized for matching (schematic, first landing, tt, 20 samples), the offset sigma was 1.99 mV at mid-supply and 6.14 mV at VDD-150 mV, and the error change under mismatch spanned 0.10 to 13.48 mV with 16 of 20 samples above 1.5 mV. Now (extracted input stage, `signoff run signoff/buffer.toml`) they are 1.24 mV, 1.64 mV, and 0.11 to 3.73 mV with 4 of 20 above 1.5 mV. A sigma from 20 samples carries a standard error of about 16%: 100 samples at tt, run outside CI, give an offset sigma of 1.40 mV at mid-supply and 1.67 mV at VDD-150 mV on the extracted stage, where the offset budget predicts 1.40 and 1.66 mV. Larger pairs would lower the last figure further only by pulling the low-range phase margin below the design's 55-degree aim at ff_hot; the offset budget and the trade-off are in `doc/design_notes.rst`.
 
 A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 kOhm and a 1 ns edge, gives a glitch of 21 to 24 mV, which recovers to within 5 mV in 20 to 34 us (follow bench, every corner, Gear integration; the trapezoidal rule, used before, scattered the glitch by several mV with the time step, as the design notes record). The 19 parts of the output devices and of the class-AB stacks join about 20 to 35 us after RANGE rises, once the reference has moved its bias, and are parked only after their join has opened when RANGE falls. The glitch is still above the 20 mV that the plan aims at, and is kept as a stretch row of the project's own configuration with three recorded attempts in the design notes.
 
 ### Error-and-noise model
 
-The model bench composes the unity-gain error from the front end's offset and Gm and from the drive current that the output stage needs under the load, and compares it with the whole buffer at every input level of both ranges. Its THD takes the output transfer at 19 output levels, because the loop gain at 200 Hz moves by 10 dB across the sine as the class-AB current swings, and it is held within 3 dB of a transient of the whole buffer. Its noise comes from the input stage's and the summing stage's own .noise, each loaded by its next stage, and is held within 1 dB of the whole buffer's .noise. Without mismatch the transistors' static error is below 0.16 mV at every corner and the model follows it within 0.05 mV; over 5 mismatch samples at tt, where the error spans up to 1.7 mV, it follows within 0.03 mV. Under mismatch the static error's step at the pairs' hand-over sets the THD, -61.3 dB in the worst of the 5 samples. The figures above come from the model bench of `make datasheet` at each corner and from `signoff run signoff/buffer.toml` over the 5 samples at tt. The planted fault for the model draws the folding mirror at minimum length, which lowers the dynamic range to 68.6 dB at tt (model bench on the faulted netlists, outside CI). How the model is built, and which test catches each mutation of it, is described in `doc/design_notes.rst`.
+The model bench composes the unity-gain error from the front end's offset and Gm and from the drive current that the output stage needs under the load, and compares it with the whole buffer at every input level of both ranges. Its THD takes the output transfer at 19 output levels, because the loop gain at 200 Hz moves by 10 dB across the sine as the class-AB current swings, and it is held within 3 dB of a transient of the whole buffer. Its noise comes from the input stage's and the summing stage's own .noise, each loaded by its next stage, and is held within 1 dB of the whole buffer's .noise. Without mismatch the transistors' static error is below 0.16 mV at every corner and the model follows it within 0.05 mV; over 5 mismatch samples at tt, where the error spans up to 1.43 mV, it follows within 0.031 mV. Under mismatch the static error's step at the pairs' hand-over sets the THD, -64.9 dB in the worst of the 5 samples. The figures above come from the model bench of `make datasheet` at each corner and from `signoff run signoff/buffer.toml` over the 5 samples at tt. The planted fault for the model draws the folding mirror at minimum length, which lowers the dynamic range to 68.6 dB at tt (model bench on the faulted netlists, outside CI). How the model is built, and which test catches each mutation of it, is described in `doc/design_notes.rst`.
 
 ![Error against input level](doc/plots/error.png)
 
