@@ -13,8 +13,9 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 
 
-def run(tmp_path, bench, case, vdd=1.8, stands_for="cells/buffer.spice", others=None):
-    """Run a bench deck with test cases standing in for the netlists that it includes, without the kit's models."""
+def run(tmp_path, bench, case, vdd=1.8, stands_for="cells/buffer.spice", others=None, params=None):
+    """Run a bench deck with test cases standing in for the netlists that it includes, without the kit's models;
+    params set a stand-in's own parameters, after the bench so that they replace its defaults."""
     (tmp_path / "benches").mkdir()
     (tmp_path / "cells").mkdir()
     shutil.copy(ROOT / "benches" / f"{bench}.sp", tmp_path / "benches")
@@ -26,7 +27,8 @@ def run(tmp_path, bench, case, vdd=1.8, stands_for="cells/buffer.spice", others=
         shutil.copy(CASES / f"{name}.spice", tmp_path / path)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck = tmp_path / "run.sp"
-    deck.write_text(f"* {bench} with {case}\n.param vdd={vdd}\n.include benches/{bench}.sp\n.end\n")
+    settings = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
+    deck.write_text(f"* {bench} with {case}\n.param vdd={vdd}\n.include benches/{bench}.sp\n{settings}.end\n")
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
                           timeout=600, env=os.environ | {"SPICE_USERINIT_DIR": str(tmp_path)})
     figures = {}
@@ -316,10 +318,13 @@ def test_missing_or_garbled_buffer_gives_no_figure(tmp_path, bench, figure, case
 
 # power-down mode and the logic pins
 
-def test_shutdown_current_and_out_leakage_of_an_enabled_follower(tmp_path):
-    # 5 nA with EN low in each of the 8 cases; 1 GOhm from OUT to VSS takes 0.1 nA at 0.1 V and 1.7 nA at 1.7 V
-    _, figures = run(tmp_path, "shutdown", "enabled_follower")
-    assert figures["idd_off_na"] == pytest.approx([5.0] * 8, abs=0.05)
+@pytest.mark.parametrize("leak_order, low, high", [(1, 5.0, 7.0), (-1, 7.0, 5.0)])
+def test_shutdown_current_and_out_leakage_of_an_enabled_follower(tmp_path, leak_order, low, high):
+    # with EN low the stand-in draws one current in the low range and another in the high range; the bench prints
+    # the 3 low-range and 3 high-range cases, then the 2 held ones (low range); 1 GOhm from OUT to VSS takes 0.1 nA
+    # at 0.1 V and 1.7 nA at 1.7 V
+    _, figures = run(tmp_path, "shutdown", "enabled_follower", params={"leak_order": leak_order})
+    assert figures["idd_off_na"] == pytest.approx([low] * 3 + [high] * 3 + [low] * 2, abs=0.05)
     assert sorted(figures["out_leak_na"]) == pytest.approx([0.1, 1.7], abs=0.01)
 
 
@@ -351,15 +356,19 @@ def test_wake_gives_no_figure_when_the_buffer_ignores_en(tmp_path):
     assert "energy_low_nj" not in figures and "energy_high_nj" not in figures
 
 
-def test_mode_cases_of_an_enabled_follower(tmp_path):
-    _, figures = run(tmp_path, "mode", "enabled_follower")
+@pytest.mark.parametrize("leak_order, low", [(1, 5.0), (-1, 7.0)])
+def test_mode_cases_of_an_enabled_follower(tmp_path, leak_order, low):
+    _, figures = run(tmp_path, "mode", "enabled_follower", params={"leak_order": leak_order})
     for name in ["toggle_low_us", "ramp_fast_us", "ramp_slow_us"]:
         assert one(figures, name) == pytest.approx(51.0, abs=1.0), name
     # the high range's cases add the recovery from the 5 kOhm load
     for name in ["toggle_high_us", "together_us", "pulse_us"]:
         assert one(figures, name) == pytest.approx(54.0, abs=1.5), name
-    for name in ["range_off_na", "ramp_fast_off_na", "ramp_slow_off_na"]:
-        assert one(figures, name) == pytest.approx(5.0, abs=0.05), name
+    # the larger of the currents after RANGE rose (first) and after it fell (second): 7 nA either way round
+    assert one(figures, "range_off_na") == pytest.approx(7.0, abs=0.05)
+    # the ramps are made in the low range
+    for name in ["ramp_fast_off_na", "ramp_slow_off_na"]:
+        assert one(figures, name) == pytest.approx(low, abs=0.05), name
 
 
 def test_mode_gives_no_figure_when_the_buffer_ignores_en(tmp_path):
@@ -372,15 +381,17 @@ def test_mode_gives_no_figure_when_the_buffer_ignores_en(tmp_path):
 
 
 def test_out_edge_of_gates_coupled_to_out(tmp_path):
-    # 1 pF from OUT into 1 kOhm: 1.6 V in 100, 30 and 10 ns moves each gate by 16, 53 and 160 mV, less the
-    # 1 ns time constant's share at the start of each edge
+    # 1 pF from OUT into 1 kOhm: 1.6 V in 100, 30 and 10 ns moves a gate by 16, 53 and 160 mV, and into 2 kOhm by
+    # twice that, less the time constant's share at the start of each edge; GN has the 2 kOhm in the low range
+    # (printed first), GP in the high range
     _, figures = run(tmp_path, "out_edge", "enabled_follower")
     for suffix, wanted in [("", 16.0), ("_30ns", 53.3), ("_10ns", 160.0)]:
-        for gate in ["gp", "gn"]:
-            values = figures[f"{gate}_excursion{suffix}_mv"]
-            assert len(values) == 2
-            assert values == pytest.approx([wanted] * 2, rel=0.1), (gate, suffix)
-    assert figures["rail_excursion_mv"] == pytest.approx(figures["gp_excursion_mv"], rel=0.05)
+        assert figures[f"gp_excursion{suffix}_mv"] == pytest.approx([wanted, 2 * wanted], rel=0.1), suffix
+        assert figures[f"gn_excursion{suffix}_mv"] == pytest.approx([2 * wanted, wanted], rel=0.1), suffix
+    # the larger of the two in each range: GN's in the low range, GP's in the high range
+    assert figures["rail_excursion_mv"] == pytest.approx([32.0, 32.0], rel=0.1)
+    assert figures["rail_excursion_mv"][0] == pytest.approx(figures["gn_excursion_mv"][0], rel=1e-6)
+    assert figures["rail_excursion_mv"][1] == pytest.approx(figures["gp_excursion_mv"][1], rel=1e-6)
 
 
 def test_out_edge_gives_no_figure_when_the_buffer_never_ran(tmp_path):
@@ -389,8 +400,8 @@ def test_out_edge_gives_no_figure_when_the_buffer_never_ran(tmp_path):
 
 
 def test_pins_currents_and_load_cases_of_an_enabled_follower(tmp_path):
-    # the supply current is 5 nA + EN/VDD x (1.8 uA + 10 uA x RANGE/VDD); the 5 kOhm load drops OUT by
-    # 0.5 V x 100/5100 = 9.8 mV, back within 5 mV after 1.02 us x ln(9.8/5) = 0.69 us
+    # with EN at VDD or RANGE at 0 the supply current is 5 nA + EN/VDD x (1.8 uA + 10 uA x RANGE/VDD); the 5 kOhm
+    # load drops OUT by 0.5 V x 100/5100 = 9.8 mV, back within 5 mV after 1.02 us x ln(9.8/5) = 0.69 us
     _, figures = run(tmp_path, "pins", "enabled_follower")
     currents = {"idd_range_low_ua": 1.805, "idd_range_035_ua": 5.305, "idd_range_mid_ua": 6.805,
                 "idd_range_high_ua": 11.805, "idd_en_mid_ua": 0.905, "idd_en_035_ua": 0.635,
