@@ -106,14 +106,11 @@ CORNER_TABLES = {
         ("Shutdown current", "EN low, after RANGE was raised or lowered", "mode.range_off_na", "nA", "extracted", "max"),
         ("Shutdown current", "EN low since a 10 us supply ramp", "mode.ramp_fast_off_na", "nA", "extracted", "max"),
         ("Shutdown current", "EN low since a 1 ms supply ramp", "mode.ramp_slow_off_na", "nA", "extracted", "max"),
-        ("GP away from VDD", "EN low, OUT moved 1.6 V in 100 ns by another driver", "out_edge.gp_excursion_mv", "mV",
-         "extracted", "max"),
-        ("GN away from VSS", "EN low, OUT moved 1.6 V in 100 ns by another driver", "out_edge.gn_excursion_mv", "mV",
-         "extracted", "max"),
-        ("GP away from VDD", "the same in 30 ns", "out_edge.gp_excursion_30ns_mv", "mV", "extracted", "max"),
-        ("GN away from VSS", "the same in 30 ns", "out_edge.gn_excursion_30ns_mv", "mV", "extracted", "max"),
-        ("GP away from VDD", "the same in 10 ns", "out_edge.gp_excursion_10ns_mv", "mV", "extracted", "max"),
-        ("GN away from VSS", "the same in 10 ns", "out_edge.gn_excursion_10ns_mv", "mV", "extracted", "max"),
+    ] + [
+        (gate_text, edge_text, f"out_edge.{gate}_excursion{edge}_mv", "mV", "extracted", "max")
+        for edge, edge_text in [("", "EN low, OUT moved 1.6 V in 100 ns by another driver"),
+                                ("_30ns", "the same in 30 ns"), ("_10ns", "the same in 10 ns")]
+        for gate, gate_text in [("gp", "GP away from VDD"), ("gn", "GN away from VSS")]
     ],
     "pins": [
         ("Supply current", "RANGE at 0, EN high, INP at mid-supply", "pins.idd_range_low_ua", "uA", "extracted", "max"),
