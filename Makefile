@@ -2,9 +2,9 @@ CELLS := reference input_stage summing_stage output_stage
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml %.corners.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all netlist layout plots datasheet typical test clean offset-budget
+.PHONY: all netlist layout extract plots datasheet typical test clean offset-budget
 
 all: typical
 
@@ -19,22 +19,31 @@ build/netlist/%.spice: cells/%.sch
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/input_stage.gds
+layout: $(CELLS:%=build/layout/%.gds)
 
-build/layout/input_stage.gds: layout/input_stage.tcl
+build/layout/summing_stage.gds build/layout/output_stage.gds: layout/join_delay.tcl
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
+# each leaf's extracted netlist with its fingers merged, which the buffer's benches simulate
+extract: $(CELLS:%=build/extracted/%_merged.spice)
+
+build/extracted/%_merged.spice: build/layout/%.gds build/netlist/%.spice layout/merge_fingers.py
+	signoff extract -D merged= signoff/$*.toml $*
+	python3 layout/merge_fingers.py build/extracted/$*.spice $@
+
 # the datasheet's curves at tt, from one signoff sim of the benches that write them
-plots: netlist layout doc/plots/input_stage_layout.png
+plots: netlist layout extract $(CELLS:%=doc/plots/%_layout.png)
 	@benches=$$(python3 analysis/plots.py benches) || exit 1; \
 	echo "signoff sim signoff/buffer.toml $$benches --corner tt --samples 0 -j 3 --out build/plots"; \
 	signoff sim signoff/buffer.toml $$benches --corner tt --samples 0 -j 3 --out build/plots || { echo "make plots: signoff sim failed, so no plot is drawn"; exit 1; }
 	python3 analysis/plots.py draw build/plots doc/plots
 
-doc/plots/input_stage_layout.png: layout/plot.py build/layout/input_stage.gds
-	$(PYTHON_EXE) layout/plot.py build/layout/input_stage.gds $@
+doc/plots/%_layout.png: layout/plot.py build/layout/%.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/$*.gds $@
 
 clean:
 	rm -rf build
@@ -42,17 +51,22 @@ clean:
 SHELL := bash
 
 # the whole buffer at the typical corner
-typical: netlist
+typical: netlist extract
 	signoff sim signoff/buffer.toml follow --corner tt
 	signoff sim signoff/buffer.toml supply --corner tt
 
-test: netlist layout
+# the configurations run side by side, so that the leaves' short runs fill the cores that the buffer's longest
+# runs leave idle; each log is printed whole once all have ended
+test: netlist layout extract
 	python3 -m pytest -q tests
-	@set -o pipefail; for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  signoff run $$config 2>&1 | tee build/$$name.signoff.log; \
-	  tail -n 1 build/$$name.signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config: not signed off"; exit 1; }; \
-	done
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$config: not signed off"; status=1; }; \
+	done; exit $$status
 
 # input-referred offset by matched group, for the design notes
 offset-budget: netlist
@@ -63,11 +77,15 @@ offset-budget: netlist
 # status is no gate here, and datasheet.py fails instead on any figure that a corner did not print
 DATASHEET_BENCHES := follow error_sweep tracking stability settling supply startup model psrr swing output_current load_step \
   shutdown wake mode out_edge pins
-datasheet: netlist layout
+datasheet: netlist layout extract
 	@mkdir -p build/datasheet
 	@for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/buffer.toml $(DATASHEET_BENCHES) --corner $$corner --samples 0 -j 3 \
 	    --out build/datasheet/$$corner > build/datasheet/$$corner.log 2>&1; \
 	  echo "signoff sim at $$corner exited with $$?, see build/datasheet/$$corner.log"; \
 	done
-	python3 analysis/datasheet.py build/datasheet doc/datasheet_table.rst
+	@for cell in $(CELLS); do \
+	  signoff run signoff/$$cell.toml --only lvs,pex > build/datasheet/$$cell.log 2>&1; \
+	  echo "signoff run of $$cell's LVS and extraction exited with $$?, see build/datasheet/$$cell.log"; \
+	done
+	python3 analysis/datasheet.py build/datasheet doc/datasheet_table.rst build/signoff

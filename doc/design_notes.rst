@@ -1,16 +1,16 @@
 Design notes
 ============
 
-Figures that name a bench come from ``signoff sim signoff/buffer.toml BENCH --corner C`` at the corner given, the benches and netlists that ``signoff run signoff/buffer.toml`` judges: the input stage is simulated from its extracted layout (capacitance only), and the reference, summing and output stages from their schematic netlists. Figures marked *schematic* come from runs with the input stage's schematic, either from ``signoff/input_stage_schematic.toml`` or from the first landing, before the input stage was drawn. Figures in the design failures come from hand runs of the block decks or of scratch copies of a bench at the corner given, outside CI. Figures marked *model* come from the error-and-noise model, the command bench ``model``. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
+Figures that name a bench come from ``signoff sim signoff/buffer.toml BENCH --corner C`` at the corner given, the benches and netlists that ``signoff run signoff/buffer.toml`` judges: all four leaves are simulated from their extracted layouts (capacitance only, fingers merged). Figures marked *schematic* come from runs with schematics, from ``signoff/input_stage_schematic.toml``, from ``--schematic`` runs, or from landings before the leaves were drawn. Figures in the design failures come from hand runs of the block decks or of scratch copies of a bench at the corner given, outside CI. Figures marked *model* come from the error-and-noise model, the command bench ``model``. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
 
 Operating point
 ---------------
 
-The reference's output legs carry 19.8 to 20.0 nA at tt, 15.2 to 15.3 nA at ss_cold and 25.6 to 25.7 nA at ff_hot in the low range (reference_legs bench, each leg loaded by the stage that receives it). Its Delta-VGS is 123 mV at tt (hand run of the reference's block deck, schematic) rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.97 to 21.28 times the low-range ones (reference_legs bench, every corner). The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
+The reference's output legs carry 19.9 to 20.0 nA at tt, 15.1 to 15.3 nA at ss_cold and 25.9 nA at ff_hot in the low range (reference_legs bench, each leg loaded by the stage that receives it). Its Delta-VGS is 123 mV at tt (hand run of the reference's block deck, schematic) rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.88 to 21.09 times the low-range ones (reference_legs bench, every corner). The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
 
 The folding nodes sit at about 0.10 V in the low range and 0.15 V in the high range, 3.5 to 4 VT at every corner, and the sinks deliver about 3.9 I_B rather than 4 (hand runs of the summing stage's block deck, schematic, first landing). The two class-AB stacks are fed from the opposite receiving diodes to a literal reading of the bias plan: the NMOS stack is fed by a PMOS copy of the IB_ABP diode, and the PMOS stack ends in an NMOS sink copied from the IB_ABN diode, because an NMOS diode can only make sinks and a PMOS diode only sources. No current is added.
 
-In the high range the output stage's own gain is below 1 at 5 kOhm, so the unity-gain frequency at mid-supply is 109 to 280 kHz (stability bench) rather than the 0.73 MHz of the small-signal budget. The phase margin is 81 to 83 degrees there, and the 1 V step still settles in 3.9 to 7.0 us (settling bench).
+In the high range the output stage's own gain is below 1 at 5 kOhm, so the unity-gain frequency at mid-supply is 94 to 278 kHz (stability bench) rather than the 0.73 MHz of the small-signal budget. The phase margin is 80 to 84 degrees there, and the 1 V step still settles in 3.9 to 7.7 us (settling bench).
 
 Loop gain and poles
 -------------------
@@ -26,20 +26,20 @@ The stability bench breaks the loop where OUT meets INN and combines a voltage a
      - High range fu (kHz)
      - High range margin (deg)
    * - tt
-     - 31.7, 26.6, 28.3
-     - 75.8, 63.4, 65.5
-     - 437, 173, 372
-     - 80.3, 82.4, 72.1
+     - 30.3, 25.4, 27.3
+     - 75.1, 62.9, 65.3
+     - 415, 161, 355
+     - 79.9, 82.4, 72.2
    * - ss_cold
-     - 23.7, 19.1, 21.1
-     - 78.0, 66.0, 68.9
-     - 333, 109, 282
-     - 81.7, 83.2, 74.7
+     - 22.5, 17.7, 20.2
+     - 77.1, 63.8, 68.4
+     - 301, 93.8, 257
+     - 81.1, 83.6, 74.7
    * - ff_hot
-     - 41.3, 36.1, 36.6
-     - 74.2, 62.4, 62.0
-     - 554, 280, 468
-     - 78.7, 80.6, 69.3
+     - 39.4, 34.9, 35.1
+     - 73.8, 63.4, 62.3
+     - 547, 278, 464
+     - 78.4, 80.4, 69.5
 
 The loop gain and phase of these six cases at tt are drawn in ``doc/plots/loop_gain.png`` (``make plots``), with each case's unity-gain frequency and margin. The plot stands in for a list of poles. ngspice's pole-zero analysis of the whole open loop (the loop closed for DC by a 1 GH inductor and opened for AC by a 1 F capacitor) returned 585 real poles on the positive axis, which is a numerical failure and not the circuit, so no list of poles is given. Above the unity-gain frequency the phase falls by the follower node and the output pole together, which the plot shows between 100 kHz and 2 MHz.
 
@@ -157,35 +157,122 @@ Mismatch runs check the budget (``signoff sim signoff/buffer.toml offset error_s
      - sized stage (schematic)
      - sized stage (extracted input stage)
      - with the power-down devices (extracted input stage)
+     - four extracted leaves, fingers merged
    * - offset_sigma, mid-supply (mV)
      - 1.99
      - 1.12
      - 0.86
      - 1.24
+     - 1.30
    * - offset_high_sigma, VDD-150 mV (mV, stretch, at most 2)
      - 6.14
      - 1.51
      - 1.32
      - 1.64
+     - 1.58
    * - error_span_mismatch (mV, stretch, at most 1.5)
      - 0.10 to 13.48, 16 of 20 above 1.5
      - 0.10 to 3.28, 6 of 20 above 1.5
      - 0.12 to 2.44, 4 of 20 above 1.5
      - 0.11 to 3.73, 4 of 20 above 1.5
+     - 0.081 to 3.32, 3 of 20 above 1.5
 
-A sigma from 20 samples carries a standard error of about 16%. The schematic runs agree with the budget within 1.3 standard errors; the extracted runs fall lower, at mid-supply 2.4 standard errors below it. The extracted netlist holds each finger as a device of its own, with its own random draw, so its samples are other draws than the schematic's; the kit's mismatch term, A_VT / sqrt(l w mult), gives the same sigma for a device of 16 fingers and for 16 devices of one. Runs of 100 samples outside CI (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, with and without ``--schematic``), where the standard error is about 7%, settle it: 1.23 mV at mid-supply and 1.67 mV at VDD-150 mV on the schematic, 1.43 and 1.87 mV on the extracted input stage, against 1.40 and 1.66 mV from the budget. The 20-sample figures of the rows are a draw on the low side; with 100 samples, the offset at VDD-150 mV stands at 1.87 mV, close to the 2 mV of offset_high_sigma. With the power-down devices the reference, summing and output stages hold more devices, and the same seeds give other samples (last column, from ``signoff run signoff/buffer.toml``), though the input stage did not change; 100 samples on that netlist give 1.40 mV at mid-supply and 1.67 mV at VDD-150 mV (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, outside CI), where the budget predicts 1.40 and 1.66 mV. The two 100-sample runs at VDD-150 mV, 1.87 and 1.67 mV, differ by about one and a half of their standard errors.
+A sigma from 20 samples carries a standard error of about 16%. The schematic runs agree with the budget within 1.3 standard errors; the extracted runs fall lower, at mid-supply 2.4 standard errors below it. The extracted netlist holds each finger as a device of its own, with its own random draw, so its samples are other draws than the schematic's; the kit's mismatch term, A_VT / sqrt(l w mult), gives the same sigma for a device of 16 fingers and for 16 devices of one. Runs of 100 samples outside CI (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, with and without ``--schematic``), where the standard error is about 7%, settle it: 1.23 mV at mid-supply and 1.67 mV at VDD-150 mV on the schematic, 1.43 and 1.87 mV on the extracted input stage, against 1.40 and 1.66 mV from the budget. The 20-sample figures of the rows are a draw on the low side; with 100 samples, the offset at VDD-150 mV stands at 1.87 mV, close to the 2 mV of offset_high_sigma. With the power-down devices the reference, summing and output stages hold more devices, and the same seeds give other samples (last column, from ``signoff run signoff/buffer.toml``), though the input stage did not change; 100 samples on that netlist give 1.40 mV at mid-supply and 1.67 mV at VDD-150 mV (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, outside CI), where the budget predicts 1.40 and 1.66 mV. The two 100-sample runs at VDD-150 mV, 1.87 and 1.67 mV, differ by about one and a half of their standard errors. On the four extracted leaves with their fingers merged (last column, ``signoff run signoff/buffer.toml``), where each merged device draws once with its sigma scaled by its finger count, 100 samples give 1.43 mV at mid-supply and 1.43 mV at VDD-150 mV (the same command, outside CI). The three 100-sample runs at VDD-150 mV spread from 1.43 to 1.87 mV, wider than their standard errors of about 0.1 mV would suggest, and the budget's 1.66 mV lies inside that spread.
 
 The trade-off that stops further progress: with pairs of 640 um2 a device (320/2 um, 32 fingers, schematic) offset_high_sigma fell only to 1.29 mV and error_span_mismatch still had 4 of 20 samples above 1.5 mV (worst 3.00 mV), while the low-range phase margin fell to 54.9 degrees at ff_hot, below the design's 55-degree aim: the pair's gate capacitance lowers the follower node's pole. An intermediate 160 um2 a device left 8 of 20 samples above 1.5 mV (worst 3.79 mV). For every one of 20 samples to stay within 1.5 mV, the hand-over step needs a sigma near 0.6 mV against the 1.48 mV predicted, which takes about six times the area in pair 1, pair 2, the followers and their sinks each; the follower pole would then fall below the unity-gain frequency unless the followers ran at several times their current, beyond the low range's 0.8 uA. The 320 um2 pairs are kept, with error_span_mismatch printed as a missed stretch row.
 
-Layout of the input stage
--------------------------
+Layout
+------
+
+Each leaf is drawn by one Magic script in ``layout/`` from the kit's device generators, one finger at a time, with the routing typed in the script: every net leaves its rows on metal2 stubs into a labelled vertical metal3 trunk at the side of the drawing. The procedures that the scripts share (fingers placed by their channel centre, rows on shared diffusion with their dummies and bands, tap rings, trunks, MIM capacitors) are in ``layout/common.tcl``, and the join delay that the summing and output stages both carry is one procedure in ``layout/join_delay.tcl``. ``make layout`` writes the four GDS files into ``build/layout/``. Each leaf is signed off by a configuration of kind analog of its own (``signoff/reference.toml``, ``signoff/input_stage.toml``, ``signoff/summing_stage.toml``, ``signoff/output_stage.toml``, the specification's three corners from ``signoff/leaf.corners.toml``), with one row on a bench that drives the leaf through its ports as the buffer does and loads it with its real next stage, and the buffer's configuration simulates the four extracted netlists (capacitance only, each device's parallel fingers merged into one instance by ``layout/merge_fingers.py``) in every bench. The area of each leaf is in the datasheet's area table.
+
+Input stage
+~~~~~~~~~~~
+
 
 ``layout/input_stage.tcl`` draws the input stage in Magic from the kit's device generators, one finger at a time, with the routing typed in the script; ``make layout`` writes ``build/layout/input_stage.gds``. Pair 1 and pair 2 are each one row of 32 fingers interdigitated about a common centroid, with dummy fingers at both ends tied to VDD, and the two rows stand on one vertical axis of symmetry, pair 2 nearest its followers. The shift mirror is two interdigitated rows with dummies on VSS: the IB_SHIFT diode with the threshold diode's sink, and the two follower sinks. The tail mirror is two rows with the diode's fingers in the middle of each and dummies at the ends. Each follower stands in its own p-well: a tap ring on its source inside the hole of an n-well ring, with deep n-well under both. The steering device, 250 fingers in 10 rows, has its own n-well tied to TAIL, and its threshold diode M7 stands beside it. Every port is labelled on metal3 at the top cell: VDD VSS INP INN IB_TAIL IB_SHIFT FOLDP FOLDN. ``make plots`` draws ``doc/plots/input_stage_layout.png`` from the GDS with ``layout/plot.py`` (KLayout's Python module).
 
-``signoff run signoff/input_stage.toml`` (kind analog, the specification's three corners) reports no DRC violation, an LVS match of 14 devices and 8 ports, 1633 fF of extracted wiring capacitance (no wire resistance), an area of 11764 um2, and input_gm_min and input_gm_max met at every corner (worst 0.913, ss_cold, and 1.051, tt). The planted layout fault ``tests/faults/follower_without_deep_nwell.patch`` draws the followers without their deep n-well, so the hole in each n-well ring is plain substrate and the body taps on SHP and SHN join both nets to VSS; the faults check reports it caught by LVS (5 nfet_01v8 in the layout against 6 in the schematic, SHP and SHN unmatched). The buffer's configuration simulates this extracted netlist in every bench; the input gm rows are judged here alone.
+``signoff run signoff/input_stage.toml`` reports no DRC violation, an LVS match of 14 devices and 8 ports, 1633 fF of extracted wiring capacitance (no wire resistance), an area of 11764 um2, and input_gm_min and input_gm_max met at every corner (worst 0.913, ss_cold, and 1.051, tt). The planted layout fault ``tests/faults/follower_without_deep_nwell.patch`` draws the followers without their deep n-well, so the hole in each n-well ring is plain substrate and the body taps on SHP and SHN join both nets to VSS; the faults check reports it caught by LVS (5 nfet_01v8 in the layout against 6 in the schematic, SHP and SHN unmatched). The input gm rows are judged here alone.
 
 .. image:: plots/input_stage_layout.png
    :width: 60%
+
+Reference
+~~~~~~~~~
+
+``layout/reference.tcl`` draws the PMOS mirror legs off G and GH from one unit finger of 2/4 um in three rows of one VDD ring, and the NMOS legs off NG and NGH from one unit of 1/4 um in two rows of a VSS ring, with dummies on the rail at every row end. MPH and MPL of each leg are interleaved in pairs, MPD (the GH diode) is spread over all three PMOS rows, and each leg's low-range finger (MPL, MNL) sits near the middle of its row. A 1 um NMOS finger has room for two metal2 tracks only, so each NMOS row carries two legs side by side rather than interleaved. The ten triode devices MR1 to MR10 are one row on shared diffusion at the foot of the PMOS block. MP1 and MP2 stand in a band of their own above the PMOS rows: MP2's eight units in two groups of four, each in an n-well on X with its dummies gated on X, one on each side of MP1 in its own n-well on VDD. CN (35 um) and CK (10 um) stand at the lower right, drawn by the generator's draw procedure, with NGH's and K's trunks innermost on the right, while RANGE and EN run on the left and the small logic devices, switches and holds sit in one line at the upper left with their RANGEB, ENB and ENI tracks local.
+
+``signoff run signoff/reference.toml`` reports no DRC violation, an LVS match of 58 devices and 10 ports, 1925 fF of wiring and an area of 10500 um2, and range_ratio_min met at every corner: 20.30 at tt, 19.88 at ss_cold and 20.79 at ff_hot (reference_load bench: each leg into its receiving diode at full size, RANGE through 1 kOhm with a 10 us edge; the bench gives the DC ratio, and the edges and start-up are the buffer's reference_legs rows). On the schematic the same bench gives 20.32, 20.93 and 19.97 (``signoff sim signoff/reference.toml reference_load --schematic``, outside CI); the difference at ss_cold and ff_hot is the kit's width term of the corner threshold shift (design failures, below).
+
+Summing stage
+~~~~~~~~~~~~~
+
+``layout/summing_stage.tcl`` stacks three tap rings. In the lower VSS ring the folding sinks and their diode (units of 3/8 um) are three rows that form a common centroid in both axes, the folding cascodes MCCP and MCCN are one row in the order A B B A, and the class-AB NMOS MFND, MFNO and their bias copy MRNF are one common-centroid row. MFPD, MRPF and MFPO each have an n-well of their own on X, PM and GP, side by side in the same orientation. In the VDD ring the cascodes MK1 and MK2 are one row in the order A B A, the mirror MM1 and MM2 one row of 16 fingers in the order AABBBBAAAABBBBAA, MABP and MSS two interdigitated rows, and the stack copies MRP1 and MRP19 a row of twenty 0.55/0.5 um fingers drawn like the output PMOS rows, PM19's gate bar above and the middle finger on PM below; MRN1 and MRN19 are the same from the output NMOS finger in the upper VSS ring. The join delay is on top. GP and GN have the innermost right trunks and run only from about 26 to 45 um up the cell, while the join and park lines start above 67 um. Trunks whose spans do not overlap share a column, because the stage is narrow beside some groups and wide beside others.
+
+``signoff run signoff/summing_stage.toml`` reports no DRC violation, an LVS match of 76 devices and 12 ports, 1215 fF of wiring and an area of 13487 um2, and gn_low met at every corner: 506 mV at tt, 540 mV at ss_cold and 465 mV at ff_hot (class_ab_bias bench, the other leaves from their schematics, so the output stage's gates load GP and GN).
+
+Output stage
+~~~~~~~~~~~~
+
+``layout/output_stage.tcl`` draws each output device as seven rows of 20 fingers (0.55/0.5 um PMOS, 0.5/1 um NMOS) on shared diffusion, OUT and the rail alternating, with dummies on the rail. Each row holds one low-range finger near its middle (positions 9 and 10 alternating), so the seven GP and GN fingers are spread through the 133 of GP19 and GN19, and the low-range gate bars run below the rows while the switched ones run above. Each row block stands in its own tap ring. Every terminal has a via stack up to a vertical metal3 strap: the rail's straps reach a 2 um metal3 bus at the cell's edge, and OUT's reach into the bottom plate of the nearer Miller capacitor. From the bottom up the cell holds the NMOS rows, CCN, the GN switches (MPKN, MTNN, MPGN, and MTNP in its own n-well), the join delay, the GP switches (MPKG, MTPP, MPGP, and MTPN in a p-tap ring), CCP and the PMOS rows. Both Miller capacitors have their bottom plates on OUT, joined by a metal4 strap through their via3 columns, and their top plates on GP and GN. GP's trunk runs only beside the GP switches, CCP and the PMOS rows, and GN's beside the NMOS rows, CCN and the GN switches, with VSS and GP19 or GN19 as neighbours. The rail buses are 2 um of metal3 and the OUT strap 1.39 um of metal4, which at the 6.8 mA/um that the kit's technology LEF gives for those layers carry more than the largest output current in the datasheet.
+
+``signoff run signoff/output_stage.toml`` reports no DRC violation, an LVS match of 58 devices and 7 ports, 1327 fF of wiring and an area of 14600 um2, and output_quiescent_low met at every corner: 164 nA at tt, 106 nA at ss_cold and 266 nA at ff_hot (supply bench, the other leaves from their schematics). The planted layout fault ``tests/faults/low_range_finger_on_switched_gate.patch`` draws the first PMOS row's low-range finger on GP19; the faults check reports it caught by LVS (XMPO1 of W = 3.85 um in the schematic against 3.3 um in the layout).
+
+Join delays
+~~~~~~~~~~~
+
+``join_delay`` draws the RANGE AND EN gate, the RANGE and EN inverters, the delay chain with its capacitor, the four inverters to JOIN and PARK and the two park switches as an NMOS ring, the capacitor and a PMOS ring stacked upwards, with SLOW's trunk on the side opposite RANGE and EN. The chain's 16 devices are one 0.5/20 um finger a row, linked on metal3 at alternate row ends, so only SLOW and VDD leave the chain. Both stages call it with the same trunk sides, so the two copies differ only in their capacitor (20 um in the output stage, 22 um in the summing stage).
+
+Figures on four extracted leaves
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench of the buffer runs on the four extracted leaves, each device's parallel fingers merged into one instance by ``layout/merge_fingers.py`` (design failures, below). Held against Magic's netlists finger by finger (``signoff sim`` at tt of the stability, supply, class_ab_bias, settling, tracking and error_sweep benches on a copy of ``signoff/buffer.toml`` without the ``extracted`` key, outside CI), every figure agrees within 0.2% but error_sweep's error change, 0.082 mV with the fingers apart against 0.090 mV merged. ``signoff run signoff/buffer.toml`` meets every locked and project row at every corner on these netlists; the stretch rows range_glitch, error_span_mismatch and thd_high_mismatch are missed (README, results).
+
+Stability moved least. The worst phase margin falls by 1.3 to 3.0 degrees: 62.9, 63.8 and 62.3 degrees in the low range at tt, ss_cold and ff_hot, against 64.4, 66.9 and 63.6 on the four schematics, and 72.2, 74.7 and 69.5 degrees in the high range, against 74.1, 76.4 and 71.5 (stability bench of ``make datasheet``, and the same benches with ``--schematic``, outside CI). The extracted capacitance on GP, GN and OUT, with the Miller capacitors' plates, lowers the high-range unity-gain frequency at ss_cold by 14% in one of the six cases (109.3 to 93.8 kHz).
+
+The rows that moved by more than 10% from the four schematics, and why:
+
+- shutdown_current_typical, shutdown_current, range_change_shutdown, ramp_shutdown_fast and ramp_shutdown_slow rose two to five times (0.18 to 0.42 nA at tt on the schematics, 0.82 to 1.30 nA extracted), and out_leakage_shutdown from 0.015 to 0.235 nA at tt. The kit models a device at its instance width. The schematics give a device of many fingers as one instance of the total width with nf fingers, while the extracted fingers are instances of 0.5 to 0.55 um, which the kit models as the narrow devices they are. One off pfet_01v8 of 133 fingers of 0.55/0.5 um leaks 275 pA with 1.8 V across it at tt as 133 fingers, against 11.3 pA as one instance with nf = 133, and at VGS = 0.7 V carries 0.97 against 0.74 uA (a deck of the two forms side by side, outside CI). Every row is still met with a wide margin (10 nA at tt, 100 nA at every corner, 1 nA for OUT).
+- output_quiescent_low fell by 13% at ss_cold (125.6 to 109.2 nA) and rose by 12% at ff_hot (235.4 to 262.7 nA), and the wake and toggle times in the low range at ss_cold rose by 11 to 16% (wake_low 76.0 to 84.5 us). In the schematics the output devices and their class-AB copies in the summing stage are instances of different widths (73.15 um with nf = 133 against 10.45 um with nf = 19, and 3.85 um against 0.55 um), so the kit's width-dependent corner threshold shift differed between a device and its copy; drawn from one finger, they now share it, and the corners move.
+- range_glitch (stretch) rose from 20.2, 21.1 and 23.6 mV to 24.0, 25.8 and 32.1 mV at tt, ss_cold and ff_hot. The output devices' narrow fingers and the wiring capacitance on GP, GN and their 19 parts both change the charge that the join exchanges; the two were not run apart. The row was already missed on the schematics.
+- range_edge_rise rose from 8.5, 10.6 and 7.3 us to 13.2, 18.2 and 10.1 us at tt, ss_cold and ff_hot, and range_edge_fall from 12.3, 15.0 and 10.2 us to 14.2, 17.4 and 11.8 us, inside their 3 to 30 us (reference_legs bench); reference_start's 1 ms-ramp case rose by 11 to 14% (44.5 to 49.5 us at tt). The extracted wiring of the reference puts 247 fF on GH and 309 fF on NGH, the gate lines that the shaped edge slews. The same deck at tt with the reference's wiring capacitors taken out gives 8.52 and 12.24 us, the schematic's 8.54 and 12.26 us (run by hand from signoff's run folder, outside CI), so the wiring alone slows the edges.
+- model_agreement rose from 0.023 to 0.046 mV at ss_cold and from 0.033 to 0.075 mV at ff_hot, against its 0.3 mV, and error_span_low from 0.084 to 0.111 mV at ss_cold, against 1.5 mV: the output stage's resistance in the low range at ss_cold fell from 3.05 to 1.66 GOhm (model figure ro_low_gohm), which widens the static error and what the model leaves of it.
+- settling_high rose by 14% at ss_cold (6.75 to 7.69 us, against 10 us) and tracking_high by 13% (0.261 to 0.296 mV, against 3 mV), with the lower unity-gain frequency above.
+- startup's second case at ss_cold (low range, 1 ms ramp) fell from 2.0 us to 0: OUT already stays within 10 mV of INP when the supply reaches 90%, which the bench gives as 0.
+- model_thd_gap moved by 17% at tt (0.27 to 0.32 dB) and 60% at ff_hot (0.43 to 0.17 dB), a few tenths of a dB against its 3 dB.
+
+The figures of each bench at each corner are the datasheet's tables; the schematic figures above come from ``signoff sim signoff/buffer.toml BENCH --schematic --samples 0`` on the same benches, run once outside CI.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The specification's corners pair ss with 1.7 V and 0 C and ff with 1.95 V and 70 C. The crossings that its ranges also allow, ss at 0 C and 1.95 V with the passives low and ff at 70 C and 1.7 V with the passives high, were run once outside CI on the four extracted leaves with each block's shortest bench (``analysis/crossings.toml``, whose head gives the command):
+
+.. list-table:: Each block's row at the crossed corners (outside CI)
+   :header-rows: 1
+
+   * - Row (bench)
+     - ss, 0 C, 1.95 V, passives low
+     - ff, 70 C, 1.7 V, passives high
+     - Limit
+   * - range_ratio_min (reference_load)
+     - 20.40
+     - 20.37
+     - at least 18
+   * - gn_low (class_ab_bias)
+     - 560 mV
+     - 443 mV
+     - at least 250 mV
+   * - output_quiescent_low (supply)
+     - 175.0 nA
+     - 174.3 nA
+     - 75 to 300 nA
+   * - input_gm_min, input_gm_max (input_gm)
+     - 0.944, 1.039
+     - 0.961, 1.046
+     - 0.9 to 1.1
+
+Each row is met at both crossings, and each figure lies inside the range that the specification's own three corners give for it, except gn_low, which spans 443 to 560 mV at the crossings against 463 to 542 mV at the three corners, far above its 250 mV.
 
 Error-and-noise model
 ---------------------
@@ -220,7 +307,7 @@ The one-pole form of the loop, Zt = Rt / (1 + j f / fd) with fd = 1 / (2 pi Ro C
 
 Three whole-buffer runs stand beside it, each held to the model by a row: the same staircase into the buffer at unity gain under its load (``buffer.sp``: 1 MOhm over 100 mV to VDD-100 mV, 5 kOhm over 150 mV to VDD-150 mV; rows model_agreement and model_agreement_mismatch), the output noise of the whole buffer with 1 MOhm (``buffer_noise.sp``; row model_noise_gap), and a transient of the whole buffer following a 1 Vpp, 200 Hz sine through 10 kOhm into 5 kOhm and 10 pF in the high range (``thd.sp``; row model_thd_gap). The transient lets two periods settle after the 400 us power-up, resamples the next five at 1024 points a period and takes their THD with the model's own tested function. The bench also prints the transistors' own error span and largest error in each range, so the agreement can be read against the size of the error (``python3 -m model --evaluate FOLDER --vdd V`` repeats the composition on a kept run folder).
 
-.. list-table:: Model figures against the transistors (model bench from ``make datasheet``, extracted input stage)
+.. list-table:: Model figures against the transistors (model bench from ``make datasheet``, four extracted leaves)
    :header-rows: 1
 
    * - Figure
@@ -228,60 +315,60 @@ Three whole-buffer runs stand beside it, each held to the model by a row: the sa
      - ss_cold
      - ff_hot
    * - thd_db (model)
-     - -78.2
-     - -76.0
-     - -81.2
+     - -77.5
+     - -74.8
+     - -80.7
    * - thd_transistor_db (transient of the whole buffer)
-     - -78.4
-     - -76.4
-     - -81.0
+     - -77.8
+     - -75.2
+     - -80.8
    * - thd_gap_db (row model_thd_gap, at most 3)
-     - 0.26
-     - 0.43
-     - 0.19
+     - 0.32
+     - 0.40
+     - 0.17
    * - dynamic_range_db (model, from the block noise)
      - 87.47
-     - 87.28
-     - 87.42
+     - 87.45
+     - 87.30
    * - dynamic_range_transistors_db (whole buffer's .noise)
      - 87.51
-     - 87.33
-     - 87.47
+     - 87.49
+     - 87.35
    * - noise_gap_db (row model_noise_gap, at most 1)
      - 0.047
-     - 0.044
-     - 0.051
+     - 0.047
+     - 0.048
    * - noise in the band, input stage and summing stage, input-referred (uV)
      - 4.6, 17.4
-     - 4.7, 17.7
-     - 4.6, 17.4
+     - 4.8, 17.4
+     - 4.6, 17.7
    * - agreement_mv (model against transistors)
-     - 0.027
-     - 0.031
-     - 0.043
+     - 0.026
+     - 0.046
+     - 0.075
    * - transistors' error span, low and high range (mV)
-     - 0.049, 0.117
-     - 0.056, 0.115
-     - 0.058, 0.154
+     - 0.062, 0.119
+     - 0.058, 0.116
+     - 0.072, 0.159
    * - Gm at mid-supply, low and high range (uS)
      - 0.99, 15.9
-     - 0.82, 14.1
-     - 1.14, 18.3
+     - 0.82, 13.4
+     - 1.15, 19.2
    * - loop gain at 200 Hz, high range: mid-supply, and least to largest over the levels (dB)
-     - 57.5, 57.3 to 67.4
-     - 54.2, 54.0 to 64.9
-     - 60.1, 59.9 to 69.8
+     - 57.1, 56.9 to 67.0
+     - 53.0, 52.9 to 64.1
+     - 60.0, 59.9 to 69.7
 
-The static error is a few tens of microvolts without mismatch, so the agreement of 0.03 to 0.04 mV there is a third of the error itself or less. The staircase's remaining settling, the largest move of any level in its last 20 us (settling_residual_mv, which fails the bench above 0.15 mV), and ngspice's time-step error are the same order. The model reads Gm at 25 mV steps of the input and the error at the same steps, so a feature narrower than a step would be missed by both alike.
+The static error is a few tens of microvolts without mismatch, so the agreement of 0.03 to 0.08 mV there is a third of the error itself or less. The staircase's remaining settling, the largest move of any level in its last 20 us (settling_residual_mv, which fails the bench above 0.15 mV), and ngspice's time-step error are the same order. The model reads Gm at 25 mV steps of the input and the error at the same steps, so a feature narrower than a step would be missed by both alike.
 
-THD is set by the dynamic part of the error, which changes across the sine. In the high range at 200 Hz the loop gain is 57.5 dB at mid-supply but 65 to 67 dB from 0.14 V away (tt), because the output devices idle at 3 uA and carry up to 100 uA into 5 kOhm at the sine's peaks. The error is therefore largest twice a period, where the output crosses mid-supply, and its odd harmonics (h3, h5, h7, h9 within 3 uV of each other in the model and the transistors at tt) set the THD. A single Zt at mid-supply gave -88.1 dB against the transistors' -78.4 dB, because it made the dynamic term linear in Vout.
+THD is set by the dynamic part of the error, which changes across the sine. In the high range at 200 Hz the loop gain is 57.1 dB at mid-supply but up to 67 dB away from it (tt), because the output devices idle at 3 uA and carry up to 100 uA into 5 kOhm at the sine's peaks. The error is therefore largest twice a period, where the output crosses mid-supply, and its odd harmonics (h3, h5, h7, h9 within 3 uV of each other in the model and the transistors at tt) set the THD. A single Zt at mid-supply gave -88.1 dB against the transistors' -78.4 dB, because it made the dynamic term linear in Vout.
 
 The low range's noise is mostly the summing stage's, whose deck carries the folding sinks' and the PMOS mirror's flicker noise (17.4 uV in the band at tt, input-referred); the input stage adds 4.6 uV. ``doc/plots/error.png``, ``doc/plots/noise.png`` and ``doc/plots/thd.png`` draw the model against the transistors at tt.
 
 Model under mismatch
 ~~~~~~~~~~~~~~~~~~~~
 
-Without mismatch the transistors' error spans 0.05 to 0.16 mV, below the 0.3 mV of model_agreement, so a model that predicted zero error would pass that row. Row model_agreement_mismatch runs the model command over 5 mismatch samples at tt, where each sample's offset and hand-over step are a millivolt or so. signoff gives every deck of one command run the same header, with the sample's seed, and the model's decks all instantiate the same buffer netlist in the same order, so each draws the same mismatch. The samples of ``signoff run signoff/buffer.toml`` in CI show it: in every sample the operating-point supply current of the input noise and summing noise decks agrees to 8 digits, while it differs by up to 23% between samples. The netlists gained the power-down devices, so these samples are other draws than those of earlier landings, with the same seeds.
+Without mismatch the transistors' error spans 0.06 to 0.16 mV, below the 0.3 mV of model_agreement, so a model that predicted zero error would pass that row. Row model_agreement_mismatch runs the model command over 5 mismatch samples at tt, where each sample's offset and hand-over step are a millivolt or so. signoff gives every deck of one command run the same header, with the sample's seed, and the model's decks all instantiate the same buffer netlist in the same order, so each draws the same mismatch. The samples of ``signoff run signoff/buffer.toml`` in CI show it: in every sample the operating-point supply current of the input noise and summing noise decks agrees within about 1 part in 10^8, while it differs by up to 38% between samples. The netlists are now the four extracted leaves with their fingers merged, so these samples are other draws than those of earlier landings, with the same seeds.
 
 .. list-table:: The model over 5 mismatch samples at tt (``signoff run signoff/buffer.toml``, row model_agreement_mismatch, in CI)
    :header-rows: 1
@@ -293,37 +380,37 @@ Without mismatch the transistors' error spans 0.05 to 0.16 mV, below the 0.3 mV 
      - thd_db, model and transistors
      - noise_gap_db
    * - 1
-     - 0.5615
-     - 0.29, 0.27
-     - 0.025
-     - -73.4, -73.9
-     - 0.07
-   * - 2
-     - 0.5358
-     - 0.65, 0.60
-     - 0.029
-     - -68.8, -69.0
+     - 0.7181
+     - 0.20, 0.18
+     - 0.032
+     - -76.6, -76.5
      - 0.17
+   * - 2
+     - 0.5220
+     - 1.28, 1.24
+     - 0.048
+     - -63.1, -63.3
+     - 0.07
    * - 3
-     - 0.6579
-     - 0.88, 0.80
-     - 0.028
-     - -67.5, -67.2
-     - 0.06
-   * - 4
-     - 0.6184
-     - 1.43, 1.33
-     - 0.031
-     - -64.9, -65.2
-     - 0.13
-   * - 5
-     - 0.6394
-     - 0.10, 0.19
+     - 0.5643
+     - 2.31, 2.31
      - 0.027
-     - -77.9, -78.4
-     - 0.06
+     - -59.6, -59.6
+     - 0.16
+   * - 4
+     - 0.6262
+     - 0.99, 0.93
+     - 0.029
+     - -65.7, -65.8
+     - 0.05
+   * - 5
+     - 0.6494
+     - 0.82, 0.83
+     - 0.030
+     - -69.1, -69.0
+     - 0.04
 
-The model follows each sample within 0.031 mV where the error spans up to 1.43 mV. With mismatch the static error's step at the pairs' hand-over lies inside the 1 Vpp sine, so THD falls to -64.9 dB in the worst of the 5 samples at tt, and the model follows the transistors within 0.5 dB in every sample. The specification's THD row is taken without mismatch, so the project's stretch row thd_high_mismatch prints this figure. With the samples of the fourth landing, other draws, the worst THD was -61.3 dB where the error spanned up to 1.7 mV; a run at ss_cold outside CI then (``signoff sim signoff/buffer.toml model --corner ss_cold``, which ran the 5 samples there too, before the inverters of R5 in the design review were lengthened) gave -63.2 to -73.6 dB and an agreement of 0.025 to 0.035 mV.
+The model follows each sample within 0.048 mV where the error spans up to 2.31 mV. With mismatch the static error's step at the pairs' hand-over lies inside the 1 Vpp sine, so THD falls to -59.6 dB in the worst of the 5 samples at tt, and the model follows the transistors within 0.3 dB in every sample. That sample misses the stretch row thd_high_mismatch (-60 dB) by 0.4 dB; its error spans 2.31 mV, the hand-over step that error_span_mismatch also misses on, with the attempts and the trade-off recorded under the offset budget. The specification's THD row is taken without mismatch, so the project's stretch row thd_high_mismatch prints this figure. With the samples of the fourth landing, other draws, the worst THD was -61.3 dB where the error spanned up to 1.7 mV; a run at ss_cold outside CI then (``signoff sim signoff/buffer.toml model --corner ss_cold``, which ran the 5 samples there too, before the inverters of R5 in the design review were lengthened) gave -63.2 to -73.6 dB and an agreement of 0.025 to 0.035 mV.
 
 Mutations of the model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -350,7 +437,7 @@ Each mutation that the review named is a patch in ``tests/mutations/``. ``tests/
 
 No mutation is a listed miss. The block readers are tested on behavioural decks in ``tests/cases/`` (``front_end_known.sp``, ``output_stage_known.sp``) driven by the model's own staircases, with a known offset and Gm, and a known drive current and gate voltage, open and loaded.
 
-The model's circuit fault, ``tests/faults/folding_mirror_at_minimum_length.patch``, draws the folding mirror's diode and both sinks at minimum length with the same 1:4 ratio (0.42/0.15 and 1.68/0.15 um in place of 3/8 and 12/8 um). The bias holds, but the sinks' flicker noise rises. A run outside CI, the model command on the faulted netlist at each corner, gave:
+Before the leaves were drawn, the model's circuit fault, ``tests/faults/folding_mirror_at_minimum_length.patch``, drew the folding mirror's diode and both sinks at minimum length with the same 1:4 ratio (0.42/0.15 and 1.68/0.15 um in place of 3/8 and 12/8 um) in the schematic. The bias held, but the sinks' flicker noise rose. A run outside CI, the model command on the faulted schematic netlists at each corner, gave:
 
 .. list-table:: Model and transistors with the folding mirror at minimum length (run outside CI)
    :header-rows: 1
@@ -384,7 +471,9 @@ The model's circuit fault, ``tests/faults/folding_mirror_at_minimum_length.patch
      - 0.098, 0.137
      - -87.5
 
-The noise in the band is 6 to 19 times the healthy one. That table was made while the model took its noise from the whole front end; with the noise from the blocks, the same run at tt gives 68.56 dB from the model against 68.64 dB from the whole buffer's .noise, with the summing stage's input-referred noise in the band at 158 uV against a healthy 17.4 uV, and thd_db -77.2 against the transistors' -77.9 dB. The short sinks also lower the output resistance at GP and GN, five times at ss_cold in the low range (1.38 to 0.27 GOhm), so there the static error spans 0.65 mV in the low range, twelve times the healthy 0.056 mV, and the model follows it within 0.105 mV. The faults check of ``signoff run signoff/buffer.toml`` reruns dynamic_range_low with the patch and must see it fail.
+The noise in the band is 6 to 19 times the healthy one. That table was made while the model took its noise from the whole front end; with the noise from the blocks, the same run at tt gives 68.56 dB from the model against 68.64 dB from the whole buffer's .noise, with the summing stage's input-referred noise in the band at 158 uV against a healthy 17.4 uV, and thd_db -77.2 against the transistors' -77.9 dB. The short sinks also lower the output resistance at GP and GN, five times at ss_cold in the low range (1.38 to 0.27 GOhm), so there the static error spans 0.65 mV in the low range, twelve times the healthy 0.056 mV, and the model follows it within 0.105 mV. The faults check reran dynamic_range_low with the patch and saw it fail.
+
+Once the buffer simulates the extracted summing stage, a fault must be drawn in the layout as well as in the schematic. The sink rows of ``layout/summing_stage.tcl`` carry their four bands over a 3 um finger, and fingers of 0.42 and 0.55 um at 0.15 um, tried in a scratch copy, put every terminal and the gate on one net (LVS). The fault now keeps the 3 um finger and shortens the diode and both sinks to 0.15 um in the schematic and the layout alike. That no longer leaves the bias alone: the output devices' quiescent current rises to 468 to 576 nA in the low range and the low-range supply current to 0.897 uA at tt, while the dynamic range falls only to 79.7 dB at tt (supply and model benches on the patched copy, outside CI). A 1 um finger at 0.15 um, with the sink rows' bands moved onto the narrower diffusion, gave a dynamic range of 75.4, 75.5 and 74.8 dB at tt, ss_cold and ff_hot, still above 72 dB, with the same broken bias (scratch copy, outside CI). The faults check reruns output_quiescent_low with the 3 um patch and must see it fail. The fault still moves the model's figures (the dynamic range by 8 dB, the low range's Gm from 0.99 to 0.65 uS at tt), but no model row catches it any more; the model's noise path keeps its mutation test (noise_density_doubled, above).
 
 Power-down mode
 ---------------
@@ -510,6 +599,15 @@ Floating class-AB bias lines in shutdown
 
 Kick into the NG hold
    With NG held at VSS and K discharged, the kick device MSW conducts from VDD into the NG hold for the whole of shutdown. MSWE in series with its source opens that path while EN is low. A scratch copy with MSWE always on drew 617.8 nA at tt (shutdown bench, outside CI).
+
+Drawing the other three leaves
+   The DRC runs of the three new configurations found two traps that the input stage's devices did not meet. A 0.25 um finger's gate bar is too narrow to enclose a via (via.5a), so the summing stage pads the ends of such bars with metal1. The kit forbids via2 within 0.1 um of a MIM's capm and unrelated metal3 within 1.34 um of it (capm.11), so each capacitor's top plate leaves on metal4 to a via stack that stands off the plate, and the generator's bottom-plate contacts sit on the plate's right side, which the top plate therefore cannot use.
+
+Extracted fingers too slow to simulate
+   Magic writes each finger as an instance of its own: 1235 transistors for the four leaves against 206 in their schematics. With all four extracted, the buffer's benches ran several times slower than before, and ``signoff run signoff/buffer.toml`` had not finished its spec rows after 30 minutes, with input_gm at the crossed corners timing out after 30 minutes under that load. ``layout/merge_fingers.py`` merges the parallel fingers of each device into one instance of one finger with m and mult set to the count, and drops the dummies, so each leaf has as many instances as its schematic; the wiring and MIM capacitors are kept. signoff matches the merged netlist against the schematic and checks its capacitance in each leaf's configuration (pex). An instance of the total width with nf fingers, as the schematics write a device, was tried first and does not simulate as the fingers do: the kit scales a device's corner threshold shift with its instance width, (0.028 * 7 / w + 0.972) for pfet_01v8, so a device of 19 fingers of 2 um gets the shift of a 38 um finger. With nf the reference's lowest range ratio at ss_cold read 20.93, as on the schematic, against 19.88 with the fingers apart; with m and mult it reads 19.88 (reference_load bench, signoff/reference.toml).
+
+Inner devices read by name
+   Two readers took an inner device by its schematic name, which an extracted netlist renumbers: the supply bench read the output devices' drain currents (``@m.xdut.xoutput.xmpo1...[id]``), and the model read the Miller capacitors (``@c.xdut.xoutput.xccp.c1``), which failed the model on the extracted output stage. The supply bench now wires the four leaves itself with the output stage's supplies through ammeters, and takes the quiescent current as the mean of the two; the model finds the Miller capacitors by their nets (OUT to GP and to GN) in the netlist that signoff gives and names them to its noise deck.
 
 Testbench faults
 ----------------

@@ -18,37 +18,37 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Low-range phase margin with 10 pF and 1 MOhm at ff_hot, MIM capacitance low. The output pole left out the output gates' capacitance and each other pole was allowed at 5 times the unity-gain frequency, so 3 pF gave 41 to 53 degrees.
      - serious
      - Two 35 um square MIM capacitors (2.47 pF each) from OUT to GP and GN, the output pole computed with the gate capacitance.
-     - stability bench, rows phase_margin_low (worst 62.0 deg, ff_hot, INP at mid-supply) and phase_margin_high (worst 69.3 deg, ff_hot). The loop gain and phase of all six cases are plotted in ``doc/plots/loop_gain.png`` in place of a list of poles, which ngspice's pole-zero analysis could not give (see the design notes).
+     - stability bench on the four extracted leaves, rows phase_margin_low (worst 62.3 deg, ff_hot) and phase_margin_high (worst 69.5 deg, ff_hot). The loop gain and phase of all six cases are plotted in ``doc/plots/loop_gain.png`` in place of a list of poles, which ngspice's pole-zero analysis could not give (see the design notes).
    * - DR2
      - Error sweep above about 1.15 V. A steering gate at a fixed VDD-0.55 V passed about 1e-5 of the tail, so pair 2 never took over.
      - serious
      - The steering gate is held by a pfet_01v8 diode of the same L at 1 I_B, and the steering device is 250 fingers of the diode's finger.
-     - input_share bench on the schematic, rows pair2_share_high_end (worst 0.9952, ff_hot) and steer_headroom (worst 220 mV, ss_cold); error_span_low on the extracted stage (worst 0.087 mV, ff_hot).
+     - input_share bench on the schematic, rows pair2_share_high_end (worst 0.9952, ff_hot) and steer_headroom (worst 220 mV, ss_cold); error_span_low on the four extracted leaves (worst 0.111 mV, ss_cold).
    * - DR3
      - High range at ss_cold. The PMOS class-AB loop needed 1.67 to 1.82 V against a 1.7 V supply.
      - serious
      - The floating PMOS is 20 fingers at L = 0.25 um in its own n-well with its body on its source, and each stack's copy of an output device is split 1:19 like the output.
-     - class_ab_bias bench, row class_ab_headroom (worst 174 mV left on the stack's sink, ss_cold); tracking_high (worst 0.31 mV, ss_cold). The crossings of the ranges are in the design notes.
+     - class_ab_bias bench, row class_ab_headroom (worst 169 mV left on the stack's sink, ss_cold); tracking_high (worst 0.30 mV, ss_cold). The crossings of the ranges are in the design notes.
    * - DR4
      - Low range at ff_hot. An output NMOS sized for 140 uA ran at a thousandth of that density, and GN fell below the compliance of the folding sink and cascode.
      - serious
      - Output devices of 7 plus 133 fingers, the 133 parked at their rail in the low range, and the class-AB stacks split in the same ratio.
-     - class_ab_bias bench, rows gn_low (worst 466 mV, ff_hot), gn_high (worst 467 mV, ff_hot), folding_sink_vds (worst 92 mV, ss_cold) and folding_cascode_vds (worst 310 mV, ff_hot).
+     - class_ab_bias bench, rows gn_low (worst 463 mV, ff_hot), gn_high (worst 459 mV, ff_hot), folding_sink_vds (worst 93 mV, ss_cold) and folding_cascode_vds (worst 300 mV, ff_hot); gn_low also in ``signoff/summing_stage.toml`` on the extracted summing stage alone (worst 465 mV, ff_hot).
    * - DR5
      - RANGE from high to low at a sine peak into 1 MOhm and 10 pF. The bias legs fell twenty times at once and the output moved about 60 mV.
      - serious
      - The reference shapes its switched legs over about 10 us with a MIM capacitor and a boosted feed. The 19 parts of the output devices join about 24 us after RANGE rises and the stack copies a few microseconds later, each through a delay of its own cell (16 series pfet_01v8 of L = 20 um into a MIM capacitor).
-     - follow bench, function_typical (1.85 mV) and function_corners (worst 2.60 mV, ss_cold); reference_legs rows range_edge_rise (7.2 to 10.6 us) and range_edge_fall (10.2 to 15.0 us), each leg loaded by its receiving stage; range_recovery (worst 34.3 us). With the slow RANGE edge of the first landing the glitch was 18 to 22 mV, against 55 to 68 mV without the delayed join; for the glitch with RANGE driven like a logic gate see R4.
+     - follow bench, function_typical (1.94 mV) and function_corners (worst 2.79 mV, ss_cold); reference_legs rows range_edge_rise (10.1 to 18.2 us) and range_edge_fall (11.8 to 17.4 us), each leg loaded by its receiving stage, slower than on the schematics because of the reference's extracted wiring on GH and NGH (design notes); range_recovery (worst 36.3 us). With the slow RANGE edge of the first landing the glitch was 18 to 22 mV, against 55 to 68 mV without the delayed join; for the glitch with RANGE driven like a logic gate see R4.
    * - DR6
      - Model agreement at 150 mV from either rail in the high range. The model had no front-end gain and ran the output stage without its class-AB control.
      - serious
      - The front-end bench is to record offset, Gm and output resistance with the output stage attached, and the output stage is to run with its floating pair and stacks.
-     - model bench: model_agreement 0.027, 0.031 and 0.043 mV at tt, ss_cold and ff_hot against the transistors' error span of up to 0.155 mV (high range, ff_hot); thd_high -89.5 to -84.4 dB (model).
+     - model bench: model_agreement 0.026, 0.046 and 0.075 mV at tt, ss_cold and ff_hot against the transistors' error span of up to 0.159 mV (high range, ff_hot); thd_high -80.7 to -74.8 dB (model).
    * - DR7
      - Supply current at typical. The table left out the reference's output legs, counted the tail twice, and took the output quiescent current as exact.
      - serious
      - Corrected budget, and every translinear replica drawn from the finger width and length of the device it copies, ratios by finger count.
-     - supply bench, rows supply_low (0.597 uA at tt; 0.459 uA at ss_cold and 0.795 uA at ff_hot, where the row does not bind; see R5), output_quiescent_low (126 to 236 nA) and output_quiescent_high (2.0 to 4.7 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 139 to 208 nA (row output_quiescent_mismatch).
+     - supply bench, rows supply_low (0.599 uA at tt; 0.438 uA at ss_cold and 0.831 uA at ff_hot, where the row does not bind; see R5), output_quiescent_low (109 to 263 nA) and output_quiescent_high (1.93 to 4.92 uA, every corner). Over 10 mismatch samples at tt the low-range value spans 125 to 259 nA (row output_quiescent_mismatch). The output devices and their class-AB copies are drawn from one finger each (design notes).
    * - DR8
      - Any input above the hand-over. With the follower body at VSS its gain is about 0.77, and gm fell 23%.
      - minor
@@ -58,17 +58,17 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Low range at ff_hot with the input at 100 mV. Pair 1 kept only 50 to 70 mV of drain voltage and the loop gain fell about 20 dB.
      - minor
      - Folding nodes held near 0.1 V (3.5 VT) by the cascode bias, so pair 1 keeps its drain voltage at the 100 mV end.
-     - error_span_low at ff_hot (0.087 mV); folding_sink_vds includes the 100 mV end.
+     - error_span_low at ff_hot (0.103 mV); folding_sink_vds includes the 100 mV end.
    * - R1
      - Start-up with the reference stuck at zero current, high range, 1 ms ramp, INP at mid-supply. The load holds OUT at mid-supply, which is also its final value, so the row times about 0 us and passes.
      - serious
      - Every start-up run holds INP 0.4 V above mid-supply, requires OUT to end within 10 mV of INP, supply current to flow and the folding bias line to be live, and gives no value otherwise.
-     - startup bench, row startup (worst 94 us, ss_cold); the bench tests with the stand-ins dead and no_bias, which must give no value.
+     - startup bench, row startup (worst 95 us, ss_cold); the bench tests with the stand-ins dead and no_bias, which must give no value.
    * - R2
      - The error under mismatch, with no trim. Without mismatch the low-range error change across 100 mV to VDD-100 mV was 0.07 to 0.09 mV. Over 20 mismatch samples at tt (error_sweep, signoff's default seed) it spanned 0.10 to 13.48 mV, and 16 of the 20 exceeded 1.5 mV. The offset at VDD-150 mV had a sigma of 6.14 mV against 1.99 mV at mid-supply (offset bench, 20 samples, schematic). Once the tail has moved, pair 2 (20/0.5 um, 10 um2 a device) and its followers (4/4 um) set the offset, and the hand-over steps the error by the difference between the two pairs' offsets.
      - serious
      - An offset budget by matched group (``make offset-budget``, in the design notes) sized the stage: both pairs 160/2 um pfet_01v8_lvt in 16 fingers (320 um2 a device), followers and their sinks 8/8 um in 2 fingers, folding sinks 12/8 um in 4 fingers, PMOS mirror 32/2 um in 8 fingers. The pairs are drawn as common-centroid rows with dummies on one axis of symmetry. Two stretch rows of the project's own print the figures.
-     - offset bench, offset_sigma 1.24 mV and stretch row offset_high_sigma 1.64 mV (tt, 20 samples, extracted stage; 1.40 and 1.67 mV over 100 samples run outside CI); stretch row error_span_mismatch 0.11 to 3.73 mV with 4 of 20 samples above 1.5 mV (tt), so it stays missed; the design notes give the trade-off that stops further progress. Every locked and project row is met at every corner; the lowest phase margin is 62.0 deg (ff_hot, low range).
+     - offset bench, offset_sigma 1.30 mV and stretch row offset_high_sigma 1.58 mV (tt, 20 samples, four extracted leaves; 1.43 and 1.43 mV over 100 samples run outside CI); stretch row error_span_mismatch 0.081 to 3.32 mV with 3 of 20 samples above 1.5 mV (tt), so it stays missed; the design notes give the trade-off that stops further progress. Every locked and project row is met at every corner; the lowest phase margin is 62.3 deg (ff_hot, low range).
    * - R3
      - A failed ``meas`` in a loop. A bench that measured inside a loop could print a figure for a case whose measure found nothing: stability's margin at an earlier case's crossing when the loop gain never crosses 1, settling's low-range pass after the high-range one, input_share's ``vsd99`` at the second scale, startup's ``last_out``. Run here with ngspice 45, a failed ``meas`` left no vector at all, because each pass makes a new plot, so the old value did not carry over in these benches; the structure still relied on it not doing so.
      - moderate
@@ -78,22 +78,22 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - RANGE from a logic gate. Every bench drove RANGE straight from an ideal source with a 100 ns edge. Driven through 1 kOhm with a 1 ns edge, the follow bench gave a glitch of 48.9 mV at tt, 77.1 mV at ss_cold and 28.6 mV at ff_hot (extracted stage), against 18 to 22 mV with the slow edge. On the falling edge the park switches, driven by RANGE itself, closed about 12 ns before the join switches opened, so the parked rails pulled GN, PM and NM through closed gates.
      - moderate
      - Every bench feeds RANGE through 1 kOhm with a 1 ns edge. Inside the output and summing stages each park switch has a series switch driven two inverters after the join signal, so a part is parked only once its join has opened, and two more inverters sharpen the join edge so that the GP and GN gates switch within a nanosecond. No leaf or port is added.
-     - follow bench, stretch row range_glitch 22.7 mV at tt, 21.2 mV at ss_cold and 24.6 mV at ff_hot when the fix went in, all on the rising edge (the falling edge gives 9.6 to 12.1 mV). Those figures were taken under the trapezoidal rule, which scattered the glitch by several mV with the time step; under Gear, which the follow bench now uses, it is 20.8, 21.6 and 24.4 mV, and range_recovery 19.8 to 34.3 us (``make datasheet``; design notes). The rising-edge glitch comes from the bias ramp before the join; two further attempts on it, recorded in the design notes, made it worse, so range_glitch stays a missed stretch row.
+     - follow bench, stretch row range_glitch 22.7 mV at tt, 21.2 mV at ss_cold and 24.6 mV at ff_hot when the fix went in, all on the rising edge (the falling edge gives 9.6 to 12.1 mV). Those figures were taken under the trapezoidal rule, which scattered the glitch by several mV with the time step; under Gear, which the follow bench now uses, it was 20.8, 21.6 and 24.4 mV with the reference, summing and output stages on their schematics, and on the four extracted leaves it is 24.0, 25.8 and 32.1 mV, with range_recovery 20.8 to 36.3 us (``make datasheet``; design notes). The rising-edge glitch comes from the bias ramp before the join; two further attempts on it, recorded in the design notes, made it worse, so range_glitch stays a missed stretch row.
    * - M1
      - THD of the model against the transistors. A transient of the whole buffer at tt (1 Vpp, 200 Hz, 5 kOhm and 10 pF, high range, FFT of five periods) gave -78.4 dB where the model printed -88.1 dB; at 50 Hz the two agreed (-87.2 against -89.5 dB). The model took one output transfer Zt at mid-supply, so its dynamic term was linear in Vout, while the class-AB current swings from about 3 uA to 100 uA across the sine and the loop gain at 200 Hz moves by 10 dB with it.
      - serious
      - Zt(f, Vout) is taken at 19 output levels across the 1 Vpp window, closest at mid-supply, and the drive at each instant of the sine takes each harmonic through the admittance at the level where the output is. The model command also runs the transient of the whole buffer and prints thd_transistor_db and thd_gap_db.
-     - model bench, project row model_thd_gap: 0.26, 0.43 and 0.19 dB at tt, ss_cold and ff_hot (model -78.1, -76.0, -81.2 dB against the transistors' -78.4, -76.4, -81.0 dB); under 5 mismatch samples at tt the two agree within 0.5 dB (design notes). ``doc/plots/thd.png`` draws both spectra.
+     - model bench, project row model_thd_gap: 0.32, 0.40 and 0.17 dB at tt, ss_cold and ff_hot (model -77.5, -74.8, -80.7 dB against the transistors' -77.8, -75.2, -80.8 dB); under 5 mismatch samples at tt the two agree within 0.3 dB (design notes). ``doc/plots/thd.png`` draws both spectra.
    * - M2
      - Agreement that cannot fail. Without mismatch the transistors' own error span is 0.05 to 0.15 mV, so a model predicting zero error gives 0.110, 0.105 and 0.142 mV and passes the 0.3 mV row; so do a model with gm's sign flipped or doubled, the offset's sign flipped, or the gm step's edges swapped.
      - serious
      - Project row model_agreement_mismatch runs the model over 5 mismatch samples at tt, where each sample's error spans a millivolt or so. Every deck of one sample draws the same mismatch as its whole-buffer run, shown in the design notes by the decks' supply currents.
-     - model bench, row model_agreement_mismatch: 0.025 to 0.031 mV over the 5 samples at tt, where the error spans up to 1.43 mV; the input and summing noise decks of each sample draw the same mismatch, their supply currents agreeing to 8 digits (design notes). With the fourth landing's samples, other draws, the front end's offset at mid-supply agreed with the whole buffer's error within 1.3 uV in every sample.
+     - model bench, row model_agreement_mismatch: 0.027 to 0.048 mV over the 5 samples at tt, where the error spans up to 2.31 mV; the input and summing noise decks of each sample draw the same mismatch, their supply currents agreeing within about 1 part in 10^8 (design notes). With the fourth landing's samples, other draws, the front end's offset at mid-supply agreed with the whole buffer's error within 1.3 uV in every sample.
    * - M3
      - The model's noise was the whole buffer's input noise times the closed-loop transfer, so it matched the transistors to 0.0002 dB by construction and no figure tested its composition.
      - moderate
      - The input stage's .noise (loaded by the summing stage, its output currents read by ammeters) and the summing stage's .noise (loaded by the output stage, the input stage held out for AC) are referred to the input through the input stage's own Gm and carried to OUT by the closed loop. dynamic_range_low stays on the composed figure.
-     - model bench, project row model_noise_gap: 0.047, 0.044 and 0.051 dB at tt, ss_cold and ff_hot, and 0.06 to 0.17 dB over 5 mismatch samples at tt; dynamic_range_low 87.3 to 87.5 dB. The model's circuit fault still fails dynamic_range_low (68.6 dB at tt, outside CI; the faults check reruns it).
+     - model bench, project row model_noise_gap: 0.047, 0.047 and 0.048 dB at tt, ss_cold and ff_hot, and 0.04 to 0.17 dB over 5 mismatch samples at tt; dynamic_range_low 87.3 to 87.5 dB. The folding-mirror fault, which failed dynamic_range_low at 68.6 dB on the schematic, is now drawn in the layout too with its finger width kept; it lowers the dynamic range only to 79.7 dB at tt and is caught by output_quiescent_low (design notes). The noise composition stays held by the mutation tests (M4).
    * - M4
      - No test covered the model's composition. All 19 model tests still passed with gm's sign flipped, gm doubled, the dynamic drive doubled, the noise density doubled, the offset's sign flipped, or the gm step's edges swapped.
      - moderate
@@ -103,12 +103,12 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Low-range supply current at ff_hot. The RANGE inverter and the second delay inverter of the summing and output stages (eight devices) were drawn at L = 0.15 um, and the low range drew 0.851 uA at ff_hot.
      - moderate
      - The eight devices are drawn at L = 0.5 um with their labels saying so.
-     - supply bench: 0.795 uA at ff_hot and 0.597 uA at tt (supply_low); follow bench at every corner: glitch 22.8, 21.7 and 24.4 mV and range_recovery 28.0, 34.4 and 19.8 us at tt, ss_cold and ff_hot, within 0.5 mV and 0.3 us of their earlier figures.
+     - supply bench: 0.795 uA at ff_hot and 0.597 uA at tt (supply_low) on the schematics of the day, 0.831 and 0.599 uA on the four extracted leaves; follow bench at every corner: glitch 22.8, 21.7 and 24.4 mV and range_recovery 28.0, 34.4 and 19.8 us at tt, ss_cold and ff_hot, within 0.5 mV and 0.3 us of their earlier figures.
    * - R6
      - Block benches without their next stage. reference_legs loaded each leg with a 1/4 um diode, where the receiving gates are 20 to 320 um2 (about 1.8 pF on IB_TAIL). input_gm used ideal bias currents and held FOLDP and FOLDN at 0.12 V, where the buffer holds them at about 0.10 V (low range) and 0.15 V (high range).
      - moderate
      - reference_legs loads IB_TAIL and IB_SHIFT with the input stage and the other legs with the summing stage driving the output stage at unity gain. input_gm runs the reference, the extracted input stage, ammeters, the summing and output stages at unity gain, so the folding nodes sit where the buffer holds them. reference_legs integrates with Gear, because its ammeters rang under the trapezoidal rule (design notes).
-     - reference_legs at every corner: range_ratio_min 19.97, range_ratio_max 21.28, range_edge_rise 7.2 to 10.6 us, range_edge_fall 10.2 to 15.0 us, reference_start within 108 us. input_gm in ``signoff/input_stage.toml``: input_gm_min 0.916 (ss_cold), input_gm_max 1.050 (tt), with the folding nodes at 92 to 102 mV (low range) and 137 to 158 mV (high range).
+     - reference_legs at every corner, on the four extracted leaves: range_ratio_min 19.88, range_ratio_max 21.09, range_edge_rise 10.1 to 18.2 us, range_edge_fall 11.8 to 17.4 us, reference_start within 110 us; range_ratio_min also in ``signoff/reference.toml`` with each leg into its receiving diode (worst 19.88, ss_cold). input_gm in ``signoff/input_stage.toml``: input_gm_min 0.916 (ss_cold), input_gm_max 1.050 (tt), with the folding nodes at 92 to 102 mV (low range) and 137 to 158 mV (high range).
    * - R7
      - RANGE undriven or slow. The buffer draws a large current with RANGE at a mid level, and a 5 kOhm load switched on at the same instant as RANGE rises, with OUT 0.5 V from mid-supply, sags OUT by some hundred mV for as long as the join takes.
      - serious for users
@@ -118,7 +118,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - Supply rejection with a notch that the datasheet hid. The low range's rejection is 16.3 dB at 10 kHz and falls to 5.6 dB at 50 kHz (tt); the high range's lowest is 15.0 dB at 630 kHz. The datasheet said only that it falls with frequency and gave 100 Hz and 10 kHz. Ripple of 10 mV at 50 kHz puts about 5 mV on OUT.
      - moderate
      - No circuit change. The psrr bench prints the lowest rejection and its frequency in each range, and the highest corner of a first-order VDD filter that keeps OUT within a tenth of the ripple; the datasheet gives them at each corner with a line on supply filtering. The datasheet also gains tables of output swing against load with the largest output current, and of a 5 kOhm load step.
-     - psrr bench, no row: lowest rejection 5.05 to 6.16 dB at 40 to 71 kHz (low range) and 12.9 to 17.0 dB at 0.40 to 0.89 MHz (high range) over the corners; a VDD filter at 5 kHz or lower keeps OUT within a tenth of the ripple at every corner (datasheet, ``make datasheet``). swing, output_current and load_step benches, no row, in the datasheet.
+     - psrr bench, no row: lowest rejection 5.12 to 6.22 dB at 35 to 63 kHz (low range) and 12.8 to 17.5 dB at 0.35 to 0.89 MHz (high range) over the corners; a VDD filter at 5 kHz or lower keeps OUT within a tenth of the ripple at every corner (datasheet, ``make datasheet``). swing, output_current and load_step benches, no row, in the datasheet.
    * - R9
      - Size labels that disagreed with their devices: pair 1's label gave 160 um2 where each device is 320 um2, the join delays' labels credited the MIM capacitor alone with a delay that the 16 long PMOS gates (about 1.4 pF) share, the inverters at L = 0.5 um were labelled minimum size, and NM was labelled near 0.3 V.
      - minor

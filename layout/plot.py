@@ -1,4 +1,4 @@
-"""Writes doc/plots/input_stage_layout.png, a picture of the input stage's layout, from its GDS."""
+"""Writes a PNG picture of a leaf's layout from its GDS, for the datasheet."""
 
 import os
 import sys
@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH = 900
+LONGER_SIDE = 1200
 
 
 def main(gds, png):
@@ -20,7 +20,8 @@ def main(gds, png):
     view.max_hier()
     box = view.active_cellview().cell.dbbox().enlarged(2, 2)
     view.zoom_box(box)
-    view.save_image(png, WIDTH, round(WIDTH * box.height() / box.width()))
+    scale = LONGER_SIDE / max(box.width(), box.height())
+    view.save_image(png, round(scale * box.width()), round(scale * box.height()))
 
 
 if __name__ == "__main__":

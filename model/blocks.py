@@ -78,7 +78,23 @@ def top_level(folder):
     split = split.replace(".ends buffer_probe", ".ends buffer_split")
 
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    (folder / "model.inc").write_text(f'.include "{header}"\n.include "{netlist}"\n{probe}\n{split}\n')
+    miller = " + ".join(f"@c.xdut.xoutput.{name}.c1[capacitance]" for name in miller_capacitors(Path(netlist)))
+    (folder / "model.inc").write_text(f'.include "{header}"\n.include "{netlist}"\n{probe}\n{split}\n'
+                                      f'.control\nset miller = "{miller}"\n.endc\n')
+
+
+def miller_capacitors(netlist):
+    """The output stage's MIM capacitors from OUT to GP and to GN, found by their nets, because an extracted
+    netlist numbers its devices."""
+    body = re.search(r"^\.subckt output_stage .*?^\.ends", netlist.read_text(), re.S | re.M | re.I)
+    if not body:
+        raise SimulationError(f"{netlist}: no .subckt output_stage found")
+    names = [fields[0].lower() for fields in map(str.split, body.group(0).splitlines())
+             if len(fields) > 3 and fields[3].lower() == "sky130_fd_pr__cap_mim_m3_1"
+             and {fields[1].lower(), fields[2].lower()} in ({"out", "gp"}, {"out", "gn"})]
+    if len(names) != 2:
+        raise SimulationError(f"{netlist}: the output stage has {len(names)} MIM capacitors from OUT to GP or GN, not 2")
+    return names
 
 
 def run_deck(folder, deck, case):

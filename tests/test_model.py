@@ -291,3 +291,24 @@ def test_output_noise_of_flat_and_flicker_densities_through_one_pole():
     flicker = output_noise(frequency, 1e-6 / np.sqrt(frequency), lambda f: gain / (1 + 1j * f / pole))
     integral = np.log(1000 / 10) - 0.5 * np.log((1 + (1000 / corner) ** 2) / (1 + (10 / corner) ** 2))
     assert rms_noise(frequency, flicker, 10, 1000) == pytest.approx(1e-6 * closed * np.sqrt(integral), rel=2e-3)
+
+
+@pytest.mark.parametrize("lines, names", [
+    (["XCCP GP OUT sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1", "XCCN GN OUT sky130_fd_pr__cap_mim_m3_1 W=35 L=35"],
+     ["xccp", "xccn"]),
+    (["X12 OUT gn sky130_fd_pr__cap_mim_m3_1 l=35 w=35", "X40 slow VSS sky130_fd_pr__cap_mim_m3_1 l=20 w=20",
+      "X41 gp OUT sky130_fd_pr__cap_mim_m3_1 l=35 w=35"], ["x12", "x41"]),
+])
+def test_miller_capacitors_are_found_by_their_nets(tmp_path, lines, names):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt summing_stage VDD VSS GP GN\nX9 GP OUT sky130_fd_pr__cap_mim_m3_1 l=2 w=2\n.ends\n"
+                       ".subckt output_stage VDD VSS GP GN RANGE EN OUT\n" + "\n".join(lines) + "\n.ends output_stage\n")
+    assert blocks.miller_capacitors(netlist) == names
+
+
+def test_a_missing_miller_capacitor_stops_the_model(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt output_stage VDD VSS GP GN RANGE EN OUT\n"
+                       "X12 OUT gn sky130_fd_pr__cap_mim_m3_1 l=35 w=35\n.ends output_stage\n")
+    with pytest.raises(blocks.SimulationError, match="1 MIM capacitors"):
+        blocks.miller_capacitors(netlist)

@@ -26,7 +26,8 @@ hsensep half 0 vmeterp -1
 .control
 op
 let supply_ua = -1e6 * i(vsupply)
-let cc_pf = 1e12 * (@c.xdut.xoutput.xccp.c1[capacitance] + @c.xdut.xoutput.xccn.c1[capacitance])
+* the Miller capacitors, named in model.inc
+let cc_pf = 1e12 * ($miller)
 print supply_ua cc_pf
 noise v(sense) vsignal dec 20 1 100k
 setplot noise1

@@ -1,0 +1,76 @@
+"""Merges the parallel fingers of each device in a netlist that Magic extracted, for simulation.
+
+Magic writes every finger as an instance of its own, about five times as many as the schematic has, and the
+buffer's benches run several times slower on them. Fingers with the same model, gate, body, length and width
+between the same two nets become one instance of one finger with m and mult set to their count, and the mean of
+their junction areas and perimeters on each side. m multiplies the finger in ngspice and mult scales the kit's
+mismatch term, so the instance simulates as its fingers do; an instance of the total width with nf fingers would
+not, because the kit's corner threshold shift depends on the instance's width. Dummies, whose terminals are all on
+one net, are dropped, and every other line is kept as it is.
+"""
+
+import re
+import sys
+
+MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_\S+) (.*)$")
+
+
+def parameters(text):
+    values = {}
+    for item in text.split():
+        name, _, value = item.partition("=")
+        values[name] = float(value)
+    return values
+
+
+def merge(lines):
+    """The lines of a merged netlist, each device where its first finger stood."""
+    devices = {}
+    out = []
+    for line in lines:
+        match = MOS.match(line)
+        if not match:
+            out.append(line)
+            continue
+        name, drain, gate, source, body, model, rest = match.groups()
+        values = parameters(rest)
+        if drain == gate == source == body:
+            continue
+        unknown = set(values) - {"ad", "as", "pd", "ps", "w", "l"}
+        if unknown:
+            sys.exit(f"merge_fingers.py: {name} has parameters {sorted(unknown)}, which this script does not merge")
+        key = (model, gate, body, frozenset((drain, source)), values["w"], values["l"])
+        if key not in devices:
+            devices[key] = {"name": name, "drain": drain, "source": source, "w": values["w"], "l": values["l"],
+                            "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "gate": gate, "body": body,
+                            "model": model}
+            out.append(key)
+        device = devices[key]
+        if drain != device["drain"]:
+            values["ad"], values["as"], values["pd"], values["ps"] = (values["as"], values["ad"], values["ps"],
+                                                                      values["pd"])
+        device["nf"] += 1
+        for side in ("ad", "as", "pd", "ps"):
+            device[side] += values[side]
+    text = []
+    for item in out:
+        if isinstance(item, str):
+            text.append(item)
+            continue
+        d = devices[item]
+        count = d["nf"]
+        text.append(f"{d['name']} {d['drain']} {d['gate']} {d['source']} {d['body']} {d['model']} "
+                    f"ad={d['ad'] / count:.6g} pd={d['pd'] / count:.6g} as={d['as'] / count:.6g} "
+                    f"ps={d['ps'] / count:.6g} w={d['w']:.6g} l={d['l']:.6g} m={count} mult={count}")
+    return text
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 layout/merge_fingers.py EXTRACTED MERGED")
+    with open(sys.argv[1]) as source:
+        lines = source.read().splitlines()
+    merged = merge(lines)
+    merged.insert(1, "* parallel fingers merged and dummies dropped by layout/merge_fingers.py")
+    with open(sys.argv[2], "w") as target:
+        target.write("\n".join(merged) + "\n")
