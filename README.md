@@ -82,7 +82,7 @@ The model bench composes the unity-gain error from the front end's offset and Gm
 
 Each of the four leaves is drawn by one Magic script in `layout/` from the kit's device generators (`make layout`), with the procedures that the scripts share in `layout/common.tcl` and the RANGE join delay of the summing and output stages in `layout/join_delay.tcl`. Each leaf has a configuration of kind analog of its own (`signoff/reference.toml`, `signoff/input_stage.toml`, `signoff/summing_stage.toml`, `signoff/output_stage.toml`), which judges DRC, LVS, capacitance extraction and one row on that leaf driven through its ports as in the buffer, and two of them a planted layout fault (a follower drawn without its deep n-well, a low-range finger of the output PMOS drawn on the switched gate). Every bench of the buffer simulates the four extracted leaves. The datasheet gives the area of each leaf and a picture of each layout, drawn by `layout/plot.py` (`make plots`).
 
-![Output stage layout](doc/plots/output_stage_layout.png)
+![Reference layout](doc/plots/reference_layout.png)
 
 The open items, rows and parts that are not built yet, are listed in `signoff/pending`, which CI prints.
 
