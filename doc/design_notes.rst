@@ -604,7 +604,7 @@ Drawing the other three leaves
    The DRC runs of the three new configurations found two traps that the input stage's devices did not meet. A 0.25 um finger's gate bar is too narrow to enclose a via (via.5a), so the summing stage pads the ends of such bars with metal1. The kit forbids via2 within 0.1 um of a MIM's capm and unrelated metal3 within 1.34 um of it (capm.11), so each capacitor's top plate leaves on metal4 to a via stack that stands off the plate, and the generator's bottom-plate contacts sit on the plate's right side, which the top plate therefore cannot use.
 
 Extracted fingers too slow to simulate
-   Magic writes each finger as an instance of its own: 1235 transistors for the four leaves against 206 in their schematics. With all four extracted, the buffer's benches ran several times slower than before, and ``signoff run signoff/buffer.toml`` had not finished its spec rows after 30 minutes, with input_gm at the crossed corners timing out after 30 minutes under that load. ``layout/merge_fingers.py`` merges the parallel fingers of each device into one instance of one finger with m and mult set to the count, and drops the dummies, so each leaf has as many instances as its schematic; the wiring and MIM capacitors are kept. signoff matches the merged netlist against the schematic and checks its capacitance in each leaf's configuration (pex). An instance of the total width with nf fingers, as the schematics write a device, was tried first and does not simulate as the fingers do: the kit scales a device's corner threshold shift with its instance width, (0.028 * 7 / w + 0.972) for pfet_01v8, so a device of 19 fingers of 2 um gets the shift of a 38 um finger. With nf the reference's lowest range ratio at ss_cold read 20.93, as on the schematic, against 19.88 with the fingers apart; with m and mult it reads 19.88 (reference_load bench, signoff/reference.toml).
+   Magic writes each finger as an instance of its own: 1235 transistors for the four leaves against 206 in their schematics. With all four extracted, the buffer's benches ran several times slower than before, and ``signoff run signoff/buffer.toml`` had not finished its spec rows after 30 minutes, with input_gm at the crossed corners timing out after 30 minutes under that load. ``layout/merge_fingers.py`` merges the parallel fingers of each device into one instance of one finger with m and mult set to the count, and drops the dummies, so each leaf has as many instances as its schematic; the wiring and MIM capacitors are kept. signoff matches the merged netlist against the schematic and checks its capacitance in each leaf's configuration (pex). ``signoff extract`` refuses a configuration whose ``extracted`` file does not exist yet, which the merged netlist never does before its first build, so each leaf's configuration names it through a variable and ``make extract`` runs ``signoff extract -D merged=`` to get Magic's own netlist. An instance of the total width with nf fingers, as the schematics write a device, was tried first and does not simulate as the fingers do: the kit scales a device's corner threshold shift with its instance width, (0.028 * 7 / w + 0.972) for pfet_01v8, so a device of 19 fingers of 2 um gets the shift of a 38 um finger. With nf the reference's lowest range ratio at ss_cold read 20.93, as on the schematic, against 19.88 with the fingers apart; with m and mult it reads 19.88 (reference_load bench, signoff/reference.toml).
 
 Inner devices read by name
    Two readers took an inner device by its schematic name, which an extracted netlist renumbers: the supply bench read the output devices' drain currents (``@m.xdut.xoutput.xmpo1...[id]``), and the model read the Miller capacitors (``@c.xdut.xoutput.xccp.c1``), which failed the model on the extracted output stage. The supply bench now wires the four leaves itself with the output stage's supplies through ammeters, and takes the quiescent current as the mean of the two; the model finds the Miller capacitors by their nets (OUT to GP and to GN) in the netlist that signoff gives and names them to its noise deck.

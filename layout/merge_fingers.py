@@ -41,15 +41,14 @@ def merge(lines):
             sys.exit(f"merge_fingers.py: {name} has parameters {sorted(unknown)}, which this script does not merge")
         key = (model, gate, body, frozenset((drain, source)), values["w"], values["l"])
         if key not in devices:
-            devices[key] = {"name": name, "drain": drain, "source": source, "w": values["w"], "l": values["l"],
-                            "nf": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "gate": gate, "body": body,
-                            "model": model}
+            devices[key] = {"nodes": f"{name} {drain} {gate} {source} {body} {model}", "drain": drain, "count": 0,
+                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
             out.append(key)
         device = devices[key]
         if drain != device["drain"]:
             values["ad"], values["as"], values["pd"], values["ps"] = (values["as"], values["ad"], values["ps"],
                                                                       values["pd"])
-        device["nf"] += 1
+        device["count"] += 1
         for side in ("ad", "as", "pd", "ps"):
             device[side] += values[side]
     text = []
@@ -57,11 +56,10 @@ def merge(lines):
         if isinstance(item, str):
             text.append(item)
             continue
-        d = devices[item]
-        count = d["nf"]
-        text.append(f"{d['name']} {d['drain']} {d['gate']} {d['source']} {d['body']} {d['model']} "
-                    f"ad={d['ad'] / count:.6g} pd={d['pd'] / count:.6g} as={d['as'] / count:.6g} "
-                    f"ps={d['ps'] / count:.6g} w={d['w']:.6g} l={d['l']:.6g} m={count} mult={count}")
+        d, count = devices[item], devices[item]["count"]
+        w, l = item[4], item[5]
+        text.append(f"{d['nodes']} ad={d['ad'] / count:.6g} pd={d['pd'] / count:.6g} as={d['as'] / count:.6g} "
+                    f"ps={d['ps'] / count:.6g} w={w:.6g} l={l:.6g} m={count} mult={count}")
     return text
 
 

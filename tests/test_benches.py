@@ -164,8 +164,11 @@ def test_input_gm_gives_no_figure_without_a_reference(tmp_path):
 
 # reference load
 
-def test_reference_load_takes_the_lowest_and_highest_leg_ratio(tmp_path):
-    _, figures = run(tmp_path, "reference_load", "legs_unequal_ratios", stands_for="build/netlist/reference.spice")
+@pytest.mark.parametrize("tail, cascode", [(19, 21), (21, 19)])
+def test_reference_load_takes_the_lowest_and_highest_leg_ratio(tmp_path, tail, cascode):
+    # the other four legs at 20, the lowest and highest in either order
+    _, figures = run(tmp_path, "reference_load", "legs_unequal_ratios", stands_for="build/netlist/reference.spice",
+                     params={"tail_ratio": tail, "cascode_ratio": cascode})
     assert figures["ib_low_na"] == pytest.approx([20] * 6, rel=0.01)
     assert one(figures, "ratio_min") == pytest.approx(19, rel=0.005)
     assert one(figures, "ratio_max") == pytest.approx(21, rel=0.005)
@@ -180,15 +183,16 @@ def test_reference_load_gives_no_ratio_when_a_leg_is_dead(tmp_path):
 # supply and offset
 
 def test_supply_and_quiescent_currents(tmp_path):
-    # the reference's 0.8 uA counts in the supply current only
+    # the reference's 0.8 uA counts in the supply current only; the output stage's two supply currents differ by
+    # the 0.5 uA in the load, so taking either alone misses their mean by 8% or more
     _, figures = run(tmp_path, "supply", "output_quiescent_by_range", stands_for="build/netlist/output_stage.spice",
                      others={"build/netlist/reference.spice": "reference_drawing_0u8",
                              "build/netlist/input_stage.spice": "input_passes_inp",
                              "build/netlist/summing_stage.spice": "summing_passes_foldp"})
     assert one(figures, "idd_low_ua") == pytest.approx(4.05, rel=0.01)
     assert one(figures, "idd_high_ua") == pytest.approx(7.3, rel=0.01)
-    assert one(figures, "iq_low_na") == pytest.approx(3250, rel=0.01)
-    assert one(figures, "iq_high_ua") == pytest.approx(6.5, rel=0.01)
+    assert one(figures, "iq_low_na") == pytest.approx(3000, rel=0.01)
+    assert one(figures, "iq_high_ua") == pytest.approx(6.25, rel=0.01)
 
 
 @pytest.mark.parametrize("case, offset", [("offset_plus_2mv", 2.0), ("offset_minus_3mv", -3.0)])

@@ -81,3 +81,22 @@ def test_the_gates_on_the_pins_are_long_channel(cell):
     assert decoding, f"{cell}: no gate decodes RANGE or EN"
     for name, length in decoding:
         assert length == 8, f"{cell}: {name} decodes a pin at L = {length} um"
+
+
+def test_the_supply_bench_wires_the_leaves_as_the_buffer_does():
+    # the bench instantiates the leaves itself, for ammeters in the output stage's supplies; past those, the ground
+    # node and INN tied to OUT, its instances must be the buffer's
+    def instances(text, names):
+        found = {}
+        for line in text.lower().splitlines():
+            fields = line.split()
+            if fields and fields[0] in ("xreference", "xinput", "xsumming", "xoutput"):
+                found[fields[0]] = [names.get(node, node) for node in fields[1:]]
+        return found
+
+    top = (ROOT / "cells" / "buffer.spice").read_text()
+    top = re.search(r"(?ms)^\.subckt buffer .*?^\.ends buffer", top).group(0)
+    bench = (ROOT / "benches" / "supply.sp").read_text()
+    wired = instances(bench, {"0": "vss", "output_vdd": "vdd", "output_vss": "vss"})
+    assert len(wired) == 4
+    assert wired == instances(top, {"inn": "out"})
