@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks
-from .compose import (NOISE_BAND, THD_FREQUENCY, THD_HARMONICS, FrontEnd, Loop, OutputStage, OutputTransfer,
+from .compose import (NOISE_BAND, THD_HARMONICS, THD_SINES, FrontEnd, Loop, OutputStage, OutputTransfer,
                       distortion, dynamic_range, input_noise, miller_pole, output_noise, sine_response,
                       unity_gain_error)
 from .measure import MeasureError, harmonics, rms_noise, thd_db, worst_difference
@@ -15,9 +15,13 @@ from .raw import RawError
 
 # half the agreement limit: a level that has not settled this far is too short to be compared
 SETTLED_MV = 0.15
+LOOP_GAIN_FREQUENCY = 200.0
+# the loop gain's least and largest are quoted over the transfer's levels within 0.55 V of mid-supply; a
+# measured level lies the buffer's error, under a millivolt, off its deck's level
+LOOP_GAIN_SPAN = 0.551
 
 
-def evaluate(results, vdd):
+def evaluate(results, vdd, sines):
     figures, curves = {}, {}
     residual = max(1e3 * result["moved"] for result in results.values() if "moved" in result)
     if residual > SETTLED_MV:
@@ -38,33 +42,38 @@ def evaluate(results, vdd):
         figures[f"agreement_{name}_mv"] = 1e3 * difference
         curves[f"agreement_{name}_at_v"] = where
         figures[f"error_span_{name}_mv"] = 1e3 * np.ptp(transistors["error"])
-        figures[f"error_largest_{name}_mv"] = 1e3 * np.max(np.abs(transistors["error"]))
         curves[f"{name}_vin"] = transistors["level"]
         curves[f"{name}_error_transistors_mv"] = 1e3 * transistors["error"]
         curves[f"{name}_error_model_mv"] = 1e3 * model
 
         transfer = OutputTransfer(results[("transfer", name)])
+        transfer.cover(blocks.SWING_MARGIN, vdd - blocks.SWING_MARGIN)
         loop = Loop(front_end, transfer, vdd)
-        gain = 20 * np.log10(np.abs(front_end.gm(transfer.levels) * transfer(THD_FREQUENCY)[:, 0]))
+        # the outermost levels lie beyond the front end's input span once an offset moves them, so the loop gain
+        # is taken over the levels near mid-supply alone
+        near = np.abs(transfer.levels - vdd / 2) <= LOOP_GAIN_SPAN
+        gain = 20 * np.log10(np.abs(front_end.gm(transfer.levels[near]) * transfer(LOOP_GAIN_FREQUENCY)[near, 0]))
         figures[f"gm_{name}_us"] = 1e6 * abs(loop.gm)
         figures[f"ro_{name}_gohm"] = 1e-9 * output_stage.resistance(vdd)
-        figures[f"loop_gain_{name}_200hz_db"] = 20 * np.log10(abs(loop(THD_FREQUENCY)))
+        figures[f"loop_gain_{name}_200hz_db"] = 20 * np.log10(abs(loop(LOOP_GAIN_FREQUENCY)))
         figures[f"transfer_pole_{name}_hz"] = loop.pole()
         figures[f"miller_pole_{name}_hz"] = miller_pole(output_stage, cc, vdd)
-        curves[f"{name}_transfer_level_v"] = transfer.levels
+        curves[f"{name}_transfer_level_v"] = transfer.levels[near]
         curves[f"{name}_loop_gain_200hz_db"] = gain
 
         if name == "high":
-            vin, vout = sine_response(vdd, front_end, output_stage, transfer)
-            frequency, amplitude, thd = distortion(vout)
-            figures["thd_db"] = thd
-            curves["thd_frequency_hz"] = frequency
-            curves["thd_amplitude_v"] = amplitude
+            # each sine's swing and frequency come with its transient, so the model composes the same sine
+            for suffix in sines:
+                out = results[("thd", suffix)]
+                _, vout = sine_response(vdd, front_end, output_stage, transfer, out["swing"], out["frequency"])
+                frequency, amplitude, thd = distortion(vout, out["frequency"])
+                figures[f"thd{suffix}_db"] = thd
+                figures[f"thd{suffix}_transistor_db"] = thd_db(out["out"], out["cycles"], THD_HARMONICS)
+                figures[f"thd_gap{suffix}_db"] = abs(thd - figures[f"thd{suffix}_transistor_db"])
+                curves[f"thd{suffix}_frequency_hz"] = frequency
+                curves[f"thd{suffix}_amplitude_v"] = amplitude
+                curves[f"thd{suffix}_amplitude_transistors_v"] = harmonics(out["out"], out["cycles"], THD_HARMONICS)
 
-            out = results[("thd", name)]
-            figures["thd_transistor_db"] = thd_db(out["out"], out["cycles"], THD_HARMONICS)
-            figures["thd_gap_db"] = abs(figures["thd_db"] - figures["thd_transistor_db"])
-            curves["thd_amplitude_transistors_v"] = harmonics(out["out"], out["cycles"], THD_HARMONICS)
             figures["loop_gain_high_200hz_least_db"] = gain.min()
             figures["loop_gain_high_200hz_most_db"] = gain.max()
         else:
@@ -104,12 +113,12 @@ def main():
             if arguments.vdd is None:
                 parser.error("--evaluate needs --vdd")
             folder, vdd = Path(arguments.evaluate), arguments.vdd
-            results = blocks.read_all(folder, vdd)
+            results = blocks.read_all(folder, vdd, THD_SINES)
         else:
             folder = Path(os.environ["SIGNOFF_DIR"])
             vdd = float(os.environ["SIGNOFF_VDD"])
-            results = blocks.simulate_all(folder, vdd)
-        figures, curves = evaluate(results, vdd)
+            results = blocks.simulate_all(folder, vdd, THD_SINES)
+        figures, curves = evaluate(results, vdd, THD_SINES)
     except (blocks.SimulationError, RawError, MeasureError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .compose import THD_FREQUENCY, THD_POINTS, THD_SWING
+from .compose import THD_POINTS
+from .measure import MeasureError, harmonics
 from .raw import read_raw
 
 DECKS = Path(__file__).parent / "decks"
@@ -24,8 +25,11 @@ EDGE = 1e-6
 LOOKBACK = 20e-6
 # output levels of the transfer deck about mid-supply, closest near it, where the class-AB current turns
 # from sourcing to sinking within some 15 mV at 5 kOhm
-TRANSFER_STEPS = np.array([0.0043, 0.0086, 0.017, 0.034, 0.069, 0.1375, 0.275, 0.41, 0.55])
-TRANSFER_OFFSETS = np.concatenate([-TRANSFER_STEPS[::-1], [0.0], TRANSFER_STEPS])
+TRANSFER_STEPS = np.array([0.0043, 0.0086, 0.017, 0.034, 0.069, 0.1375, 0.275, 0.41, 0.55, 0.65])
+# the rated swing ends this far from each rail; the transfer's last level lies beyond it, so that an output a
+# few millivolts past the rated swing is still inside the transfer
+SWING_MARGIN = 0.15
+TRANSFER_MARGIN = 0.1
 # the transistors' sine: periods let settle, periods taken, and time steps a period
 THD_SETTLE_CYCLES = 2
 THD_CYCLES = 5
@@ -253,17 +257,21 @@ def buffer_noise(folder, _):
     return {"frequency": frequency, "output": np.abs(output)}
 
 
+def transfer_offsets(vdd):
+    steps = np.append(TRANSFER_STEPS, vdd / 2 - TRANSFER_MARGIN)
+    return np.concatenate([-steps[::-1], [0.0], steps])
+
+
 def transfer_case(vdd, name):
     setting = RANGES[name]
-    levels = vdd / 2 + TRANSFER_OFFSETS
+    levels = vdd / 2 + transfer_offsets(vdd)
     case = (params(high=setting["high"], rload=setting["load"]) + f".csparam levels={len(levels)}\n"
             + "".join(f".csparam level_{index}={level:.9g}\n" for index, level in enumerate(levels)))
-    return f"transfer_{name}", "transfer.sp", case, None
+    return f"transfer_{name}", "transfer.sp", case, len(levels)
 
 
-def transfer(folder, _):
+def transfer(folder, count):
     """Zt(f) at each output level of the deck's list."""
-    count = len(TRANSFER_OFFSETS)
     printed = operating_point(folder, [f"{figure}_{index}" for index in range(count) for figure in ("supply_ua", "out_dc")])
     sweeps = [read_raw(folder / f"transfer_{index}.raw", ["frequency", "v(out)"]) for index in range(count)]
     frequency = np.real(sweeps[0]["frequency"])
@@ -273,28 +281,37 @@ def transfer(folder, _):
             "impedance": np.array([sweep["v(out)"] for sweep in sweeps])}
 
 
-def thd_case():
+def thd_case(suffix, swing, frequency):
     setting = RANGES["high"]
-    period = 1 / THD_FREQUENCY
+    period = 1 / frequency
     stop = POWER_UP + (THD_SETTLE_CYCLES + THD_CYCLES) * period
-    case = params(rload=setting["load"], swing=THD_SWING, frequency=THD_FREQUENCY, start=POWER_UP,
+    case = params(rload=setting["load"], swing=swing, frequency=frequency, start=POWER_UP,
                   tstop=stop, tmax=period / THD_STEPS)
-    return "thd_high", "thd.sp", case, stop
+    return f"thd_high{suffix}", "thd.sp", case, (swing, frequency, stop)
 
 
-def thd(folder, stop):
+def thd(folder, sine):
     """OUT over the last whole periods of the sine, resampled evenly for the FFT."""
+    swing, frequency, stop = sine
     vectors = read_raw(folder / "thd.raw", ["time", "v(out)", "i(vsupply)"])
     alive(vectors, folder)
     if vectors["time"][-1] < stop * (1 - 1e-9):
         raise SimulationError(f"{folder}: the transient stopped at {vectors['time'][-1]:.4g} s, before {stop:.4g} s")
     count = THD_CYCLES * THD_POINTS
-    times = stop - THD_CYCLES / THD_FREQUENCY + np.arange(count) / (THD_FREQUENCY * THD_POINTS)
-    return {"out": sample(vectors, times, "v(out)"), "cycles": THD_CYCLES}
+    times = stop - THD_CYCLES / frequency + np.arange(count) / (frequency * THD_POINTS)
+    out = sample(vectors, times, "v(out)")
+
+    # a follower at unity gain repeats the sine, so a deck that ran another sine shows here
+    fundamental = harmonics(out, THD_CYCLES, 1)[0]
+    if abs(fundamental - swing / 2) > 0.01 * swing / 2:
+        raise MeasureError(f"{folder}: OUT's fundamental at {frequency:.4g} Hz is {fundamental:.4g} V, "
+                           f"not the {swing / 2:.4g} V of the sine")
+    return {"out": out, "cycles": THD_CYCLES, "swing": swing, "frequency": frequency}
 
 
-def cases(vdd):
-    """Every block simulation, keyed as the model reads it, with the reader of its results."""
+def cases(vdd, sines):
+    """Every block simulation, keyed as the model reads it, with the reader of its results; `sines` maps a
+    figure suffix to the swing and frequency of a transient of the whole buffer."""
     table = {}
     for name in RANGES:
         table[("front_end", name)] = (front_end_case(vdd, name), front_end)
@@ -305,23 +322,25 @@ def cases(vdd):
     table[("input_noise", "low")] = (loaded_case("input_noise", "low"), input_noise)
     table[("summing_noise", "low")] = (loaded_case("summing_noise", "low"), summing_noise)
     table[("buffer_noise", "low")] = (loaded_case("buffer_noise", "low"), buffer_noise)
-    table[("thd", "high")] = (thd_case(), thd)
+    for suffix, (swing, frequency) in sines.items():
+        table[("thd", suffix)] = (thd_case(suffix, swing, frequency), thd)
     return table
 
 
-def read_all(root, vdd):
+def read_all(root, vdd, sines):
     root = Path(root)
-    return {key: reader(root / case[0], case[3]) for key, (case, reader) in cases(vdd).items()}
+    return {key: reader(root / case[0], case[3]) for key, (case, reader) in cases(vdd, sines).items()}
 
 
-def simulate_all(root, vdd, workers=3):
+def simulate_all(root, vdd, sines, workers=3):
     root = Path(root)
     root.mkdir(parents=True, exist_ok=True)
     top_level(root)
-    # the transient of the whole buffer is the longest run, so it starts first
-    table = sorted(cases(vdd).values(), key=lambda entry: entry[0][1] != "thd.sp")
+    # the transients of the whole buffer and the high range's transfer are the longest runs, so they start first
+    table = sorted(cases(vdd, sines).values(),
+                   key=lambda entry: (entry[0][1] != "thd.sp", entry[0][0] != "transfer_high"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         runs = [pool.submit(run_deck, root / folder, deck, case) for (folder, deck, case, _), _ in table]
         for run in runs:
             run.result()
-    return read_all(root, vdd)
+    return read_all(root, vdd, sines)

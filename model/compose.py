@@ -2,8 +2,8 @@ import numpy as np
 
 from .measure import Curve, MeasureError, harmonics, thd_db, rms_noise, dynamic_range_db
 
-THD_FREQUENCY = 200.0
-THD_SWING = 1.0
+# sines of the THD figures, high range: figure suffix, swing (Vpp) and frequency (Hz)
+THD_SINES = {"": (1.0, 200.0), "_wide": (1.4, 200.0)}
 THD_POINTS = 1024
 THD_HARMONICS = 10
 NOISE_BAND = (10.0, 1000.0)
@@ -95,6 +95,11 @@ class OutputTransfer:
         self.magnitude = np.log(np.abs(impedance))
         self.phase = np.unwrap(np.angle(impedance), axis=1)
 
+    def cover(self, low, high):
+        if self.levels[0] > low or self.levels[-1] < high:
+            raise MeasureError(f"the output transfer spans {self.levels[0]:.4g} to {self.levels[-1]:.4g} V, "
+                               f"short of {low:.4g} to {high:.4g} V")
+
     def __call__(self, frequency):
         """Zt at each level (rows) and frequency (columns)."""
         frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
@@ -134,21 +139,21 @@ def miller_pole(output_stage, cc, vdd):
     return 1 / (2 * np.pi * ro * cc * (1 + abs(gain)))
 
 
-def sine_response(vdd, front_end, output_stage, transfer, iterations=6):
-    """One period of a 1 Vpp sine about mid-supply through e(Vin), with the drive that the output's level
-    and motion need at each instant."""
+def sine_response(vdd, front_end, output_stage, transfer, swing, frequency, iterations=6):
+    """One period of a sine of `swing` peak to peak about mid-supply through e(Vin), with the drive that the
+    output's level and motion need at each instant."""
     phase = 2 * np.pi * np.arange(THD_POINTS) / THD_POINTS
-    vin = vdd / 2 + THD_SWING / 2 * np.sin(phase)
+    vin = vdd / 2 + swing / 2 * np.sin(phase)
     vout = vin.copy()
     for _ in range(iterations):
-        current = output_stage.needed(vout) + transfer.drive(vout, THD_FREQUENCY)
+        current = output_stage.needed(vout) + transfer.drive(vout, frequency)
         vout = vin - front_end.offset(vin) - current / front_end.gm(vin)
     return vin, vout
 
 
-def distortion(vout):
+def distortion(vout, frequency):
     amplitude = harmonics(vout, 1, THD_HARMONICS)
-    return THD_FREQUENCY * np.arange(1, THD_HARMONICS + 1), amplitude, thd_db(vout, 1, THD_HARMONICS)
+    return frequency * np.arange(1, THD_HARMONICS + 1), amplitude, thd_db(vout, 1, THD_HARMONICS)
 
 
 def input_noise(input_density, gm, summing_current):

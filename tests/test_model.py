@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -11,8 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks  # noqa: E402
-from model.compose import (FrontEnd, OutputStage, OutputTransfer, input_noise, output_noise, sine_response,  # noqa: E402
-                           unity_gain_error)
+from model.compose import (FrontEnd, OutputStage, OutputTransfer, distortion, input_noise, output_noise,  # noqa: E402
+                           sine_response, unity_gain_error)
 from model.measure import (Curve, MeasureError, dynamic_range_db, harmonics, rms_noise, thd_db,  # noqa: E402
                            worst_difference)
 from model.raw import RawError, read_raw  # noqa: E402
@@ -263,13 +264,81 @@ def test_sine_response_of_a_level_dependent_drive_has_its_third_harmonic():
     resistance, pole, curve, gm = 1e9, 100.0, 2.0, 1e-6
     level = np.array([0.1, 0.9, 1.7])
     end = FrontEnd({"level": level, "offset": np.zeros(3), "gm": np.full(3, gm)})
-    vin, vout = sine_response(1.8, end, NoLoad(), one_pole(resistance, pole, curve, levels=np.linspace(0.3, 1.5, 121)))
+    vin, vout = sine_response(1.8, end, NoLoad(), one_pole(resistance, pole, curve, levels=np.linspace(0.3, 1.5, 121)),
+                              1.0, 200.0)
 
     amplitude = harmonics(vout, 1, 5)
     swing = 0.5
     third = 2 * np.pi * 200.0 / (2 * np.pi * pole * resistance) * curve * swing ** 3 / (4 * gm)
     assert amplitude[2] == pytest.approx(third, rel=0.02)
     assert amplitude[1] < 1e-3 * third
+
+
+SINES = [(1.4, 50.0), (0.6, 1000.0)]
+
+
+@pytest.mark.parametrize("swing, frequency", SINES)
+def test_sine_response_takes_its_swing_and_frequency(swing, frequency):
+    # one pole at every level makes the loop linear, so Vout = Vin / (1 + j x) with x = f / (fp R gm)
+    resistance, pole, gm = 1e9, 100.0, 1e-6
+    end = FrontEnd({"level": np.array([0.1, 0.9, 1.7]), "offset": np.zeros(3), "gm": np.full(3, gm)})
+    transfer = one_pole(resistance, pole, levels=np.linspace(0.1, 1.7, 9))
+    vin, vout = sine_response(1.8, end, NoLoad(), transfer, swing, frequency)
+
+    ratio = frequency / (pole * resistance * gm)
+    fundamental = np.fft.rfft(vout)[1] * 2 / len(vout)
+    assert harmonics(vin, 1, 1)[0] == pytest.approx(swing / 2, rel=1e-9)
+    assert fundamental == pytest.approx(-0.5j * swing / (1 + 1j * ratio), rel=1e-6)
+    assert distortion(vout, frequency)[0] == pytest.approx(frequency * np.arange(1, 11))
+
+
+@pytest.mark.parametrize("swing, frequency", SINES)
+def test_transient_runs_the_sine_it_is_given(tmp_path, monkeypatch, swing, frequency):
+    # a follower with OUT = Vin + k (Vin - 0.9)^2 gives a second harmonic of k A^2 / 2 on a fundamental of A
+    shutil.copy(ROOT / "tests" / "cases" / "thd_follower.inc", tmp_path / "model.inc")
+    (folder, deck, case, sine), reader = blocks.cases(1.8, {"_given": (swing, frequency)})[("thd", "_given")]
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    blocks.run_deck(tmp_path / folder, deck, case)
+    transient = reader(tmp_path / folder, sine)
+
+    assert (transient["swing"], transient["frequency"]) == (swing, frequency)
+    amplitude = harmonics(transient["out"], transient["cycles"], 3)
+    assert amplitude[0] == pytest.approx(swing / 2, rel=1e-4)
+    assert amplitude[1] == pytest.approx(0.02 * (swing / 2) ** 2 / 2, rel=1e-3)
+    assert amplitude[2] < 1e-3 * amplitude[1]
+
+
+def test_transient_refuses_a_sine_other_than_its_own(tmp_path, monkeypatch):
+    shutil.copy(ROOT / "tests" / "cases" / "thd_follower.inc", tmp_path / "model.inc")
+    folder, deck, case, (_, frequency, stop) = blocks.thd_case("", 1.0, 200.0)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    blocks.run_deck(tmp_path / folder, deck, case)
+    with pytest.raises(MeasureError, match="fundamental"):
+        blocks.thd(tmp_path / folder, (1.4, frequency, stop))
+
+
+@pytest.mark.parametrize("vdd", [1.7, 1.8, 1.95])
+def test_transfer_spans_the_rated_swing(vdd):
+    _, _, case, count = blocks.transfer_case(vdd, "high")
+    levels = np.array([float(value) for value in re.findall(r"^\.csparam level_\d+=(\S+)$", case, re.M)])
+    assert len(levels) == count
+    assert np.all(np.diff(levels) > 0)
+    assert levels[0] < blocks.SWING_MARGIN and levels[-1] > vdd - blocks.SWING_MARGIN
+    assert np.min(np.abs(levels - vdd / 2)) == 0 and np.min(np.diff(levels)) < 0.005
+
+    # a 1.4 Vpp sine composes on a transfer measured at those levels, but not without the outermost ones
+    end = FrontEnd({"level": np.array([0.1, vdd / 2, vdd - 0.1]), "offset": np.zeros(3), "gm": np.full(3, 1e-5)})
+    transfer = one_pole(1e9, 100.0, levels=levels)
+    transfer.cover(blocks.SWING_MARGIN, vdd - blocks.SWING_MARGIN)
+    _, vout = sine_response(vdd, end, NoLoad(), transfer, 1.4, 200.0)
+    assert np.ptp(vout) == pytest.approx(1.4, rel=1e-3)
+    with pytest.raises(MeasureError, match="outside the transfer"):
+        sine_response(vdd, end, NoLoad(), one_pole(1e9, 100.0, levels=levels[1:-1]), 1.4, 200.0)
+
+
+def test_transfer_short_of_the_rated_swing_is_refused():
+    with pytest.raises(MeasureError, match="short of"):
+        one_pole(1e9, 100.0, levels=(0.35, 0.9, 1.45)).cover(0.15, 1.65)
 
 
 def test_input_noise_adds_the_summing_stage_through_gm():

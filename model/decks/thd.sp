@@ -1,4 +1,4 @@
-* model comparison: the whole buffer following a 1 Vpp 200 Hz sine at unity gain under the high range's load
+* model comparison: the whole buffer following a sine at unity gain under the high range's load
 .include model.inc
 .include case.inc
 
