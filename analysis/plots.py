@@ -104,6 +104,8 @@ def netlists(folder):
         return "transistors, schematic netlists"
     if extracted == ["input_stage"]:
         return "transistors, schematic netlists with the extracted input stage"
+    if len(extracted) == len(cells):
+        return f"transistors, extracted netlists of all {len(cells)} cells"
     return f"transistors, schematic netlists with {', '.join(extracted)} extracted"
 
 
@@ -265,20 +267,24 @@ def psrr(folder):
     figures = dict(printed(folder))
     figure, axis = plt.subplots(figsize=SIZE)
     for name in RANGES:
-        wanted = [f"psrr_{name}_100hz_db", f"psrr_{name}_10khz_db"]
+        wanted = [f"psrr_{name}_100hz_db", f"psrr_{name}_10khz_db", f"psrr_{name}_min_db", f"psrr_{name}_min_khz"]
         if any(figure_name not in figures for figure_name in wanted):
             raise PlotError(f"{shown(folder / 'run.log')} prints no {' or '.join(wanted)}")
-        at_100hz, at_10khz = (figures[figure_name] for figure_name in wanted)
+        at_100hz, at_10khz, lowest, lowest_khz = (figures[figure_name] for figure_name in wanted)
         data = curve(folder / f"psrr_{name}.dat", ["frequency", "psrr_db"])
-        label = f"{RANGES[name]}: {number(at_100hz, '.1f', 'dB')} at 100 Hz, {number(at_10khz, '.1f', 'dB')} at 10 kHz"
+        label = (f"{RANGES[name]}: {number(at_100hz, '.1f', 'dB')} at 100 Hz, {number(at_10khz, '.1f', 'dB')} at 10 kHz, "
+                 f"lowest {number(lowest, '.1f', 'dB')} at {number(lowest_khz, '.3g', 'kHz')}")
         line, = axis.semilogx(data["frequency"], data["psrr_db"], lw=1.2, label=label)
         for frequency, value in ((100, at_100hz), (1e4, at_10khz)):
             if value is not None:
                 axis.plot(frequency, value, "o", ms=4, color=line.get_color())
+        if lowest is not None and lowest_khz is not None:
+            axis.plot(1e3 * lowest_khz, lowest, "v", ms=6, color=line.get_color())
     axis.set_xlabel("frequency (Hz)", fontsize=8)
     axis.set_ylabel("PSRR, -20 log10 |v(out)/v(vdd)| (dB)", fontsize=8)
     axis.legend(fontsize=7)
-    title = "Supply rejection at unity gain, INP at mid-supply, 10 pF (dots: the figures the bench printed)"
+    title = ("Supply rejection at unity gain, INP at mid-supply, 10 pF (dots: the figures the bench printed; "
+             "triangles: the lowest rejection)")
     return figure, [axis], title
 
 

@@ -2,6 +2,9 @@
 .include ../cells/buffer.spice
 
 .param ton=12.5m toff=27.5m guard=100u
+.csparam ton={ton}
+.csparam toff={toff}
+.csparam half_supply={vdd/2}
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vmid mid 0 pwl(0 0 10u {vdd/2})
@@ -22,7 +25,7 @@ cload out mid 10p
 .option method=gear
 
 .control
-save v(inp) v(out)
+save v(inp) v(out) v(xdut.xoutput.join) v(xdut.xsumming.join)
 tran 2u 40m 0 2u
 let err = abs(v(out) - v(inp))
 
@@ -73,5 +76,21 @@ if $recovered & err_up_end < 5m & err_down_end < 5m
   print recovery_us
 else
   echo "recovery_us = failed"
+end
+
+* join time: from RANGE rising until the output stage's and then the summing stage's join signal passes VDD/2
+meas tran join_output when v(xdut.xoutput.join)=$&half_supply rise=1 from=$&ton to=$&toff
+meas tran join_stacks when v(xdut.xsumming.join)=$&half_supply rise=1 from=$&ton to=$&toff
+set found = "$?&join_output$?&join_stacks"
+if $found = 11
+  let join_output_us = 1e6 * (join_output - ton)
+  let join_stacks_us = 1e6 * (join_stacks - ton)
+  compose joins values $&join_output_us $&join_stacks_us
+  let join_us = maximum(joins)
+  print join_output_us join_stacks_us join_us
+else
+  echo "join_output_us = failed"
+  echo "join_stacks_us = failed"
+  echo "join_us = failed"
 end
 .endc

@@ -67,6 +67,25 @@ foreach high 0 1
   let filter_hz = vecmin(needed * real(frequency) / sqrt(abs(excess) + 1e-30) + (1 - needed) * 1e12)
   set figure_filter = psrr_{$range_name}_filter_khz
 
+  * the shelf above the notch, which the load capacitance sets: at 100 MHz with 10 pF, then with 1 pF, each on a
+  * sweep that passes 100 MHz, because a measure at the last point of a sweep fails
+  set main_run = $curplot
+  ac dec 20 10meg 200meg
+  let psrr_shelf_db = -db(v(out) / v(vdd))
+  meas ac at_100mhz find psrr_shelf_db at=100meg
+  set found_shelf = "$?&at_100mhz"
+  set shelf_run = $curplot
+  alter cload 1p
+  ac dec 20 10meg 200meg
+  let psrr_shelf_db = -db(v(out) / v(vdd))
+  meas ac at_100mhz_1pf find psrr_shelf_db at=100meg
+  set found_shelf = "$found_shelf$?&at_100mhz_1pf"
+  set shelf_small_run = $curplot
+  alter cload 10p
+  setplot $main_run
+  set figure_shelf = psrr_{$range_name}_100mhz_db
+  set figure_shelf_small = psrr_{$range_name}_100mhz_1pf_db
+
   * destroy all dropped the earlier range's values, so a measure that fails leaves its name undefined
   * $?&name must be quoted, because ngspice misparses it bare
   set found = "$?&at_100hz$?&at_10khz"
@@ -80,6 +99,15 @@ foreach high 0 1
     else
       echo "$figure_100hz = failed"
       echo "$figure_10khz = failed"
+    end
+    if $found_shelf = 11
+      let $figure_shelf = {$shelf_run}.at_100mhz
+      let $figure_shelf_small = {$shelf_small_run}.at_100mhz_1pf
+      print $figure_shelf
+      print $figure_shelf_small
+    else
+      echo "$figure_shelf = failed"
+      echo "$figure_shelf_small = failed"
     end
     if filter_hz lt 1e12
       let $figure_filter = filter_hz / 1000
@@ -105,6 +133,8 @@ foreach high 0 1
     echo "$figure_min = failed"
     echo "$figure_min_at = failed"
     echo "$figure_filter = failed"
+    echo "$figure_shelf = failed"
+    echo "$figure_shelf_small = failed"
   end
 end
 .endc

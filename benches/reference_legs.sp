@@ -50,77 +50,107 @@ save i(vref) i(vmtail) i(vmshift) i(vmfold) i(vmcasp) i(vmabn) i(vmabp)
 
 * 1 ms ramp with range low, then a range edge each way
 tran 0.2u 2.8m
-let low = vector(6)
-let high = vector(6)
+
+* a measure that fails keeps its old value, so each starts from -1 A, which no leg gives
 let errmax = 0 * time
 let dead = 0
-let k = 0
+set missing = 0
 foreach port vmtail vmshift vmfold vmcasp vmabn vmabp
+  let lo_$port = -1
+  let hi_$port = -1
   meas tran lo_$port avg i($port) from=1.3m to=1.45m
   meas tran hi_$port avg i($port) from=2.0m to=2.15m
-  let low[k] = lo_$port
-  let high[k] = hi_$port
+  if (lo_$port gt 0) & (hi_$port gt 0)
+    let low_na = 1e9 * lo_$port
+    let high_na = 1e9 * hi_$port
+    echo "ib_low_na = $&low_na"
+    echo "ib_high_na = $&high_na"
+  else
+    set missing = 1
+  end
   let dead = dead + (lo_$port lt 5n)
-  let err = abs(i($port) / lo_$port - 1) + 10 * dead
+  let scale = lo_$port * (lo_$port gt 0) + (lo_$port le 0)
+  let err = abs(i($port) / scale - 1) + 10 * dead
   let errmax = (errmax + err + abs(errmax - err)) / 2
-  let k = k + 1
 end
-* the window keeps the range edges out of the start-up search, and a leg
-* that never reaches 5 nA (100 nA in the high range) never counts as settled
+
+if $missing
+  echo "ratio_min = failed"
+  echo "ratio_max = failed"
+else
+  let ratio_min = 1e6
+  let ratio_max = 0
+  foreach port vmtail vmshift vmfold vmcasp vmabn vmabp
+    let ratio = hi_$port / lo_$port
+    let ratio_min = (ratio_min + ratio - abs(ratio_min - ratio)) / 2
+    let ratio_max = (ratio_max + ratio + abs(ratio_max - ratio)) / 2
+  end
+  print ratio_min ratio_max
+end
+
+* the window keeps the range edges out of the start-up search, and a leg that never reaches 5 nA (100 nA in
+* the high range) never counts as settled; legs that stay within 2% from 90% of the ramp on started at 90%
 let errwin = errmax * (time lt 1.45m) + 10 * dead * (time ge 1.45m)
 meas tran tstart trig at=0.9m targ errwin val=0.02 cross=last
+let errwin_most = 1
+meas tran errwin_most max errwin from=0.9m to=1.45m
+set found = "$?&tstart"
+if $missing
+  echo "start_us = failed"
+else
+  if $found
+    let start_slow = tstart * 1e6
+    echo "start_us = $&start_slow"
+  else
+    if errwin_most lt 0.02
+      echo "start_us = 0"
+    else
+      echo "start_us = failed"
+    end
+  end
+end
 
-let lofold = lo_vmfold
-let hifold = hi_vmfold
-let rise10 = lofold + 0.1 * (hifold - lofold)
-let rise90 = lofold + 0.9 * (hifold - lofold)
-meas tran tr10 when i(vmfold)=$&rise10 rise=1 td=1.5m
-meas tran tr90 when i(vmfold)=$&rise90 rise=1 td=1.5m
-meas tran tf90 when i(vmfold)=$&rise90 fall=1 td=2.2m
-meas tran tf10 when i(vmfold)=$&rise10 fall=1 td=2.2m
+* a dead leg or one that does not move with RANGE has no edge to time
+let timed = 0
+if $missing = 0
+  let timed = (dead eq 0) & (hi_vmfold gt lo_vmfold)
+end
+if timed eq 0
+  echo "edge_rise_us = failed"
+  echo "edge_fall_us = failed"
+else
+  let rise10 = lo_vmfold + 0.1 * (hi_vmfold - lo_vmfold)
+  let rise90 = lo_vmfold + 0.9 * (hi_vmfold - lo_vmfold)
+  meas tran tr10 when i(vmfold)=$&rise10 rise=1 td=1.5m
+  meas tran tr90 when i(vmfold)=$&rise90 rise=1 td=1.5m
+  meas tran tf90 when i(vmfold)=$&rise90 fall=1 td=2.2m
+  meas tran tf10 when i(vmfold)=$&rise10 fall=1 td=2.2m
+  * $?&name must be quoted, because ngspice misparses it bare
+  set found = "$?&tr10$?&tr90"
+  if $found = 11
+    let edge_rise = (tr90 - tr10) * 1e6
+    echo "edge_rise_us = $&edge_rise"
+  else
+    echo "edge_rise_us = failed"
+  end
+  set found = "$?&tf90$?&tf10"
+  if $found = 11
+    let edge_fall = (tf10 - tf90) * 1e6
+    echo "edge_fall_us = $&edge_fall"
+  else
+    echo "edge_fall_us = failed"
+  end
+end
 
 * the sunk legs are fed from the stages' supply, so only the sourced legs leave through vref
 let supply = -i(vref) - i(vmshift) - i(vmfold) - i(vmcasp) - i(vmabn)
 meas tran coreavg avg supply from=1.3m to=1.45m
-
-let k = 0
-while k < 6
-  let value = low[k] * 1e9
-  echo "ib_low_na = $&value"
-  let value = high[k] * 1e9
-  echo "ib_high_na = $&value"
-  let k = k + 1
-end
-let ratio = high / low
-let value = vecmin(ratio)
-echo "ratio_min = $&value"
-let value = vecmax(ratio)
-echo "ratio_max = $&value"
-let core_na = coreavg * 1e9
-echo "core_na = $&core_na"
-
-* no figure for a crossing that is not found
-* $?&name must be quoted, because ngspice misparses it bare
-set found = "$?&tstart"
+set found = "$?&coreavg"
 if $found
-  let start_slow = tstart * 1e6
-  echo "start_us = $&start_slow"
+  let core_na = coreavg * 1e9
+  print core_na
 else
-  echo "start_us = failed"
-end
-set found = "$?&tr10$?&tr90"
-if $found = 11
-  let edge_rise = (tr90 - tr10) * 1e6
-  echo "edge_rise_us = $&edge_rise"
-else
-  echo "edge_rise_us = failed"
-end
-set found = "$?&tf90$?&tf10"
-if $found = 11
-  let edge_fall = (tf10 - tf90) * 1e6
-  echo "edge_fall_us = $&edge_fall"
-else
-  echo "edge_fall_us = failed"
+  echo "core_na = failed"
 end
 
 * 10 us ramp with range high from the start, after dropping the first plot so that nothing below can read it
@@ -131,18 +161,34 @@ reset
 save i(vmtail) i(vmshift) i(vmfold) i(vmcasp) i(vmabn) i(vmabp)
 tran 0.05u 0.4m
 let errmax = 0 * time
+set missing = 0
 foreach port vmtail vmshift vmfold vmcasp vmabn vmabp
+  let fast_$port = -1
   meas tran fast_$port avg i($port) from=0.3m to=0.39m
-  let err = abs(i($port) / fast_$port - 1) + 10 * (fast_$port lt 100n)
+  if fast_$port le 0
+    set missing = 1
+  end
+  let scale = fast_$port * (fast_$port gt 0) + (fast_$port le 0)
+  let err = abs(i($port) / scale - 1) + 10 * (fast_$port lt 100n)
   let errmax = (errmax + err + abs(errmax - err)) / 2
 end
 meas tran tfast trig at=9u targ errmax val=0.02 cross=last
+let errmax_most = 1
+meas tran errmax_most max errmax from=9u to=0.39m
 set found = "$?&tfast"
-if $found
-  let start_fast = tfast * 1e6
-  echo "start_us = $&start_fast"
-else
+if $missing
   echo "start_us = failed"
+else
+  if $found
+    let start_fast = tfast * 1e6
+    echo "start_us = $&start_fast"
+  else
+    if errmax_most lt 0.02
+      echo "start_us = 0"
+    else
+      echo "start_us = failed"
+    end
+  end
 end
 .endc
 

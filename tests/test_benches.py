@@ -69,6 +69,23 @@ def test_follow_gives_no_recovery_when_the_error_stays_out(tmp_path):
     assert math.isnan(one(figures, "recovery_us"))
 
 
+@pytest.mark.parametrize("output_tau, stacks_tau", [(20, 30), (30, 20)])
+def test_follow_times_the_later_join(tmp_path, output_tau, stacks_tau):
+    # each join signal follows RANGE through 1 MOhm and 1 kOhm into tau / 1 MOhm, so it passes VDD/2 after
+    # tau x 1.001 x ln 2
+    _, figures = run(tmp_path, "follow", "joins_after_range",
+                     params={"output_tau": f"{output_tau}u", "stacks_tau": f"{stacks_tau}u"})
+    assert one(figures, "join_output_us") == pytest.approx(output_tau * 1.001 * math.log(2), abs=0.05)
+    assert one(figures, "join_stacks_us") == pytest.approx(stacks_tau * 1.001 * math.log(2), abs=0.05)
+    assert one(figures, "join_us") == pytest.approx(30 * 1.001 * math.log(2), abs=0.05)
+
+
+def test_follow_gives_no_join_time_without_join_signals(tmp_path):
+    _, figures = run(tmp_path, "follow", "offset_plus_2mv")
+    for name in ("join_output_us", "join_stacks_us", "join_us"):
+        assert math.isnan(one(figures, name)), name
+
+
 # error sweep and tracking
 
 @pytest.mark.parametrize("case", ["bow_linear_plus", "bow_linear_minus"])
@@ -152,6 +169,20 @@ def test_input_gm_is_taken_in_each_range(tmp_path):
     assert figures["foldp_mv"] == pytest.approx([100, 100], abs=0.01)
 
 
+@pytest.mark.parametrize("slope, least, most", [(0.5, 0.6, 1.4), (-0.25, 0.8, 1.2)])
+def test_input_gm_takes_the_least_and_most_against_mid_supply(tmp_path, slope, least, most):
+    # gm changes by slope x its mid-supply value a volt of INP, so over 0.1 V to 1.7 V it ends 0.8 V from
+    # mid-supply at either side
+    _, figures = run(tmp_path, "input_gm", "input_gm_sloped", stands_for="build/netlist/input_stage.spice",
+                     others={"build/netlist/reference.spice": "legs_20n_400n",
+                             "build/netlist/summing_stage.spice": "summing_at_100mv",
+                             "build/netlist/output_stage.spice": "output_follows_gp"},
+                     params={"gm_slope": slope})
+    assert figures["gm_mid"] == pytest.approx([1.6e-6, 3.2e-5], rel=0.01)
+    assert figures["gm_min_rel"] == pytest.approx([least, least], abs=0.001)
+    assert figures["gm_max_rel"] == pytest.approx([most, most], abs=0.001)
+
+
 def test_input_gm_gives_no_figure_without_a_reference(tmp_path):
     _, figures = run(tmp_path, "input_gm", "steering_short_at_high_bias",
                      stands_for="build/netlist/input_stage.spice",
@@ -178,6 +209,61 @@ def test_reference_load_gives_no_ratio_when_a_leg_is_dead(tmp_path):
     _, figures = run(tmp_path, "reference_load", "legs_fold_dead", stands_for="build/netlist/reference.spice")
     assert math.isnan(one(figures, "ratio_min"))
     assert math.isnan(one(figures, "ratio_max"))
+
+
+# reference legs in the buffer
+
+STAGES = {"build/netlist/input_stage.spice": "steering_short_at_high_bias",
+          "build/netlist/summing_stage.spice": "summing_at_100mv",
+          "build/netlist/output_stage.spice": "output_follows_gp"}
+
+
+def test_reference_legs_of_legs_that_follow_range(tmp_path):
+    # each leg feeds 15 fF beside the stand-in stage's 1 MOhm, so its current lags RANGE by 15 ns: 10-90% in
+    # 2.2 x 15 ns, and in the 10 us ramp 98% of 400 nA at 9.79 us + 15 ns, 0.80 us after 90% of the ramp; with
+    # RANGE low the legs hold 20 nA from the start, so they have settled when the slow ramp reaches 90%
+    _, figures = run(tmp_path, "reference_legs", "legs_20n_400n", stands_for="build/netlist/reference.spice",
+                     others=STAGES)
+    assert figures["ib_low_na"] == pytest.approx([20] * 6, rel=1e-3)
+    assert figures["ib_high_na"] == pytest.approx([400] * 6, rel=1e-3)
+    assert one(figures, "ratio_min") == pytest.approx(20, rel=1e-3)
+    assert one(figures, "ratio_max") == pytest.approx(20, rel=1e-3)
+    assert one(figures, "edge_rise_us") == pytest.approx(0.033, abs=0.005)
+    assert one(figures, "edge_fall_us") == pytest.approx(0.033, abs=0.005)
+    assert figures["start_us"] == pytest.approx([0, 0.805], abs=0.01)
+    assert one(figures, "core_na") == pytest.approx(0, abs=0.01)
+
+
+def test_reference_legs_of_a_reference_that_never_starts(tmp_path):
+    # 1 nA in every leg in either range: a ratio of 1, and no start or edge to time
+    _, figures = run(tmp_path, "reference_legs", "legs_dead", stands_for="build/netlist/reference.spice",
+                     others=STAGES)
+    assert figures["ib_low_na"] == pytest.approx([1] * 6, rel=1e-3)
+    assert figures["ib_high_na"] == pytest.approx([1] * 6, rel=1e-3)
+    assert one(figures, "ratio_min") == pytest.approx(1, rel=1e-3)
+    assert one(figures, "ratio_max") == pytest.approx(1, rel=1e-3)
+    assert math.isnan(one(figures, "edge_rise_us"))
+    assert math.isnan(one(figures, "edge_fall_us"))
+    assert len(figures["start_us"]) == 2 and all(math.isnan(value) for value in figures["start_us"])
+
+
+def test_reference_legs_give_no_ratio_edge_or_start_when_a_leg_carries_nothing(tmp_path):
+    # the folding leg's measures find 0 A, so none of its figures may be printed as numbers
+    _, figures = run(tmp_path, "reference_legs", "legs_fold_dead", stands_for="build/netlist/reference.spice",
+                     others=STAGES)
+    assert len(figures["ib_low_na"]) == 5
+    for name in ("ratio_min", "ratio_max", "edge_rise_us", "edge_fall_us"):
+        assert math.isnan(one(figures, name)), name
+    assert len(figures["start_us"]) == 2 and all(math.isnan(value) for value in figures["start_us"])
+
+
+def test_reference_legs_give_no_ratio_when_the_run_stops_before_the_high_range(tmp_path):
+    # a measure over a window past the run's end gives 0 A, which no leg may be printed as
+    _, figures = run(tmp_path, "reference_legs", "legs_stop_at_1m35", stands_for="build/netlist/reference.spice",
+                     others=STAGES)
+    assert "ib_high_na" not in figures
+    for name in ("ratio_min", "ratio_max", "edge_rise_us", "edge_fall_us"):
+        assert math.isnan(one(figures, name)), name
 
 
 # supply and offset
@@ -241,11 +327,24 @@ def test_psrr_gives_no_notch_when_the_rejection_falls_to_the_end_of_the_sweep(tm
         assert math.isnan(one(figures, name))
 
 
+def test_psrr_at_100_mhz_with_each_load_capacitance(tmp_path):
+    # 1 pF from VDD onto OUT against 100 kOhm in parallel with the range's load and the load capacitance
+    _, figures = run(tmp_path, "psrr", "supply_through_1pf")
+    omega = 2 * math.pi * 100e6
+    for name, load in (("low", 1e6), ("high", 5e3)):
+        resistance = 1 / (1 / 100e3 + 1 / load)
+        for suffix, capacitance in (("", 10e-12), ("_1pf", 1e-12)):
+            parallel = 1 / (1 / resistance + 1j * omega * capacitance)
+            gain = abs(parallel / (parallel + 1 / (1j * omega * 1e-12)))
+            assert one(figures, f"psrr_{name}_100mhz{suffix}_db") == pytest.approx(-20 * math.log10(gain), abs=0.01)
+
+
 def test_psrr_gives_no_figure_when_the_operating_point_draws_nothing(tmp_path):
     _, figures = run(tmp_path, "psrr", "dead")
     for name in ("psrr_low_100hz_db", "psrr_low_10khz_db", "psrr_high_100hz_db", "psrr_high_10khz_db",
                  "psrr_low_min_db", "psrr_low_min_khz", "psrr_high_min_db", "psrr_high_min_khz",
-                 "psrr_low_filter_khz", "psrr_high_filter_khz"):
+                 "psrr_low_filter_khz", "psrr_high_filter_khz", "psrr_low_100mhz_db", "psrr_high_100mhz_db",
+                 "psrr_low_100mhz_1pf_db", "psrr_high_100mhz_1pf_db"):
         assert math.isnan(one(figures, name))
     assert not list(tmp_path.glob("psrr_*.dat"))
 
@@ -287,18 +386,34 @@ def test_output_current_gives_no_figure_when_the_output_never_drives(tmp_path):
 
 # load step
 
+STEPS = [f"{step}_{side}" for step in ("connect", "disconnect") for side in ("above", "below")]
+
+
 def test_load_step_of_an_integrating_follower(tmp_path):
-    # 100 Ohm against 5 kOhm drops OUT by 0.5 V x 100/5100 = 9.80 mV, which the integrator takes back with
-    # 1 us x 5100/5000, so it is within 1 mV after 1.02 us x ln(9.80) = 2.33 us
+    # 100 Ohm against 5 kOhm: connecting drops OUT by 0.5 V x 100/5100 = 9.80 mV, which the integrator takes back
+    # with 1 us x 5100/5000; disconnecting lifts it by 100 Ohm x 0.5 V/5000 Ohm = 10.0 mV, taken back with 1 us;
+    # each within 1 mV after ln(peak/1 mV) time constants, from the switch's change 50 ns into its edge
     _, figures = run(tmp_path, "load_step", "integrating_follower")
-    assert one(figures, "load_step_peak_mv") == pytest.approx(9.80, abs=0.3)
-    assert one(figures, "load_step_recovery_us") == pytest.approx(2.33, abs=0.15)
+    for step in STEPS:
+        peak, tau = (9.80, 1.02) if step.startswith("connect") else (10.0, 1.0)
+        assert one(figures, f"peak_{step}_mv") == pytest.approx(peak, abs=0.1), step
+        assert one(figures, f"recovery_{step}_us") == pytest.approx(0.05 + tau * math.log(peak), abs=0.05), step
+
+
+def test_load_step_takes_an_overshoot_larger_than_the_droop(tmp_path):
+    # the error is 3.0 mV x exp(-x) (1 - 5x): a droop of 3.0 mV, then an overshoot of 5 exp(-1.2) x 3.0 mV =
+    # 4.52 mV at x = 1.2, within 1 mV for good at x = 4.06, 50 ns into the switch's edge
+    _, figures = run(tmp_path, "load_step", "overshooting_follower")
+    for step in STEPS:
+        assert one(figures, f"peak_{step}_mv") == pytest.approx(5 * math.exp(-1.2) * 3.0, abs=0.06), step
+        assert one(figures, f"recovery_{step}_us") == pytest.approx(4.11, abs=0.05), step
 
 
 def test_load_step_gives_no_figure_when_the_output_never_follows(tmp_path):
     _, figures = run(tmp_path, "load_step", "dead_beside_switches")
-    assert math.isnan(one(figures, "load_step_peak_mv"))
-    assert math.isnan(one(figures, "load_step_recovery_us"))
+    for step in STEPS:
+        assert math.isnan(one(figures, f"peak_{step}_mv")), step
+        assert math.isnan(one(figures, f"recovery_{step}_us")), step
 
 
 # start-up

@@ -42,3 +42,48 @@ def test_a_curve_that_is_missing_empty_or_garbled_stops_the_plots(tmp_path, text
 def test_a_figure_printed_as_failed_is_read_as_none(tmp_path):
     (tmp_path / "run.log").write_text("fu_khz = 3.1e+01\npm_low_deg = failed\nno figure here\n")
     assert plots.printed(tmp_path) == [("fu_khz", 31.0), ("pm_low_deg", None)]
+
+
+def psrr_run(folder, least):
+    lines = []
+    for name, (depth, frequency) in least.items():
+        lines += [f"psrr_{name}_100hz_db = 55", f"psrr_{name}_10khz_db = 16", f"psrr_{name}_min_db = {depth}",
+                  f"psrr_{name}_min_khz = {frequency}"]
+        curve = [" frequency psrr_db"] + [f" {10.0 ** power} {abs(power - 4.5) * 10 + 5}" for power in range(-1, 9)]
+        (folder / f"psrr_{name}.dat").write_text("\n".join(curve) + "\n")
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_the_psrr_plot_marks_the_lowest_rejection_where_the_bench_printed_it(tmp_path):
+    psrr_run(tmp_path, {"low": ("5.61", "44.7"), "high": ("15.2", "562")})
+    figure, axes, _ = plots.psrr(tmp_path)
+    marks = [value for line in axes[0].lines if line.get_marker() == "v" for value in line.get_xydata()[0]]
+    assert marks == pytest.approx([44.7e3, 5.61, 562e3, 15.2])
+    labels = axes[0].get_legend_handles_labels()[1]
+    assert "lowest 5.6 dB at 44.7 kHz" in labels[0] and "lowest 15.2 dB at 562 kHz" in labels[1]
+    plots.plt.close(figure)
+
+
+def test_the_psrr_plot_marks_no_lowest_rejection_that_failed(tmp_path):
+    psrr_run(tmp_path, {"low": ("failed", "failed"), "high": ("15.2", "562")})
+    figure, axes, _ = plots.psrr(tmp_path)
+    marks = [value for line in axes[0].lines if line.get_marker() == "v" for value in line.get_xydata()[0]]
+    assert marks == pytest.approx([562e3, 15.2])
+    assert "lowest failed at failed" in axes[0].get_legend_handles_labels()[1][0]
+    plots.plt.close(figure)
+
+
+@pytest.mark.parametrize("heads, says", [
+    (["* reference, extracted", "* input_stage, extracted", "* summing_stage, extracted", "* output_stage, extracted"],
+     "transistors, extracted netlists of all 4 cells"),
+    (["* input_stage, extracted", "** sch_path: cells/reference.sch", "** sch_path: cells/summing_stage.sch",
+      "** sch_path: cells/output_stage.sch"], "transistors, schematic netlists with the extracted input stage"),
+    (["** sch_path: cells/input_stage.sch", "* summing_stage, extracted", "** sch_path: cells/reference.sch",
+      "** sch_path: cells/output_stage.sch"], "transistors, schematic netlists with summing_stage extracted"),
+])
+def test_the_netlists_are_named_as_they_were_simulated(tmp_path, heads, says):
+    cells = ["reference", "input_stage", "summing_stage", "output_stage"]
+    order = [next(cell for cell in cells if cell in head) for head in heads]
+    text = "".join(f"{head}\n.subckt {cell} VDD VSS\n.ends\n" for head, cell in zip(heads, order))
+    (tmp_path / "cells.spice").write_text(text)
+    assert plots.netlists(tmp_path) == says
