@@ -13,13 +13,18 @@ import re
 import sys
 
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_\S+) (.*)$")
+NUMBER = re.compile(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnumk])?$", re.I)
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 def parameters(text):
     values = {}
     for item in text.split():
         name, _, value = item.partition("=")
-        values[name] = float(value)
+        number = NUMBER.match(value)
+        if not number:
+            sys.exit(f"merge_fingers.py: {item} is no number that this script reads")
+        values[name] = float(number[1]) * SCALES.get((number[2] or "").lower(), 1.0)
     return values
 
 

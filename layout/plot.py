@@ -1,4 +1,5 @@
-"""Writes a PNG picture of a leaf's layout from its GDS, for the datasheet."""
+"""Writes a PNG picture of a layout from its GDS, for the datasheet. With --pins, only the top cell's labels are
+shown, so that the picture of the whole buffer names its ports and not every net of its leaves."""
 
 import os
 import sys
@@ -8,21 +9,60 @@ import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 LONGER_SIDE = 1200
+PIN_TEXT = 6.0
 
 
-def main(gds, png):
+def outside(box, x, y):
+    """The place and alignment of a port's name just outside the edge that the port lies on."""
+    gap = PIN_TEXT / 2
+    edges = {"left": x - box.left, "right": box.right - x, "bottom": y - box.bottom, "top": box.top - y}
+    edge = min(edges, key=edges.get)
+    if edge == "left":
+        return box.left - gap, y, db.HAlign.HAlignRight, db.VAlign.VAlignCenter
+    if edge == "right":
+        return box.right + gap, y, db.HAlign.HAlignLeft, db.VAlign.VAlignCenter
+    if edge == "bottom":
+        return x, box.bottom - gap, db.HAlign.HAlignCenter, db.VAlign.VAlignTop
+    return x, box.top + gap, db.HAlign.HAlignCenter, db.VAlign.VAlignBottom
+
+
+def main(gds, png, *options):
+    if any(option != "--pins" for option in options):
+        sys.exit(f"usage: plot.py GDS PNG [--pins]; unknown option in {options}")
+    layout = db.Layout()
+    layout.read(gds)
+    margin = 2
+    if "--pins" in options:
+        margin = 6 * PIN_TEXT
+        top = layout.top_cell()
+        box = top.dbbox()
+        for layer in layout.layer_indexes():
+            shapes = top.shapes(layer)
+            for text in list(shapes.each(db.Shapes.STexts)):
+                label = text.dtext
+                label.size = PIN_TEXT
+                label.x, label.y, label.halign, label.valign = outside(box, label.x, label.y)
+                shapes.replace(text, label)
+        for index in top.called_cells():
+            cell = layout.cell(index)
+            for layer in layout.layer_indexes():
+                shapes = cell.shapes(layer)
+                for text in list(shapes.each(db.Shapes.STexts)):
+                    shapes.erase(text)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.load_layout(gds, 0)
+    if "--pins" in options:
+        view.set_config("text-color", "#000000")
+    view.show_layout(layout, True)
     view.load_layer_props(LAYERS)
     view.max_hier()
-    box = view.active_cellview().cell.dbbox().enlarged(2, 2)
+    box = view.active_cellview().cell.dbbox().enlarged(margin, margin)
     view.zoom_box(box)
     scale = LONGER_SIDE / max(box.width(), box.height())
     view.save_image(png, round(scale * box.width()), round(scale * box.height()))
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:])

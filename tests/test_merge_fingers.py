@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import merge_fingers  # noqa: E402
@@ -49,4 +51,23 @@ def test_unknown_parameters_stop_the_merge(tmp_path):
                            str(tmp_path / "merged.spice")], capture_output=True, text=True)
     assert done.returncode != 0
     assert "X4 has parameters ['sa']" in done.stderr
+    assert not (tmp_path / "merged.spice").exists()
+
+
+def test_values_with_a_unit_suffix_are_scaled():
+    # Magic writes a perimeter of 1053 um as 1.05314k
+    lines = ["X0 A g VDD VDD sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.3 as=131.00751 ps=1.05314k w=2 l=4",
+             "X1 A g VDD VDD sky130_fd_pr__pfet_01v8 ad=0.2 pd=500m as=0.4 ps=2.4 w=2 l=4"]
+    nodes, values = fields(merge_fingers.merge(lines)[0])
+    assert float(values["ps"]) == pytest.approx((1053.14 + 2.4) / 2)
+    assert float(values["pd"]) == pytest.approx((2.3 + 0.5) / 2)
+
+
+def test_a_value_that_is_no_number_stops_the_merge(tmp_path):
+    source = tmp_path / "cell.spice"
+    source.write_text(EXTRACTED.replace("ps=1.1 w=2", "ps=1.1x w=2", 1))
+    done = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"), str(source),
+                           str(tmp_path / "merged.spice")], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "ps=1.1x is no number" in done.stderr
     assert not (tmp_path / "merged.spice").exists()
