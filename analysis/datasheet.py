@@ -23,6 +23,8 @@ ROWS = [
     ("Model against transistors", "every input level, both ranges", "model.agreement_mv", "mV", "model", "max"),
     ("THD", "1 Vpp, 200 Hz, 5 kOhm, high range", "model.thd_db", "dB", "model", "max"),
     ("THD", "the same from a transient of the whole buffer", "model.thd_transistor_db", "dB", "extracted", "max"),
+    ("THD", "1.4 Vpp, 200 Hz, 5 kOhm, high range", "model.thd_wide_db", "dB", "model", "max"),
+    ("THD", "the same from a transient of the whole buffer", "model.thd_wide_transistor_db", "dB", "extracted", "max"),
     ("Dynamic range", "1.2 Vpp against noise, 10 Hz to 1 kHz, low range", "model.dynamic_range_db", "dB", "model", "min"),
     ("Dynamic range", "the same from the whole buffer's .noise", "model.dynamic_range_transistors_db", "dB", "extracted", "min"),
     ("Input noise, 10 Hz to 1 kHz", "input stage's own, low range", "model.noise_input_stage_uv", "uV rms", "model", "max"),
@@ -39,10 +41,16 @@ ROWS = [
     ("Start-up", "after the supply reaches 90%, 10 us and 1 ms ramps, both ranges", "startup.start_us", "us", "extracted", "max"),
     ("RANGE glitch", "RANGE changed at a sine peak, 1 kOhm and 1 ns edge", "follow.glitch_mv", "mV", "extracted", "max"),
     ("RANGE recovery", "back within 5 mV", "follow.recovery_us", "us", "extracted", "max"),
+    ("RANGE join", "RANGE rising until the output stage and then the class-AB stacks have joined", "follow.join_us", "us",
+     "extracted", "max"),
     ("Supply rejection", "100 Hz, low range", "psrr.psrr_low_100hz_db", "dB", "extracted", "min"),
     ("Supply rejection", "10 kHz, low range", "psrr.psrr_low_10khz_db", "dB", "extracted", "min"),
     ("Supply rejection", "100 Hz, high range", "psrr.psrr_high_100hz_db", "dB", "extracted", "min"),
     ("Supply rejection", "10 kHz, high range", "psrr.psrr_high_10khz_db", "dB", "extracted", "min"),
+    ("Supply rejection", "lowest from 0.1 Hz to 100 MHz, low range", "psrr.psrr_low_min_db", "dB", "extracted", "min"),
+    ("Supply rejection", "lowest from 0.1 Hz to 100 MHz, high range", "psrr.psrr_high_min_db", "dB", "extracted", "min"),
+    ("Frequency of the lowest rejection", "low range", "psrr.psrr_low_min_khz", "kHz", "extracted", "min"),
+    ("Frequency of the lowest rejection", "high range", "psrr.psrr_high_min_khz", "kHz", "extracted", "min"),
 ]
 
 LOADS = [("mid_1meg", "1 MOhm to mid-supply"), ("mid_5k", "5 kOhm to mid-supply"), ("vss_5k", "5 kOhm to VSS"),
@@ -62,6 +70,11 @@ CORNER_TABLES = {
         ("Highest corner of a first-order VDD filter", f"{range_text}, OUT within a tenth of the ripple",
          f"psrr.psrr_{range_name}_filter_khz", "kHz", "extracted", "min")
         for range_name, range_text in RANGES
+    ] + [
+        ("Supply rejection at 100 MHz", f"{range_text}, {load_text}", f"psrr.psrr_{range_name}_100mhz{suffix}_db", "dB",
+         "extracted", "min")
+        for range_name, range_text in RANGES
+        for suffix, load_text in (("", "10 pF"), ("_1pf", "1 pF"))
     ],
     "swing": [
         row
@@ -84,9 +97,15 @@ CORNER_TABLES = {
         )
     ],
     "load_step": [
-        ("Peak error", "5 kOhm switched in, high range", "load_step.load_step_peak_mv", "mV", "extracted", "max"),
-        ("Recovery to within 1 mV", "5 kOhm switched in, high range", "load_step.load_step_recovery_us", "us",
-         "extracted", "max"),
+        row
+        for step, step_text in (("connect", "connected"), ("disconnect", "disconnected"))
+        for side in ("above", "below")
+        for row in (
+            ("Peak error", f"5 kOhm {step_text}, OUT 0.5 V {side} mid-supply", f"load_step.peak_{step}_{side}_mv",
+             "mV", "extracted", "max"),
+            ("Recovery to within 1 mV", f"5 kOhm {step_text}, OUT 0.5 V {side} mid-supply",
+             f"load_step.recovery_{step}_{side}_us", "us", "extracted", "max"),
+        )
     ],
     "power": [
         ("Shutdown current", "EN low, both ranges, INP at 0.1 V, mid-supply and VDD-0.1 V", "shutdown.idd_off_na", "nA",
@@ -115,6 +134,12 @@ CORNER_TABLES = {
                                 ("_30ns", "the same in 30 ns"), ("_10ns", "the same in 10 ns")]
         for gate, gate_text in [("gp", "GP away from VDD"), ("gn", "GN away from VSS")]
     ],
+    "drawn": [
+        ("Phase margin", f"{range_text}, {netlist_text}", f"{stem}stability.pm_{range_name}_deg", "deg", source, "min")
+        for range_name, range_text in RANGES
+        for stem, netlist_text, source in (("", "four extracted leaves", "extracted"),
+                                           ("drawn_", "whole extracted layout", "layout"))
+    ],
     "pins": [
         ("Supply current", "RANGE at 0, EN high, INP at mid-supply", "pins.idd_range_low_ua", "uA", "extracted", "max"),
         ("Supply current", "RANGE at 0.35 VDD, EN high", "pins.idd_range_035_ua", "uA", "extracted", "max"),
@@ -134,11 +159,12 @@ CORNER_TABLES = {
 }
 
 
-def read_summaries(folder):
-    """Figures from the summary lines that signoff sim printed, one file for each corner."""
+def read_summaries(folder, stem=""):
+    """Figures from the summary lines that signoff sim printed, one file for each corner. The whole layout's runs
+    are in files of their own, whose stem their figures' names take too."""
     figures = {}
     for corner in CORNERS:
-        path = Path(folder) / f"{corner}.log"
+        path = Path(folder) / f"{stem}{corner}.log"
         if not path.is_file():
             sys.exit(f"datasheet.py: {path} is missing; make datasheet writes it")
         for line in path.read_text().splitlines():
@@ -151,7 +177,7 @@ def read_summaries(folder):
             for name, value in FIGURE.findall(match[3]):
                 low, _, high = value.partition("..")
                 try:
-                    figures[(f"{match[1]}.{name}", corner)] = (float(low), float(high or low))
+                    figures[(f"{stem}{match[1]}.{name}", corner)] = (float(low), float(high or low))
                 except ValueError:
                     sys.exit(f"datasheet.py: {path}: {match[1]}.{name} printed '{value}', not a number")
     return figures
@@ -200,10 +226,11 @@ def corner_table(figures, rows):
 
 
 def read_areas(folder):
-    """Each leaf's area and wiring capacitance, from the report of signoff's LVS and extraction of its layout."""
+    """Each leaf's and the whole buffer's area and wiring capacitance, from the report of signoff's LVS and extraction
+    of its layout."""
     areas = {}
-    for cell, _ in LEAVES:
-        path = Path(folder) / cell / "report.json"
+    for cell, configuration in [(cell, cell) for cell, _ in LEAVES] + [("buffer", "buffer_drawn")]:
+        path = Path(folder) / configuration / "report.json"
         if not path.is_file():
             sys.exit(f"datasheet.py: {path} is missing; make datasheet writes it")
         figures = json.loads(path.read_text()).get("figures", {})
@@ -217,10 +244,15 @@ def read_areas(folder):
 def area_table(areas):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: 40 30 30", "",
              "   * - Block", "     - Area (um2)", "     - Wiring capacitance (fF)"]
-    for cell, name in LEAVES:
-        lines += [f"   * - {name}", f"     - {areas[cell][0]:.0f}", f"     - {areas[cell][1]:.0f}"]
-    lines += ["   * - Four leaves", f"     - {sum(area for area, _ in areas.values()):.0f}",
-              f"     - {sum(wiring for _, wiring in areas.values()):.0f}"]
+    leaves = [sum(areas[cell][kind] for cell, _ in LEAVES) for kind in (0, 1)]
+    whole = areas["buffer"]
+    rows = [(name, *areas[cell]) for cell, name in LEAVES] + [
+        ("Four leaves", *leaves),
+        ("Top level, placement and wiring", whole[0] - leaves[0], whole[1] - leaves[1]),
+        ("Whole buffer", *whole),
+    ]
+    for name, area, wiring in rows:
+        lines += [f"   * - {name}", f"     - {area:.0f}", f"     - {wiring:.0f}"]
     return "\n".join(lines) + "\n"
 
 
@@ -234,7 +266,7 @@ if __name__ == "__main__":
         sys.exit("usage: python3 analysis/datasheet.py RUNS TABLE REPORTS")
     header = (".. generated by analysis/datasheet.py (make datasheet) from signoff sim of the buffer's benches at tt,\n"
               "   ss_cold and ff_hot; do not edit by hand\n\n")
-    figures = read_summaries(sys.argv[1])
+    figures = read_summaries(sys.argv[1]) | read_summaries(sys.argv[1], "drawn_")
     areas = read_areas(sys.argv[3])
 
     # every table is made before any is written, so a missing figure leaves no file half updated
@@ -242,7 +274,7 @@ if __name__ == "__main__":
     for name, rows in CORNER_TABLES.items():
         texts[beside(sys.argv[2], name)] = header + corner_table(figures, rows)
     texts[beside(sys.argv[2], "area")] = (".. generated by analysis/datasheet.py (make datasheet) from signoff's LVS and\n"
-                                          "   extraction of each leaf's layout; do not edit by hand\n\n" + area_table(areas))
+                                          "   extraction of each leaf's layout and the whole buffer's; do not edit by hand\n\n" + area_table(areas))
     for path, text in texts.items():
         path.write_text(text)
         print(f"datasheet.py: generated {path} from the runs in {sys.argv[1]}")

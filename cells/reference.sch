@@ -243,7 +243,7 @@ T {pull-down switch, on in low range} 1190 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1100 0 0 {name=CN model=cap_mim_m3_1 W=35 L=35 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 1070 0 1 {name=l37a lab=NGH}
 C {lab_pin.sym} 1400 1130 0 1 {name=l37b lab=VSS}
-T {2.5 pF: about 10 us edges} 1430 1145 0 0 0.2 0.2 {}
+T {2.5 pF: with the boosted feed, edges of 10 to 20 us} 1430 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 1100 0 0 {name=MPZ L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1660 1070 0 1 {name=l38s lab=VDD}
 C {lab_pin.sym} 1620 1100 0 0 {name=l38g lab=G}
@@ -297,7 +297,7 @@ C {lab_pin.sym} 1660 1270 0 1 {name=l46s lab=VDD}
 C {lab_pin.sym} 1620 1300 0 0 {name=l46g lab=G}
 C {lab_pin.sym} 1660 1330 0 1 {name=l46d lab=UA}
 C {lab_pin.sym} 1660 1300 0 1 {name=l46b lab=VDD}
-T {weak, about 2 nA: parks gh at vdd} 1670 1345 0 0 0.2 0.2 {}
+T {weak, about 2.5 nA (an eighth of the unit): parks gh at vdd} 1670 1345 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 1300 0 0 {name=MPUS L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1270 0 1 {name=l47s lab=UA}
 C {lab_pin.sym} 1860 1300 0 0 {name=l47g lab=RANGE}

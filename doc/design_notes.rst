@@ -1,23 +1,23 @@
 Design notes
 ============
 
-Figures that name a bench come from ``signoff sim signoff/buffer.toml BENCH --corner C`` at the corner given, the benches and netlists that ``signoff run signoff/buffer.toml`` judges: all four leaves are simulated from their extracted layouts (capacitance only, fingers merged). Figures marked *schematic* come from runs with schematics, from ``signoff/input_stage_schematic.toml``, from ``--schematic`` runs, or from landings before the leaves were drawn. Figures in the design failures come from hand runs of the block decks or of scratch copies of a bench at the corner given, outside CI. Figures marked *model* come from the error-and-noise model, the command bench ``model``. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
+Figures that name a bench come from ``signoff sim signoff/buffer.toml BENCH --corner C`` at the corner given, the benches and netlists that ``signoff run signoff/buffer.toml`` judges: all four leaves are simulated from their extracted layouts (capacitance only, fingers merged). Figures marked *schematic* come from runs with schematics, from ``signoff/input_stage_schematic.toml``, from ``--schematic`` runs, or from landings before the leaves were drawn. Figures in the design failures come from separate runs of the block decks or of scratch copies of a bench at the corner given, outside CI. Figures marked *model* come from the error-and-noise model, the command bench ``model``. Every bench drives RANGE through 1 kOhm with a 1 ns edge.
 
 Operating point
 ---------------
 
-The reference's output legs carry 19.9 to 20.0 nA at tt, 15.1 to 15.3 nA at ss_cold and 25.9 nA at ff_hot in the low range (reference_legs bench, each leg loaded by the stage that receives it). Its Delta-VGS is 123 mV at tt (hand run of the reference's block deck, schematic) rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.88 to 21.09 times the low-range ones (reference_legs bench, every corner). The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
+The reference's output legs carry 19.9 to 20.0 nA at tt, 15.1 to 15.3 nA at ss_cold and 25.9 nA at ff_hot in the low range (reference_legs bench, each leg loaded by the stage that receives it). Its Delta-VGS is 123 mV at tt (a separate run of the reference's block deck, schematic) rather than the 73 mV of weak inversion, because the pfet_01v8 unit at 20 nA is in moderate inversion, so the chain of ten triode devices (0.5/20 each, gates at VSS) was sized by simulation. The high-range legs are 19.88 to 21.09 times the low-range ones (reference_legs bench, every corner). The ratio grows with VDD, which points at drain-voltage differences in the mirror chain; cascoded mirrors or a longer unit would tighten it.
 
-The folding nodes sit at about 0.10 V in the low range and 0.15 V in the high range, 3.5 to 4 VT at every corner, and the sinks deliver about 3.9 I_B rather than 4 (hand runs of the summing stage's block deck, schematic, first landing). The two class-AB stacks are fed from the opposite receiving diodes to a literal reading of the bias plan: the NMOS stack is fed by a PMOS copy of the IB_ABP diode, and the PMOS stack ends in an NMOS sink copied from the IB_ABN diode, because an NMOS diode can only make sinks and a PMOS diode only sources. No current is added.
+The folding nodes sit at about 0.10 V in the low range and 0.15 V in the high range, 3.5 to 4 VT at every corner, and the sinks deliver about 3.9 I_B rather than 4 (separate runs of the summing stage's block deck, schematic, first landing). The two class-AB stacks are fed from the opposite receiving diodes to a literal reading of the bias plan: the NMOS stack is fed by a PMOS copy of the IB_ABP diode, and the PMOS stack ends in an NMOS sink copied from the IB_ABN diode, because an NMOS diode can only make sinks and a PMOS diode only sources. No current is added.
 
-In the high range the output stage's own gain is below 1 at 5 kOhm, so the unity-gain frequency at mid-supply is 94 to 278 kHz (stability bench) rather than the 0.73 MHz of the small-signal budget. The phase margin is 80 to 84 degrees there, and the 1 V step still settles in 3.9 to 7.7 us (settling bench).
+In the high range the output stage's own gain is below 1 at 5 kOhm, so the unity-gain frequency at mid-supply is 94 to 279 kHz (stability bench) rather than the 0.73 MHz of the small-signal budget. The phase margin is 80 to 84 degrees there, and the 1 V step still settles in 3.9 to 7.7 us (settling bench).
 
 Loop gain and poles
 -------------------
 
-The stability bench breaks the loop where OUT meets INN and combines a voltage and a current injection (Middlebrook's double injection). At 1 Hz the loop gain is 82 to 91 dB in the low range and 63 to 96 dB in the high range, the lowest at mid-supply into 5 kOhm. The larger pair 2 and followers of the matching work (see the offset budget) moved the lowest margin from mid-supply to VDD-150 mV: the follower node's pole is lower with the larger pair's gate capacitance.
+The stability bench breaks the loop where OUT meets INN and combines a voltage and a current injection (Middlebrook's double injection). At 1 Hz the loop gain (gain_db, the stability bench of ``make datasheet``, four extracted leaves) is 81 to 91 dB in the low range and 63 to 96 dB in the high range over the corners, the lowest at mid-supply into 5 kOhm. The larger pair 2 and followers of the matching work (see the offset budget) moved the lowest margin from mid-supply to VDD-150 mV: the follower node's pole is lower with the larger pair's gate capacitance.
 
-.. list-table:: Unity-gain frequency and phase margin, INP at 150 mV, mid-supply and VDD-150 mV (stability bench)
+.. list-table:: Unity-gain frequency and phase margin, INP at 150 mV, mid-supply and VDD-150 mV (stability bench of ``make datasheet``, four extracted leaves)
    :header-rows: 1
 
    * - Corner
@@ -27,21 +27,21 @@ The stability bench breaks the loop where OUT meets INN and combines a voltage a
      - High range margin (deg)
    * - tt
      - 30.3, 25.4, 27.3
-     - 75.1, 62.9, 65.3
-     - 415, 161, 355
-     - 79.9, 82.4, 72.2
+     - 75.2, 63.0, 65.4
+     - 416, 162, 355
+     - 80.0, 82.4, 72.3
    * - ss_cold
      - 22.5, 17.7, 20.2
-     - 77.1, 63.8, 68.4
-     - 301, 93.8, 257
+     - 77.2, 63.9, 68.5
+     - 301, 94.0, 257
      - 81.1, 83.6, 74.7
    * - ff_hot
      - 39.4, 34.9, 35.1
-     - 73.8, 63.4, 62.3
-     - 547, 278, 464
-     - 78.4, 80.4, 69.5
+     - 73.9, 63.5, 62.5
+     - 547, 279, 464
+     - 78.5, 80.4, 69.5
 
-The loop gain and phase of these six cases at tt are drawn in ``doc/plots/loop_gain.png`` (``make plots``), with each case's unity-gain frequency and margin. The plot stands in for a list of poles. ngspice's pole-zero analysis of the whole open loop (the loop closed for DC by a 1 GH inductor and opened for AC by a 1 F capacitor) returned 585 real poles on the positive axis, which is a numerical failure and not the circuit, so no list of poles is given. Above the unity-gain frequency the phase falls by the follower node and the output pole together, which the plot shows between 100 kHz and 2 MHz.
+The loop gain and phase of these six cases at tt are drawn in ``doc/plots/loop_gain.png`` (``make plots``), with each case's unity-gain frequency and margin. The plot stands in for a list of poles. ngspice's pole-zero analysis of the whole open loop (the loop closed for DC by a 1 GH inductor and opened for AC by a 1 F capacitor) returned real poles on the positive axis, which is a numerical failure and not the circuit, so no list of poles is given. Above the unity-gain frequency the phase falls by the follower node and the output pole together, which the plot shows between 100 kHz and 2 MHz.
 
 Crossings of the ranges
 -----------------------
@@ -175,11 +175,11 @@ Mismatch runs check the budget (``signoff sim signoff/buffer.toml offset error_s
      - 0.10 to 3.28, 6 of 20 above 1.5
      - 0.12 to 2.44, 4 of 20 above 1.5
      - 0.11 to 3.73, 4 of 20 above 1.5
-     - 0.081 to 3.32, 3 of 20 above 1.5
+     - 0.067 to 3.32, 3 of 20 above 1.5
 
 A sigma from 20 samples carries a standard error of about 16%. The schematic runs agree with the budget within 1.3 standard errors; the extracted runs fall lower, at mid-supply 2.4 standard errors below it. The extracted netlist holds each finger as a device of its own, with its own random draw, so its samples are other draws than the schematic's; the kit's mismatch term, A_VT / sqrt(l w mult), gives the same sigma for a device of 16 fingers and for 16 devices of one. Runs of 100 samples outside CI (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, with and without ``--schematic``), where the standard error is about 7%, settle it: 1.23 mV at mid-supply and 1.67 mV at VDD-150 mV on the schematic, 1.43 and 1.87 mV on the extracted input stage, against 1.40 and 1.66 mV from the budget. The 20-sample figures of the rows are a draw on the low side; with 100 samples, the offset at VDD-150 mV stands at 1.87 mV, close to the 2 mV of offset_high_sigma. With the power-down devices the reference, summing and output stages hold more devices, and the same seeds give other samples (last column, from ``signoff run signoff/buffer.toml``), though the input stage did not change; 100 samples on that netlist give 1.40 mV at mid-supply and 1.67 mV at VDD-150 mV (``signoff sim signoff/buffer.toml offset --corner tt --samples 100``, outside CI), where the budget predicts 1.40 and 1.66 mV. The two 100-sample runs at VDD-150 mV, 1.87 and 1.67 mV, differ by about one and a half of their standard errors. On the four extracted leaves with their fingers merged (last column, ``signoff run signoff/buffer.toml``), where each merged device draws once with its sigma scaled by its finger count, 100 samples give 1.43 mV at mid-supply and 1.43 mV at VDD-150 mV (the same command, outside CI). The three 100-sample runs at VDD-150 mV spread from 1.43 to 1.87 mV, wider than their standard errors of about 0.1 mV would suggest, and the budget's 1.66 mV lies inside that spread.
 
-The trade-off that stops further progress: with pairs of 640 um2 a device (320/2 um, 32 fingers, schematic) offset_high_sigma fell only to 1.29 mV and error_span_mismatch still had 4 of 20 samples above 1.5 mV (worst 3.00 mV), while the low-range phase margin fell to 54.9 degrees at ff_hot, below the design's 55-degree aim: the pair's gate capacitance lowers the follower node's pole. An intermediate 160 um2 a device left 8 of 20 samples above 1.5 mV (worst 3.79 mV). For every one of 20 samples to stay within 1.5 mV, the hand-over step needs a sigma near 0.6 mV against the 1.48 mV predicted, which takes about six times the area in pair 1, pair 2, the followers and their sinks each; the follower pole would then fall below the unity-gain frequency unless the followers ran at several times their current, beyond the low range's 0.8 uA. The 320 um2 pairs are kept, with error_span_mismatch printed as a missed stretch row.
+The trade-off that stops further progress, from trials on scratch copies of the input stage's schematic outside CI (the offset and error_sweep benches over 20 mismatch samples at tt, signoff's default seed, and the stability bench at ff_hot, with the other leaves on their schematics of the time): with pairs of 640 um2 a device (320/2 um, 32 fingers) offset_high_sigma fell only to 1.29 mV and error_span_mismatch still had 4 of 20 samples above 1.5 mV (worst 3.00 mV), while the low-range phase margin fell to 54.9 degrees at ff_hot, below the design's 55-degree aim: the pair's gate capacitance lowers the follower node's pole. An intermediate 160 um2 a device left 8 of 20 samples above 1.5 mV (worst 3.79 mV). For every one of 20 samples to stay within 1.5 mV, the hand-over step needs a sigma near 0.6 mV against the 1.48 mV predicted, which takes about six times the area in pair 1, pair 2, the followers and their sinks each; the follower pole would then fall below the unity-gain frequency unless the followers ran at several times their current, beyond the low range's 0.8 uA. The 320 um2 pairs are kept, with error_span_mismatch printed as a missed stretch row.
 
 Layout
 ------
@@ -223,10 +223,27 @@ Join delays
 
 ``join_delay`` draws the RANGE AND EN gate, the RANGE and EN inverters, the delay chain with its capacitor, the four inverters to JOIN and PARK and the two park switches as an NMOS ring, the capacitor and a PMOS ring stacked upwards, with SLOW's trunk on the side opposite RANGE and EN. The chain's 16 devices are one 0.5/20 um finger a row, linked on metal3 at alternate row ends, so only SLOW and VDD leave the chain. Both stages call it with the same trunk sides, so the two copies differ only in their capacitor (20 um in the output stage, 22 um in the summing stage).
 
+Whole buffer
+~~~~~~~~~~~~
+
+``layout/buffer.tcl`` places the four leaves' GDS as subcells, untouched, and types the wires between them; no router is used. The reference and the input stage stand side by side along the bottom. The summing stage is turned counter-clockwise and stands above the reference, so that its folding end, with the FOLDP, IB_FOLD and IB_CASP trunks on its lower edge and FOLDN, GP, GN, IB_ABN and IB_ABP on its upper edge, faces the input stage. The output stage is turned clockwise along the top, so that GN, its NMOS end and the OUT strap face the summing stage and its RANGE, EN and GP trunks the top edge. The input stage's height sets the gap under the output stage, which leaves a 3 um channel between the summing and output stages and an empty corner to the right of the output stage, through which OUT leaves. The script reads each leaf's bounds and label positions from the leaf itself, so a redrawn leaf moves its taps with it.
+
+The leaves keep metal4 for their capacitors' top plates alone, so the top level's wires run on metal4 over the leaves, and on metal3 only in a leaf's own trunk column, where no other metal3 lies. The four summing-stage bias lines leave the reference up their own trunk columns on metal3 and turn along the reference's top edge on metal4, above its capacitors, each at its own level: the line whose tap lies furthest along runs highest, so no metal4 line crosses another's riser. IB_SHIFT and IB_TAIL run below them to the input stage, IB_TAIL down the input stage's IB_TAIL column on metal3. Every bias line carries a current, so its length does not matter.
+
+FOLDP and FOLDN are one L-shaped path drawn twice, the second moved by 1 um in x and in y: both run over the input stage from its right-hand trunks, turn up over the summing stage's folding end and end above the summing stage's FOLDN trunk, about 205 um each. Each has the other alone as its neighbour on metal4, so their capacitances differ only by what lies under them. FOLDP lands on its two trunks part-way along, the rest of its length running on as stubs. The extracted wiring capacitance of the folding nodes, summed over every other net, is 121.2 fF on FOLDP and 123.2 fF on FOLDN in the whole block, of which the input and summing stages' own wiring is 94.8 and 96.2 fF, so the top level adds 26.5 and 27.1 fF (``make extract``, the netlists of ``signoff extract`` before their fingers are merged).
+
+GN runs on metal4 from the summing stage's upper edge along the channel to the output stage's GN trunk above it, 118 um in all. GP crosses the channel on metal4 and climbs on metal5 over the output stage's OUT strap to CCP's top plate, which is GP, 80 um in all. The two leave their trunks on opposite sides of each other, so they never cross, and neither passes the RANGE, EN or join lines of the top level: RANGE and EN rise along the left edge from the reference's trunks, tap the summing stage's trunks on the way and turn along the top edge, under the VDD rail, to the output stage's trunks. RANGE steps 2 um inwards at the channel to clear the output stage's VSS bus. In the whole block's extracted netlist (``make extract``) the largest coupling of GP or GN to a RANGE, EN, join or park net is 1.9 fF, GP to the output stage's JOIN, against the 2.47 pF of each Miller capacitor.
+
+VDD and VSS are metal5 rails along the top and bottom edges, 3.6 and 4 um wide. The output stage's VSS bus is tied down the left edge to the VSS rail and its VDD bus up to the VDD rail, each by a metal5 strap over the bus with a via4 every 2.8 um and a 1.2 um via3 array between them (15 via4 and 135 via3 cuts on VSS, 12 and 108 on VDD), against the 4 via4 and 20 via3 cuts that the largest output current of the datasheet's swing table needs at the 2.49 and 0.48 mA a cut of the kit's technology LEF. OUT leaves the output stage's metal4 strap at its PMOS end and widens to 2 um of metal4 on its way to the right edge; the rails at 10.17 mA/um on metal5 and OUT at 6.8 mA/um on metal4 carry more than that current. The reference's VDD is tied across to the input stage's, which has a strap up the right edge; the summing stage has one strap to each rail. The ports are labelled at the cell's edge on the metal their wires use: VDD and VSS on the rails, INP on metal3 at the bottom edge, INN and OUT on metal4 at the right edge, RANGE and EN on metal4 at the left edge.
+
+``signoff run signoff/buffer_drawn.toml`` judges the whole block: no DRC error, an LVS match against ``cells/buffer.spice`` with the four leaves' netlists, capacitance extraction, the LEF view that the layout script writes with Magic's ``lef write -hide``, and the project's row phase_margin_high_drawn on the whole extracted layout, its fingers merged as the leaves' are. The datasheet's area table gives the block's area, 1.14 times the four leaves', and its wiring. The planted fault ``tests/faults/folding_lines_crossed.patch`` lands each folding line on the other's trunk, and LVS catches it.
+
+The top level is the last part of each folding node's and each gate line's capacitance, so the phase margin is where it shows. The datasheet's layout table gives both ranges' least phase margin at each corner on the four extracted leaves and on the whole extracted layout: the whole layout is lower by less than half a degree everywhere, inside the 2 degrees that would call for a cause.
+
 Figures on four extracted leaves
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every bench of the buffer runs on the four extracted leaves, each device's parallel fingers merged into one instance by ``layout/merge_fingers.py`` (design failures, below). Held against Magic's netlists finger by finger (``signoff sim`` at tt of the stability, supply, class_ab_bias, settling, tracking and error_sweep benches on a copy of ``signoff/buffer.toml`` without the ``extracted`` key, outside CI), every figure agrees within 0.2% but error_sweep's error change, 0.082 mV with the fingers apart against 0.090 mV merged. ``signoff run signoff/buffer.toml`` meets every locked and project row at every corner on these netlists; the stretch rows range_glitch, error_span_mismatch and thd_high_mismatch are missed (README, results).
+Every bench of the buffer runs on the four extracted leaves, each device's parallel fingers merged into one instance by ``layout/merge_fingers.py`` (design failures, below). The comparisons of this section were made when the leaves were first drawn, with the estimated wire loads that the hand-written top level then carried between them, and their figures are those of that landing's runs; the datasheet's tables hold the figures of the present netlists, and the whole buffer's section above gives what the drawn top level adds. Held against Magic's netlists finger by finger (``signoff sim`` at tt of the stability, supply, class_ab_bias, settling, tracking and error_sweep benches on a copy of ``signoff/buffer.toml`` without the ``extracted`` key, outside CI), every figure agrees within 0.2% but error_sweep's error change, 0.082 mV with the fingers apart against 0.090 mV merged. ``signoff run signoff/buffer.toml`` meets every locked and project row at every corner on these netlists; the stretch rows range_glitch, error_span_mismatch and thd_high_mismatch are missed (README, results).
 
 Stability moved least. The worst phase margin falls by 1.3 to 3.0 degrees: 62.9, 63.8 and 62.3 degrees in the low range at tt, ss_cold and ff_hot, against 64.4, 66.9 and 63.6 on the four schematics, and 72.2, 74.7 and 69.5 degrees in the high range, against 74.1, 76.4 and 71.5 (stability bench of ``make datasheet``, and the same benches with ``--schematic``, outside CI). The extracted capacitance on GP, GN and OUT, with the Miller capacitors' plates, lowers the high-range unity-gain frequency at ss_cold by 14% in one of the six cases (109.3 to 93.8 kHz).
 
@@ -235,7 +252,7 @@ The rows that moved by more than 10% from the four schematics, and why:
 - shutdown_current_typical, shutdown_current, range_change_shutdown, ramp_shutdown_fast and ramp_shutdown_slow rose two to five times (0.18 to 0.42 nA at tt on the schematics, 0.82 to 1.30 nA extracted), and out_leakage_shutdown from 0.015 to 0.235 nA at tt. The kit models a device at its instance width. The schematics give a device of many fingers as one instance of the total width with nf fingers, while the extracted fingers are instances of 0.5 to 0.55 um, which the kit models as the narrow devices they are. One off pfet_01v8 of 133 fingers of 0.55/0.5 um leaks 275 pA with 1.8 V across it at tt as 133 fingers, against 11.3 pA as one instance with nf = 133, and at VGS = 0.7 V carries 0.97 against 0.74 uA (a deck of the two forms side by side, outside CI). Every row is still met with a wide margin (10 nA at tt, 100 nA at every corner, 1 nA for OUT).
 - output_quiescent_low fell by 13% at ss_cold (125.6 to 109.2 nA) and rose by 12% at ff_hot (235.4 to 262.7 nA), and the wake and toggle times in the low range at ss_cold rose by 11 to 16% (wake_low 76.0 to 84.5 us). In the schematics the output devices and their class-AB copies in the summing stage are instances of different widths (73.15 um with nf = 133 against 10.45 um with nf = 19, and 3.85 um against 0.55 um), so the kit's width-dependent corner threshold shift differed between a device and its copy; drawn from one finger, they now share it, and the corners move.
 - range_glitch (stretch) rose from 20.2, 21.1 and 23.6 mV to 24.0, 25.8 and 32.1 mV at tt, ss_cold and ff_hot. The output devices' narrow fingers and the wiring capacitance on GP, GN and their 19 parts both change the charge that the join exchanges; the two were not run apart. The row was already missed on the schematics.
-- range_edge_rise rose from 8.5, 10.6 and 7.3 us to 13.2, 18.2 and 10.1 us at tt, ss_cold and ff_hot, and range_edge_fall from 12.3, 15.0 and 10.2 us to 14.2, 17.4 and 11.8 us, inside their 3 to 30 us (reference_legs bench); reference_start's 1 ms-ramp case rose by 11 to 14% (44.5 to 49.5 us at tt). The extracted wiring of the reference puts 247 fF on GH and 309 fF on NGH, the gate lines that the shaped edge slews. The same deck at tt with the reference's wiring capacitors taken out gives 8.52 and 12.24 us, the schematic's 8.54 and 12.26 us (run by hand from signoff's run folder, outside CI), so the wiring alone slows the edges.
+- range_edge_rise rose from 8.5, 10.6 and 7.3 us to 13.2, 18.2 and 10.1 us at tt, ss_cold and ff_hot, and range_edge_fall from 12.3, 15.0 and 10.2 us to 14.2, 17.4 and 11.8 us, inside their 3 to 30 us (reference_legs bench); reference_start's 1 ms-ramp case rose by 11 to 14% (44.5 to 49.5 us at tt). The extracted wiring of the reference puts 247 fF on GH and 309 fF on NGH, the gate lines that the shaped edge slews. The same deck at tt with the reference's wiring capacitors taken out gives 8.52 and 12.24 us, the schematic's 8.54 and 12.26 us (run separately from signoff's run folder, outside CI), so the wiring alone slows the edges.
 - model_agreement rose from 0.023 to 0.046 mV at ss_cold and from 0.033 to 0.075 mV at ff_hot, against its 0.3 mV, and error_span_low from 0.084 to 0.111 mV at ss_cold, against 1.5 mV: the output stage's resistance in the low range at ss_cold fell from 3.05 to 1.66 GOhm (model figure ro_low_gohm), which widens the static error and what the model leaves of it.
 - settling_high rose by 14% at ss_cold (6.75 to 7.69 us, against 10 us) and tracking_high by 13% (0.261 to 0.296 mV, against 3 mV), with the lower unity-gain frequency above.
 - startup's second case at ss_cold (low range, 1 ms ramp) fell from 2.0 us to 0: OUT already stays within 10 mV of INP when the supply reaches 90%, which the bench gives as 0.
@@ -290,7 +307,7 @@ The model (``model/``, run by signoff as the command bench ``model``) rebuilds t
    * - Output stage (``output_stage.sp``)
      - The summing and output stages, with both inputs tied to the output's level so that the input stage feeds the folding nodes as in the loop, driven by a current into GP and GN. An ideal transconductor from OUT sets that current so OUT sits on each level, first open and then under the range's load. The difference is I_needed(Vout, load), the load's share of the drive. Its slope under the load is the output transfer Rt, and the gate's move per ampere between the two is the output resistance Ro at GP and GN.
    * - Output transfer (``transfer.sp``)
-     - The loop opened for small signals (INN held to OUT for DC through 1 GH and held for AC by 1 GF) under the range's load and 10 pF, with an AC current into GP and GN: Zt(f, Vout), the transfer from that current to OUT, from 10 mHz to 1 MHz at 19 output levels from mid-supply less 0.55 V to mid-supply plus 0.55 V. The levels are closest at mid-supply (4.3 mV apart), where the class-AB current turns from sourcing to sinking.
+     - The loop opened for small signals (INN held to OUT for DC through 1 GH and held for AC by 1 GF) under the range's load and 10 pF, with an AC current into GP and GN: Zt(f, Vout), the transfer from that current to OUT, from 10 mHz to 1 MHz at 23 output levels from 100 mV to VDD-100 mV, which covers the rated swing of 150 mV to VDD-150 mV with room for the error. The levels are closest at mid-supply (4.3 mV apart), where the class-AB current turns from sourcing to sinking, and the outermost lie 0.55 V and 0.65 V from mid-supply and 100 mV from each rail.
    * - Input stage noise (``input_noise.sp``)
      - The same open loop in the low range with 1 MOhm, and 0 V ammeters between the input stage's outputs and the folding nodes. The .noise of the difference of the two currents gives the input stage's own noise referred to INP, with the summing stage as its load, and the ratio of output to input noise gives its loaded Gm(f). The operating point also gives Cc, the two MIM capacitors read from ngspice.
    * - Summing stage noise (``summing_noise.sp``)
@@ -299,13 +316,13 @@ The model (``model/``, run by signoff as the command bench ``model``) rebuilds t
 The model then composes:
 
 * the error, e(Vin) = offset(Vin) + I_needed(Vout, load) / Gm(Vin) with Vout = Vin - e, solved by repeated substitution;
-* the loop gain L(f) = Gm Zt(f), with Gm and Zt at mid-supply, and Gm(V) Zt(200 Hz, V) at each output level, printed as its least and largest value;
-* THD from one period of a 1 Vpp, 200 Hz sine about mid-supply in the high range. The drive current is I_needed(Vout) plus the part that the output's motion needs, the sum over the first ten harmonics V_k of Vout of Re(V_k Y(k f, Vout(t)) exp(j k w t)), with Y(f, V) = 1 / Zt(f, V) - 1 / Zt(0, V) taken at the level where the output is at that instant (linear between the measured levels). Vout = Vin - offset(Vin) - I / Gm(Vin) is solved by repeated substitution, and the first ten harmonics of Vout give the THD;
+* the loop gain L(f) = Gm Zt(f), with Gm and Zt at mid-supply, and Gm(V) Zt(200 Hz, V) at each output level within 0.55 V of mid-supply, printed as its least and largest value;
+* THD from one period of a sine about mid-supply in the high range, at 1 Vpp and at 1.4 Vpp, both at 200 Hz. The swing and frequency of each sine are arguments that reach the composition and the transient of the whole buffer alike. The drive current is I_needed(Vout) plus the part that the output's motion needs, the sum over the first ten harmonics V_k of Vout of Re(V_k Y(k f, Vout(t)) exp(j k w t)), with Y(f, V) = 1 / Zt(f, V) - 1 / Zt(0, V) taken at the level where the output is at that instant (linear between the measured levels). Vout = Vin - offset(Vin) - I / Gm(Vin) is solved by repeated substitution, and the first ten harmonics of Vout give the THD;
 * the input noise density, the input stage's own added in power to the summing stage's noise current over the input stage's Gm(f), carried to OUT by abs(L / (1 + L)), integrated from 10 Hz to 1 kHz and set against a 1.2 Vpp sine's rms.
 
-The one-pole form of the loop, Zt = Rt / (1 + j f / fd) with fd = 1 / (2 pi Ro Cc (1 + abs(A))) and A = Rt / Ro, is printed as miller_pole beside the measured pole of Zt (transfer_pole). It holds in the low range (1.3 Hz against 1.8 Hz at tt) but not in the high range (157 Hz against 112 Hz), where the output stage's own gain into 5 kOhm is below 2 and the gate capacitance of the 19 parts is not small beside Cc (1 + A). The model therefore takes Zt as measured, and Ro and Cc serve only to check it. Gm Zt at 200 Hz agrees with the stability bench's loop gain within 0.1 dB in both ranges at tt (42.6 and 57.5 dB).
+The one-pole form of the loop, Zt = Rt / (1 + j f / fd) with fd = 1 / (2 pi Ro Cc (1 + abs(A))) and A = Rt / Ro, is printed as miller_pole beside the measured pole of Zt (transfer_pole). It holds in the low range (1.9 Hz against 1.8 Hz at tt) but not in the high range (158 Hz against 112 Hz, model bench of ``make datasheet``), where the output stage's own gain into 5 kOhm is below 2 and the gate capacitance of the 19 parts is not small beside Cc (1 + A). The model therefore takes Zt as measured, and Ro and Cc serve only to check it. Gm Zt at 200 Hz agrees with the stability bench's loop gain at mid-supply within 0.02 dB in both ranges at tt (42.3 and 57.1 dB, the model and stability benches of ``make datasheet``).
 
-Three whole-buffer runs stand beside it, each held to the model by a row: the same staircase into the buffer at unity gain under its load (``buffer.sp``: 1 MOhm over 100 mV to VDD-100 mV, 5 kOhm over 150 mV to VDD-150 mV; rows model_agreement and model_agreement_mismatch), the output noise of the whole buffer with 1 MOhm (``buffer_noise.sp``; row model_noise_gap), and a transient of the whole buffer following a 1 Vpp, 200 Hz sine through 10 kOhm into 5 kOhm and 10 pF in the high range (``thd.sp``; row model_thd_gap). The transient lets two periods settle after the 400 us power-up, resamples the next five at 1024 points a period and takes their THD with the model's own tested function. The bench also prints the transistors' own error span and largest error in each range, so the agreement can be read against the size of the error (``python3 -m model --evaluate FOLDER --vdd V`` repeats the composition on a kept run folder).
+Whole-buffer runs stand beside it, each held to the model by a row: the same staircase into the buffer at unity gain under its load (``buffer.sp``: 1 MOhm over 100 mV to VDD-100 mV, 5 kOhm over 150 mV to VDD-150 mV; rows model_agreement and model_agreement_mismatch), the output noise of the whole buffer with 1 MOhm (``buffer_noise.sp``; row model_noise_gap), and a transient of the whole buffer following each sine through 10 kOhm into 5 kOhm and 10 pF in the high range (``thd.sp``; row model_thd_gap at 1 Vpp and model_thd_gap_wide at 1.4 Vpp). Each transient lets two periods settle after the 400 us power-up, resamples the next five at 1024 points a period and takes their THD with the model's own tested function. The bench also prints the transistors' own error span in each range, so the agreement can be read against the size of the error (``python3 -m model --evaluate FOLDER --vdd V`` repeats the composition on a kept run folder).
 
 .. list-table:: Model figures against the transistors (model bench from ``make datasheet``, four extracted leaves)
    :header-rows: 1
@@ -321,11 +338,11 @@ Three whole-buffer runs stand beside it, each held to the model by a row: the sa
    * - thd_transistor_db (transient of the whole buffer)
      - -77.8
      - -75.2
-     - -80.8
+     - -80.9
    * - thd_gap_db (row model_thd_gap, at most 3)
      - 0.32
-     - 0.40
-     - 0.17
+     - 0.39
+     - 0.19
    * - dynamic_range_db (model, from the block noise)
      - 87.47
      - 87.45
@@ -343,9 +360,9 @@ Three whole-buffer runs stand beside it, each held to the model by a row: the sa
      - 4.8, 17.4
      - 4.6, 17.7
    * - agreement_mv (model against transistors)
-     - 0.026
-     - 0.046
-     - 0.075
+     - 0.028
+     - 0.045
+     - 0.073
    * - transistors' error span, low and high range (mV)
      - 0.062, 0.119
      - 0.058, 0.116
@@ -354,16 +371,67 @@ Three whole-buffer runs stand beside it, each held to the model by a row: the sa
      - 0.99, 15.9
      - 0.82, 13.4
      - 1.15, 19.2
-   * - loop gain at 200 Hz, high range: mid-supply, and least to largest over the levels (dB)
+   * - loop gain at 200 Hz, high range: mid-supply, and least to largest over the levels within 0.55 V of mid-supply (dB)
      - 57.1, 56.9 to 67.0
      - 53.0, 52.9 to 64.1
      - 60.0, 59.9 to 69.7
 
-The static error is a few tens of microvolts without mismatch, so the agreement of 0.03 to 0.08 mV there is a third of the error itself or less. The staircase's remaining settling, the largest move of any level in its last 20 us (settling_residual_mv, which fails the bench above 0.15 mV), and ngspice's time-step error are the same order. The model reads Gm at 25 mV steps of the input and the error at the same steps, so a feature narrower than a step would be missed by both alike.
+The static error is a few tens of microvolts without mismatch, so the agreement of 0.03 to 0.07 mV there is half of the error span itself or less. The staircase's remaining settling, the largest move of any level in its last 20 us (settling_residual_mv, which fails the bench above 0.15 mV), and ngspice's time-step error are the same order. The model reads Gm at 25 mV steps of the input and the error at the same steps, so a feature narrower than a step would be missed by both alike.
 
 THD is set by the dynamic part of the error, which changes across the sine. In the high range at 200 Hz the loop gain is 57.1 dB at mid-supply but up to 67 dB away from it (tt), because the output devices idle at 3 uA and carry up to 100 uA into 5 kOhm at the sine's peaks. The error is therefore largest twice a period, where the output crosses mid-supply, and its odd harmonics (h3, h5, h7, h9 within 3 uV of each other in the model and the transistors at tt) set the THD. A single Zt at mid-supply gave -88.1 dB against the transistors' -78.4 dB, because it made the dynamic term linear in Vout.
 
 The low range's noise is mostly the summing stage's, whose deck carries the folding sinks' and the PMOS mirror's flicker noise (17.4 uV in the band at tt, input-referred); the input stage adds 4.6 uV. ``doc/plots/error.png``, ``doc/plots/noise.png`` and ``doc/plots/thd.png`` draw the model against the transistors at tt.
+
+Where the model is weakest
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet's main table gives the model's and the transistors' THD at 1.4 Vpp, and the README gives the gap of row model_thd_gap_wide at each corner.
+
+The model is weakest in its even harmonics. The runs of this section were made outside CI on the four extracted leaves with the estimated wire loads that the top level carried before it was drawn. Over those runs the even harmonics are 1 to 13 uV in the transistors, where the odd harmonics are 9 to 56 uV, and the model's even harmonics come from its static error, offset(Vin) + I_needed(Vout) / Gm(Vin), not from the drive term. The output transfer's level steps, their spacing near mid-supply and the loop gain's change with level act only through the drive term, so they are not the cause. The static error is read from the staircases of the front end and the output stage, and these are not settled at the size of these harmonics: the largest move of a level in its last 20 us is 0.056 mV at ss_cold and 0.086 mV at ff_hot (settling_residual_mv, the model bench of ``make datasheet``), inside the 0.15 mV at which the bench fails. The residue differs from level to level, so it adds harmonics of every order, and it shows only where the transistors' own harmonics are small.
+
+The held-out point of the design review, ss_cold at 1 Vpp and 50 Hz, shows this most, because the drive term falls with frequency and the static error does not. The model bench at ss_cold, with a 1 Vpp, 50 Hz transient run in its folder and the composition split into its parts (outside CI), gave -84.54 dB from the model against -85.83 dB from the transient:
+
+.. list-table:: Even harmonics at ss_cold, 1 Vpp, 50 Hz, high range, in uV (model bench with a 50 Hz transient added, outside CI)
+   :header-rows: 1
+
+   * - Source
+     - h2
+     - h4
+     - h6
+     - h8
+     - h10
+   * - transient of the whole buffer
+     - 7.18
+     - 3.08
+     - 1.92
+     - 1.33
+     - 0.98
+   * - model
+     - 10.50
+     - 3.61
+     - 7.84
+     - 6.30
+     - 1.16
+   * - model, static error alone
+     - 10.47
+     - 3.61
+     - 7.84
+     - 6.29
+     - 1.12
+   * - model, drive term alone
+     - 0.71
+     - 0.24
+     - 0.35
+     - 0.35
+     - 0.30
+   * - model, high-range levels held three times as long
+     - 8.46
+     - 3.02
+     - 2.61
+     - 2.72
+     - 1.61
+
+The last row comes from a scratch copy of the model that holds each high-range level for 900 us and each current step for 450 us, on the same netlists and transients. There the model gave -85.29 dB at this point, and at ff_hot the gap at 1.4 Vpp fell from 1.72 to 0.21 dB and agreement_high_mv from 0.075 to 0.021 mV, because the same residue also limits the static agreement.
 
 Model under mismatch
 ~~~~~~~~~~~~~~~~~~~~
@@ -381,20 +449,20 @@ Without mismatch the transistors' error spans 0.06 to 0.16 mV, below the 0.3 mV 
      - noise_gap_db
    * - 1
      - 0.7181
-     - 0.20, 0.18
-     - 0.032
-     - -76.6, -76.5
+     - 0.19, 0.18
+     - 0.033
+     - -76.6, -76.6
      - 0.17
    * - 2
      - 0.5220
      - 1.28, 1.24
-     - 0.048
+     - 0.047
      - -63.1, -63.3
      - 0.07
    * - 3
      - 0.5643
      - 2.31, 2.31
-     - 0.027
+     - 0.026
      - -59.6, -59.6
      - 0.16
    * - 4
@@ -406,11 +474,11 @@ Without mismatch the transistors' error spans 0.06 to 0.16 mV, below the 0.3 mV 
    * - 5
      - 0.6494
      - 0.82, 0.83
-     - 0.030
+     - 0.031
      - -69.1, -69.0
      - 0.04
 
-The model follows each sample within 0.048 mV where the error spans up to 2.31 mV. With mismatch the static error's step at the pairs' hand-over lies inside the 1 Vpp sine, so THD falls to -59.6 dB in the worst of the 5 samples at tt, and the model follows the transistors within 0.3 dB in every sample. That sample misses the stretch row thd_high_mismatch (-60 dB) by 0.4 dB; its error spans 2.31 mV, the hand-over step that error_span_mismatch also misses on, with the attempts and the trade-off recorded under the offset budget. The specification's THD row is taken without mismatch, so the project's stretch row thd_high_mismatch prints this figure. With the samples of the fourth landing, other draws, the worst THD was -61.3 dB where the error spanned up to 1.7 mV; a run at ss_cold outside CI then (``signoff sim signoff/buffer.toml model --corner ss_cold``, which ran the 5 samples there too, before the inverters of R5 in the design review were lengthened) gave -63.2 to -73.6 dB and an agreement of 0.025 to 0.035 mV.
+The model follows each sample within 0.047 mV where the error spans up to 2.31 mV. With mismatch the static error's step at the pairs' hand-over lies inside the 1 Vpp sine, so THD falls to -59.6 dB in the worst of the 5 samples at tt, and the model follows the transistors within 0.3 dB in every sample. That sample misses the stretch row thd_high_mismatch (-60 dB) by 0.4 dB; its error spans 2.31 mV, the hand-over step that error_span_mismatch also misses on, with the attempts and the trade-off recorded under the offset budget. The specification's THD row is taken without mismatch, so the project's stretch row thd_high_mismatch prints this figure. With the samples of the fourth landing, other draws, the worst THD was -61.3 dB where the error spanned up to 1.7 mV; a run at ss_cold outside CI then (``signoff sim signoff/buffer.toml model --corner ss_cold``, which ran the 5 samples there too, before the inverters of R5 in the design review were lengthened) gave -63.2 to -73.6 dB and an agreement of 0.025 to 0.035 mV.
 
 Mutations of the model
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -480,7 +548,7 @@ Power-down mode
 
 EN reaches each of the reference, the summing stage and the output stage, and each forms its own two phases with a long-channel inverter (L = 8 um, W = 0.5 um) and a second inverter at L = 0.5 um. In the reference, EN low holds G and GH at VDD (MHG, MHGH) and NG and NGH at VSS (MHNG, MHNGH), discharges the start-up node K (MHK), and opens MSWE, which is in series with the kick device's source, so that the kick, which conducts whenever K is low, cannot feed the NG hold. When EN rises, K is at VSS and the kick fires as at power-up. The summing and output stages form RANGE AND EN with a NAND of L = 8 um devices, so EN low returns their split parts to the low-range state; MPGP and MPGN park GP at VDD and GN at VSS, and in the summing stage MHVP and MHVN hold the class-AB bias lines VBP at VDD and VBN at VSS.
 
-With every bias line at a rail, the shutdown current is the leakage of off devices. At ff_hot, the worst corner, the largest currents at the end of the shutdown bench's first case (low range, INP at mid-supply), read by hand with ``show m : id`` from the bench's own deck, are the park switches', the summing stage's mirror and sinks' and the low-range output devices', none reaching half the total. The total is the shutdown bench's figure (the datasheet's power-down table).
+With every bias line at a rail, the shutdown current is the leakage of off devices. At ff_hot, the worst corner, the largest currents at the end of the shutdown bench's first case (low range, INP at mid-supply), read with ``show m : id`` from the bench's own deck, are the park switches', the summing stage's mirror and sinks' and the low-range output devices', none reaching half the total. The total is the shutdown bench's figure (the datasheet's power-down table).
 
 The benches that drive EN use Gear integration, set in the netlist: the trapezoidal rule rings from one time step to the next in a supply current of some nA and in OUT by some mV after a join, and a ``.option`` inside the control block is undone by each ``reset`` (testbench faults, below).
 
@@ -520,7 +588,7 @@ Placement short in a schematic
 RANGE glitch
    A RANGE change while driving 1 MOhm and 10 pF first moved OUT by 55 to 68 mV on the rising edge, against the 20 mV that the plan aims at. Runs of the follow deck with ideal control sources in place of the switch gates, outside the repository, located it. Holding the output stage in the low range removed the fast glitch, while holding the summing stage left 67 mV. When the transmission gates closed on the RANGE logic edge, charge sharing from the parked 133-finger gates lifted GP by only 77 mV, but the loaded output device, in moderate inversion in its 7 fingers, needs more than n VT ln 20 (about 105 mV) to keep its current at 20 times the width, so for 0.2 us the PMOS carried 3.5 uA against 1.3 uA in the NMOS. A 200 fF kick capacitor from RANGE to GP helped the rising edge but raised the falling one to 41 mV, because the right kick depends on which device carries the load, so it was not kept.
 
-   The fix joins the 19 parts late, once the reference has moved its bias. In each of the output and summing stages a chain of 16 pfet_01v8 (0.5/20 um) charges a MIM capacitor when RANGE rises, and two inverters turn that slow node into the join signal of the transmission gates and stack switches, while the parks still release on RANGE itself. A strong nfet_01v8 empties the capacitor when RANGE falls, so the join opens at once. The output joins 17 to 34 us after the edge (20 um capacitor) and the stacks 2 to 5 us later (22 um capacitor). The glitch is now 18 to 22 mV and recovers within 35 us. Note that the order matters: a stack that joins before the output gave 50 mV, and one that joins more than about 8 us after it left an error of 11 to 13 mV that took 240 to 340 us to recover, so the two delays are drawn alike and differ only in their capacitors. The remaining glitch comes mostly from the bias ramp itself (17 to 21 mV with the 19 parts never joined), partly because the PMOS stack fed from IB_ABN lags the NMOS stack fed from IB_ABP by several microseconds. It stands as the stretch row range_glitch.
+   The fix joins the 19 parts late, once the reference has moved its bias. In each of the output and summing stages a chain of 16 pfet_01v8 (0.5/20 um) charges a MIM capacitor when RANGE rises, and two inverters turn that slow node into the join signal of the transmission gates and stack switches, while the parks still release on RANGE itself. A strong nfet_01v8 empties the capacitor when RANGE falls, so the join opens at once. On the schematics of the first landing (follow bench, every corner) the output joined 17 to 34 us after the edge (20 um capacitor) and the stacks 2 to 5 us later (22 um capacitor), and the glitch fell to 18 to 22 mV, recovering within 35 us. On the four extracted leaves the whole join takes the RANGE join time of the datasheet's main table (join_us, the later of the follow bench's join_output_us and join_stacks_us). Note that the order matters: a stack that joins before the output gave 50 mV, and one that joins more than about 8 us after it left an error of 11 to 13 mV that took 240 to 340 us to recover, so the two delays are drawn alike and differ only in their capacitors. The remaining glitch comes mostly from the bias ramp itself (17 to 21 mV with the 19 parts never joined), partly because the PMOS stack fed from IB_ABN lags the NMOS stack fed from IB_ABP by several microseconds. It stands as the stretch row range_glitch.
 
 RANGE glitch with RANGE driven like a logic gate
    Fed through 1 kOhm with a 1 ns edge instead of straight from a 100 ns source, RANGE gave a glitch of 48.9 mV at tt, 77.1 mV at ss_cold and 28.6 mV at ff_hot (follow bench, extracted input stage), nearly all on the falling edge. The park switches, driven by RANGE itself, closed about 12 ns before the join switches, driven through the inverters after the delay capacitor, opened, so the parked rails pulled GN, PM and NM through gates that were still closed. Three attempts were recorded, the first kept:
@@ -547,7 +615,7 @@ Ringing ammeters under the trapezoidal rule
    With the receiving stages as loads, the ammeter currents of reference_legs alternated by about 6% from one time step to the next under the trapezoidal rule, and the ss_cold rising edge read 21.5 us and the fast start 204 us. The old deck with only Gear integration added gave 10.6 us and 56.3 us, so those figures were integration artefacts. The bench integrates with Gear. Note that the ammeter reads the leg's own current, so the lag of a receiving diode behind it (C / gm, near 3 us at 20 nA) is not in range_edge_rise or range_edge_fall.
 
 Size labels that disagreed with their devices
-   Pair 1's label gave 160 um2, left from before the pairs were enlarged to 320 um2 a device. The inverters drawn at L = 0.5 um were labelled minimum size. The join delays' labels gave the MIM capacitor alone, while the 16 chain devices (0.5/20 um) add about 1.4 pF of gate; with the capacitor cut to 1 um the chain alone joins at 7.2 us at tt, against 23.9 us with the 20 um capacitor (scratch copy of the buffer, schematic), so the gates set about a third of the delay. NM was labelled near 0.3 V and sits at 0.45 to 0.54 V. All four schematics (reference, input stage, summing stage and output stage) were read in full, every label against its device, and these labels were corrected; no device changed.
+   Pair 1's label gave 160 um2, left from before the pairs were enlarged to 320 um2 a device. The inverters drawn at L = 0.5 um were labelled minimum size. The join delays' labels gave the MIM capacitor alone, while the 16 chain devices (0.5/20 um) add about 1.4 pF of gate; with the capacitor cut to 1 um the chain alone joins at 7.2 us at tt, against 23.9 us with the 20 um capacitor (scratch copy of the buffer, schematic), so the gates set about a third of the delay. NM was labelled near 0.3 V and sits at 0.45 to 0.54 V. These eleven label texts, in the input, summing and output stages, were corrected; no device changed. The reference's schematic was read in full later, its 65 labels (58 devices, each with one, and 7 headings) against their devices and against the reference_legs, wake and mode benches' figures: every size and purpose agrees, and two labels were loose and were made exact, CN's edge time (about 10 us, where the extracted reference gives 10.1 to 18.2 us over the corners) and MPU's current (about 2 nA, where its 0.5/8 um is an eighth of the unit and so carries about 2.5 nA). Five labels give figures that no bench prints on its own (MR1's 20 nA, MSN's and MPU's currents, CN's edges as the legs see them, MHNGH's 2 us), and these were checked only against the sizes and the currents of the legs that copy them.
 
 Block sweeps by DC analysis
    The model's block benches were first DC sweeps, with the loop balanced by an ideal servo. Every point needed ngspice's dynamic gmin stepping (about 900 iterations a point, 1.5 s), and some points of the servo version settled on wrong solutions with tens of microamps in the holding source. The reference alone needs gmin stepping at each point of a DC sweep. The benches became transients that step the input in levels and read the end of each level; one range's front end takes about 20 s.
@@ -583,10 +651,10 @@ A dead output read as a swing
    On a stand-in that never starts, OUT sits at mid-supply and INP passes within 10 mV of it on its way, so the swing bench gave a window of zero width as a swing of 900 mV, and the output current bench read -0.9 nA as a sunk current. A swing now needs OUT to follow INP over at least 100 mV, and an output current must exceed 1 uA.
 
 Load switch too weak
-   The load step's first transmission gate (30/60 um) was about 270 Ohm on at mid-supply, where body effect weakens both devices. It is four times wider, about 65 Ohm at tt.
+   The load step's first transmission gate (30/60 um) was 253 to 292 Ohm on, with OUT at mid-supply and 0.5 V above it, where body effect weakens both devices. It is four times wider, 63 to 66 Ohm (a run of the two switches alone at tt, 1.8 V, each between mid-supply and the 5 kOhm load, R taken as dV/dI for a 2 mV step of OUT, outside CI).
 
 Measures at the last time point
-   The load step's measures at 400 us, the run's last time point, failed as out of interval; the transient runs to 401 us. ngspice also stored ``set load_name = 1meg_mid`` as the number 1e6, so the swing bench's load names start with a letter.
+   The load step's measures at 400 us, the run's last time point, failed as out of interval; the transient runs to 401 us. The psrr bench's rejection at 100 MHz, the last point of its main sweep, failed the same way on the stand-ins, so it is measured on sweeps of its own from 10 to 200 MHz, with 10 pF and with 1 pF. ngspice also stored ``set load_name = 1meg_mid`` as the number 1e6, so the swing bench's load names start with a letter.
 
 Figures lost from signoff's summary line
    signoff's summary line shows the first 30 figures of a bench, and the datasheet reads that line. The swing bench with the output current inside it printed 42 names, and the model bench with its new figures 33, so the datasheet script stopped on the cut line. The output current moved into a bench of its own, the model keeps its test positions in its archive rather than printing them and prints the loop gain over the levels for the high range alone (29 figures), and ``analysis/datasheet.py`` stops with a message on any cut line.
@@ -608,6 +676,18 @@ Extracted fingers too slow to simulate
 
 Inner devices read by name
    Two readers took an inner device by its schematic name, which an extracted netlist renumbers: the supply bench read the output devices' drain currents (``@m.xdut.xoutput.xmpo1...[id]``), and the model read the Miller capacitors (``@c.xdut.xoutput.xccp.c1``), which failed the model on the extracted output stage. The supply bench now wires the four leaves itself with the output stage's supplies through ammeters, and takes the quiescent current as the mean of the two; the model finds the Miller capacitors by their nets (OUT to GP and to GN) in the netlist that signoff gives and names them to its noise deck.
+
+Unit suffixes in the whole layout's netlist
+   Magic wrote one dummy of the whole buffer with a source perimeter of 1053 um as ``ps=1.05314k``, and ``layout/merge_fingers.py`` stopped on the suffix. The script reads SPICE's unit suffixes and stops on any value that is no number; the merged netlists of the four leaves came out byte-identical.
+
+Top-level wires through a trunk column
+   The first DRC run of the whole buffer found six via3 at the ends of the metal3 that runs up a leaf's own trunk column without the 0.09 um of metal3 beyond the cut that two adjacent edges need (via3.5). Each such run now reaches 0.3 um past its via.
+
+The wider sine under mismatch
+   Once the output transfer reached 100 mV from each rail, the model stopped on four of the five mismatch samples at tt: the loop gain over the transfer's levels took the front end's Gm at each level, and a sample's offset moved the outermost measured levels a few millivolts outside the front end's input span. The loop gain over the levels is now taken within 0.55 V of mid-supply alone, as its least and largest values already were, and every sample composes (``python3 -m model --evaluate`` on the kept run folders of ``signoff run signoff/buffer.toml``).
+
+Figures lost again from the summary line
+   With the three figures of the 1.4 Vpp sine the model printed 32 names, and ``analysis/datasheet.py`` stopped on the cut summary line of the model bench. The transistors' largest error in each range, which no table or row read, is no longer printed, which leaves 30.
 
 Testbench faults
 ----------------
