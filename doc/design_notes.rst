@@ -184,7 +184,7 @@ The trade-off that stops further progress, from trials on scratch copies of the 
 Layout
 ------
 
-Each leaf is drawn by one Magic script in ``layout/`` from the kit's device generators, one finger at a time, with the routing typed in the script: every net leaves its rows on metal2 stubs into a labelled vertical metal3 trunk at the side of the drawing. The procedures that the scripts share (fingers placed by their channel centre, rows on shared diffusion with their dummies and bands, tap rings, trunks, MIM capacitors) are in ``layout/common.tcl``, and the join delay that the summing and output stages both carry is one procedure in ``layout/join_delay.tcl``. ``make layout`` writes the four GDS files into ``build/layout/``. Each leaf is signed off by a configuration of kind analog of its own (``signoff/reference.toml``, ``signoff/input_stage.toml``, ``signoff/summing_stage.toml``, ``signoff/output_stage.toml``, the specification's three corners from ``signoff/leaf.corners.toml``), with one row on a bench that drives the leaf through its ports as the buffer does and loads it with its real next stage, and the buffer's configuration simulates the four extracted netlists (capacitance only, each device's parallel fingers merged into one instance by ``layout/merge_fingers.py``) in every bench. The area of each leaf is in the datasheet's area table.
+Each leaf is drawn by one Magic script in ``layout/`` from the kit's device generators, one finger at a time, with the routing typed in the script: every net leaves its rows on metal2 stubs into a labelled vertical metal3 trunk at the side of the drawing. The procedures that the scripts share (fingers placed by their channel centre, rows on shared diffusion with their dummies and bands, tap rings, trunks, MIM capacitors) are in ``layout/common.tcl``, and the join delay that the summing and output stages both carry is one procedure in ``layout/join_delay.tcl``. ``make layout`` writes the four GDS files into ``build/layout/``, and then the whole buffer's from them (below). Each leaf is signed off by a configuration of kind analog of its own (``signoff/reference.toml``, ``signoff/input_stage.toml``, ``signoff/summing_stage.toml``, ``signoff/output_stage.toml``, the specification's three corners from ``signoff/leaf.corners.toml``), with one row on a bench that drives the leaf through its ports as the buffer does and loads it with its real next stage, and the buffer's configuration simulates the four extracted netlists (capacitance only, each device's parallel fingers merged into one instance by ``layout/merge_fingers.py``) in every bench. The area of each leaf is in the datasheet's area table.
 
 Input stage
 ~~~~~~~~~~~

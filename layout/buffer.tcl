@@ -1,11 +1,6 @@
-# The whole buffer: the four leaves placed as subcells in signal order and
-# the wires between them typed out. The reference and the input stage sit
-# side by side along the bottom, the summing stage above the reference
-# turned so that its folding end meets the input stage, and the output stage
-# along the top turned so that GN and OUT face the summing stage and its
-# RANGE and EN trunks the top edge. Wires run on metal4 over the leaves,
-# which keep metal4 for their capacitors only, and on metal3 in a leaf's own
-# trunk column; metal5 carries the rails, their straps and GP over OUT.
+# Top-level wires run on metal4 over the leaves, which keep metal4 for their
+# capacitors only, and on metal3 only inside a leaf's own trunk column, where
+# no other metal3 lies; metal5 carries the rails, their straps and GP over OUT.
 
 source layout/common.tcl
 
@@ -216,6 +211,7 @@ wire metal4 0.3 $xg $yg $xg [expr {$channel + 1.0}] $xo [expr {$channel + 1.0}] 
 via3 $xo $yo
 lassign [trunk_at summing_stage GP] xg yg
 set xg [expr {$xg + 6.2}]
+# over CCP, clear of the output stage's switches
 set xo 225.0
 set yo [expr {$output_y + 16.0}]
 via3 $xg $yg
@@ -254,8 +250,9 @@ set yi [expr {$yi - 5.8}]
 via3 $xi $yi
 wire metal4 0.3 $xi $yi [expr {$width - 0.15}] $yi
 
-# OUT from the output stage's metal4 column to the right edge, wider once
-# clear of CCP's plate
+# OUT from the output stage's metal4 strap to the right edge, wider once
+# clear of CCP's plate; the strap's and the buses' edges below are in the
+# output stage's own um
 lassign [at output_stage 18.41 247.45] out_x out_low
 lassign [at output_stage 17.02 247.45] out_x out_high
 rect metal4 [expr {$out_x - 0.5}] $out_low [expr {$out_x + 1.0}] $out_high

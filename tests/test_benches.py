@@ -218,33 +218,30 @@ STAGES = {"build/netlist/input_stage.spice": "steering_short_at_high_bias",
           "build/netlist/output_stage.spice": "output_follows_gp"}
 
 
-def test_reference_legs_of_legs_that_follow_range(tmp_path):
-    # each leg feeds 15 fF beside the stand-in stage's 1 MOhm, so its current lags RANGE by 15 ns: 10-90% in
-    # 2.2 x 15 ns, and in the 10 us ramp 98% of 400 nA at 9.79 us + 15 ns, 0.80 us after 90% of the ramp; with
-    # RANGE low the legs hold 20 nA from the start, so they have settled when the slow ramp reaches 90%
-    _, figures = run(tmp_path, "reference_legs", "legs_20n_400n", stands_for="build/netlist/reference.spice",
-                     others=STAGES)
-    assert figures["ib_low_na"] == pytest.approx([20] * 6, rel=1e-3)
-    assert figures["ib_high_na"] == pytest.approx([400] * 6, rel=1e-3)
-    assert one(figures, "ratio_min") == pytest.approx(20, rel=1e-3)
-    assert one(figures, "ratio_max") == pytest.approx(20, rel=1e-3)
-    assert one(figures, "edge_rise_us") == pytest.approx(0.033, abs=0.005)
-    assert one(figures, "edge_fall_us") == pytest.approx(0.033, abs=0.005)
-    assert figures["start_us"] == pytest.approx([0, 0.805], abs=0.01)
-    assert one(figures, "core_na") == pytest.approx(0, abs=0.01)
-
-
-def test_reference_legs_of_a_reference_that_never_starts(tmp_path):
-    # 1 nA in every leg in either range: a ratio of 1, and no start or edge to time
-    _, figures = run(tmp_path, "reference_legs", "legs_dead", stands_for="build/netlist/reference.spice",
-                     others=STAGES)
-    assert figures["ib_low_na"] == pytest.approx([1] * 6, rel=1e-3)
-    assert figures["ib_high_na"] == pytest.approx([1] * 6, rel=1e-3)
-    assert one(figures, "ratio_min") == pytest.approx(1, rel=1e-3)
-    assert one(figures, "ratio_max") == pytest.approx(1, rel=1e-3)
-    assert math.isnan(one(figures, "edge_rise_us"))
-    assert math.isnan(one(figures, "edge_fall_us"))
-    assert len(figures["start_us"]) == 2 and all(math.isnan(value) for value in figures["start_us"])
+# legs_20n_400n: each leg feeds 15 fF beside the stand-in stage's 1 MOhm, so its current lags RANGE by 15 ns:
+# 10-90% in 2.2 x 15 ns, and in the 10 us ramp 98% of 400 nA at 9.79 us + 15 ns, 0.80 us after 90% of the ramp;
+# with RANGE low the legs hold 20 nA from the start, so they have settled when the slow ramp reaches 90%.
+# legs_dead: 1 nA in every leg in either range, a ratio of 1, and no start or edge to time
+@pytest.mark.parametrize("case, low, high, edge, starts", [
+    ("legs_20n_400n", 20, 400, 0.033, [0, 0.805]),
+    ("legs_dead", 1, 1, None, None),
+])
+def test_reference_legs_of_known_legs(tmp_path, case, low, high, edge, starts):
+    _, figures = run(tmp_path, "reference_legs", case, stands_for="build/netlist/reference.spice", others=STAGES)
+    assert figures["ib_low_na"] == pytest.approx([low] * 6, rel=1e-3)
+    assert figures["ib_high_na"] == pytest.approx([high] * 6, rel=1e-3)
+    assert one(figures, "ratio_min") == pytest.approx(high / low, rel=1e-3)
+    assert one(figures, "ratio_max") == pytest.approx(high / low, rel=1e-3)
+    for name in ("edge_rise_us", "edge_fall_us"):
+        if edge is None:
+            assert math.isnan(one(figures, name)), name
+        else:
+            assert one(figures, name) == pytest.approx(edge, abs=0.005), name
+    if starts is None:
+        assert len(figures["start_us"]) == 2 and all(math.isnan(value) for value in figures["start_us"])
+    else:
+        assert figures["start_us"] == pytest.approx(starts, abs=0.01)
+        assert one(figures, "core_na") == pytest.approx(0, abs=0.01)
 
 
 def test_reference_legs_give_no_ratio_edge_or_start_when_a_leg_carries_nothing(tmp_path):
