@@ -37,7 +37,7 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
    * - DR5
      - RANGE from high to low at a sine peak into 1 MOhm and 10 pF. The bias legs fell twenty times at once and the output moved about 60 mV.
      - serious
-     - The reference shapes its switched legs over about 10 us with a MIM capacitor and a boosted feed. The 19 parts of the output devices join about 24 us after RANGE rises and the stack copies a few microseconds later, each through a delay of its own cell (16 series pfet_01v8 of L = 20 um into a MIM capacitor).
+     - The reference shapes its switched legs over 10 to 20 us with a MIM capacitor and a boosted feed (reference_legs rows below). The 19 parts of the output devices join once the reference has moved its bias and the stack copies a few microseconds later (the datasheet's RANGE join row, follow bench), each through a delay of its own cell (16 series pfet_01v8 of L = 20 um into a MIM capacitor).
      - follow bench, function_typical (1.94 mV) and function_corners (worst 2.79 mV, ss_cold); reference_legs rows range_edge_rise (10.1 to 18.2 us) and range_edge_fall (11.8 to 17.4 us), each leg loaded by its receiving stage, slower than on the schematics because of the reference's extracted wiring on GH and NGH (design notes); range_recovery (worst 36.3 us). With the slow RANGE edge of the first landing the glitch was 18 to 22 mV, against 55 to 68 mV without the delayed join; for the glitch with RANGE driven like a logic gate see R4.
    * - DR6
      - Model agreement at 150 mV from either rail in the high range. The model had no front-end gain and ran the output stage without its class-AB control.
