@@ -15,10 +15,6 @@ foreach cell $leaves {
     gds read build/layout/$cell.gds
 }
 
-proc scale {} {
-    return [expr {1.0 / [lindex [box 0 0 1um 1um; box values] 2]}]
-}
-
 # a leaf's bounds and the centres of its labels, in its own um
 proc survey {cell} {
     global bounds marks

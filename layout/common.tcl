@@ -15,6 +15,11 @@ set row_space 1.0
 set trunk_width 0.6
 set trunk_pitch 1.4
 
+# um in one of magic's internal units
+proc scale {} {
+    return [expr {1.0 / [lindex [box 0 0 1um 1um; box values] 2]}]
+}
+
 proc um {value} {
     return [format %.3fum $value]
 }
@@ -55,7 +60,7 @@ proc finger {model w l top x y} {
         box -1000um -1000um 1000um 1000um
         select clear
         select area $channel
-        set scale [expr {1.0 / [lindex [box 0 0 1um 1um; box values] 2]}]
+        set scale [scale]
         set bounds [select bbox]
         set fingers($name) [list [expr {([lindex $bounds 0] + [lindex $bounds 2]) * $scale / 2}] \
                                  [expr {([lindex $bounds 1] + [lindex $bounds 3]) * $scale / 2}]]
@@ -322,7 +327,7 @@ proc mim {w l x y} {
         dict set params l $l
         box 0 0 0 0
         sky130::sky130_fd_pr__cap_mim_m3_1_draw $params
-        set scale [expr {1.0 / [lindex [box 0 0 1um 1um; box values] 2]}]
+        set scale [scale]
         set boxes {}
         foreach layer {metal3 mimcap via3} {
             box -1000um -1000um 1000um 1000um

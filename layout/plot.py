@@ -26,38 +26,42 @@ def outside(box, x, y):
     return x, box.top + gap, db.HAlign.HAlignCenter, db.VAlign.VAlignBottom
 
 
+def ports_only(layout):
+    """Keep the top cell's labels alone, each moved just outside the edge that its port lies on."""
+    top = layout.top_cell()
+    box = top.dbbox()
+    for layer in layout.layer_indexes():
+        shapes = top.shapes(layer)
+        for text in list(shapes.each(db.Shapes.STexts)):
+            label = text.dtext
+            label.size = PIN_TEXT
+            label.x, label.y, label.halign, label.valign = outside(box, label.x, label.y)
+            shapes.replace(text, label)
+    for index in top.called_cells():
+        for layer in layout.layer_indexes():
+            shapes = layout.cell(index).shapes(layer)
+            for text in list(shapes.each(db.Shapes.STexts)):
+                shapes.erase(text)
+
+
 def main(gds, png, *options):
     if any(option != "--pins" for option in options):
         sys.exit(f"usage: plot.py GDS PNG [--pins]; unknown option in {options}")
+    pins = "--pins" in options
     layout = db.Layout()
     layout.read(gds)
-    margin = 2
-    if "--pins" in options:
-        margin = 6 * PIN_TEXT
-        top = layout.top_cell()
-        box = top.dbbox()
-        for layer in layout.layer_indexes():
-            shapes = top.shapes(layer)
-            for text in list(shapes.each(db.Shapes.STexts)):
-                label = text.dtext
-                label.size = PIN_TEXT
-                label.x, label.y, label.halign, label.valign = outside(box, label.x, label.y)
-                shapes.replace(text, label)
-        for index in top.called_cells():
-            cell = layout.cell(index)
-            for layer in layout.layer_indexes():
-                shapes = cell.shapes(layer)
-                for text in list(shapes.each(db.Shapes.STexts)):
-                    shapes.erase(text)
+    if pins:
+        ports_only(layout)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    if "--pins" in options:
+    if pins:
         view.set_config("text-color", "#000000")
     view.show_layout(layout, True)
     view.load_layer_props(LAYERS)
     view.max_hier()
+    margin = 6 * PIN_TEXT if pins else 2
     box = view.active_cellview().cell.dbbox().enlarged(margin, margin)
     view.zoom_box(box)
     scale = LONGER_SIDE / max(box.width(), box.height())
