@@ -1,4 +1,4 @@
-* follow: 1 Vpp 100 Hz sine at unity gain, RANGE raised and lowered at sine peaks
+* follow: 1 Vpp 100 Hz sine at unity gain, RANGE raised at the positive sine peak and lowered at the negative one
 .include ../cells/buffer.spice
 
 .param ton=12.5m toff=27.5m guard=100u

@@ -174,3 +174,8 @@ Unless a row says otherwise, its figures come from ``signoff sim signoff/buffer.
      - moderate
      - The load_step bench connects and disconnects the load with OUT 0.5 V above and below mid-supply, and gives for each the larger of droop and overshoot and the recovery to within 1 mV.
      - load_step bench at every corner, no row (the datasheet's load-step table, ``make datasheet``). With OUT below mid-supply, removing the load kicks OUT away from mid-supply as far as above it; the held-out run's 4.7 to 7.2 mV is the overshoot that follows the kick.
+   * - R15
+     - RANGE glitch rows claimed any sine peak; RANGE rising with OUT below mid-supply sags it several times further.
+     - minor
+     - Datasheet and README name the measured edges and state that case in words.
+     - follow bench; that case is not run.

@@ -47,7 +47,7 @@ Every figure below comes from `signoff sim signoff/buffer.toml BENCH --corner C`
 | settling_low (stretch): 100 mV step to 1% | at most 60 us | 18.1 | 28.4 | 18.3 | extracted | met |
 | offset_high_sigma (stretch, project): 20 samples, VDD-150 mV | at most 2 mV | 1.58 | not run | not run | extracted | met |
 | error_span_mismatch (stretch, project): error_span_low over 20 samples | at most 1.5 mV | 3.32 | not run | not run | extracted | missed: 3 of 20 samples above 1.5 mV |
-| range_glitch (stretch, project): RANGE change at a sine peak | at most 20 mV | 24.3 | 25.8 | 33.0 | extracted | missed |
+| range_glitch (stretch, project): RANGE rising at the positive sine peak, falling at the negative one | at most 20 mV | 24.3 | 25.8 | 33.0 | extracted | missed |
 | range_recovery (project): back within 5 mV | at most 100 us | 29.6 | 36.3 | 20.9 | extracted | met |
 | shutdown_current_typical (project): EN low, both ranges, INP at 0.1 V, mid-supply, VDD-0.1 V | at most 10 nA | 1.39 | not run | not run | extracted | met |
 | shutdown_current (project): the same at every corner | at most 100 nA | 1.39 | 1.11 | 2.07 | extracted | met |
@@ -72,7 +72,7 @@ The rows marked not run at ss_cold and ff_hot are set at typical alone by their 
 
 Before the input stage was sized for matching (schematic, first landing, tt, 20 samples), the offset sigma was 1.99 mV at mid-supply and 6.14 mV at VDD-150 mV, and the error change under mismatch spanned 0.10 to 13.48 mV with 16 of 20 samples above 1.5 mV. Now (four extracted leaves, `signoff run signoff/buffer.toml`) they are 1.30 mV, 1.58 mV, and 0.067 to 3.32 mV with 3 of 20 above 1.5 mV. A sigma from 20 samples carries a standard error of about 16%: 100 samples at tt, run outside CI (`signoff sim signoff/buffer.toml offset --corner tt --samples 100`), give an offset sigma of 1.43 mV at mid-supply and 1.43 mV at VDD-150 mV on the extracted leaves, where the offset budget predicts 1.40 and 1.66 mV. Larger pairs would lower the last figure further only by pulling the low-range phase margin below the design's 55-degree aim at ff_hot; the offset budget and the trade-off are in `doc/design_notes.rst`.
 
-A RANGE change at a sine peak while driving 1 MOhm and 10 pF, with RANGE from 1 kOhm and a 1 ns edge, gives the glitch and recovery of the range_glitch and range_recovery rows above (follow bench, every corner, Gear integration; the trapezoidal rule, used before, scattered the glitch by several mV with the time step, as the design notes record). The 19 parts of the output devices and of the class-AB stacks join once the reference has moved its bias, within the RANGE join time of the datasheet's main table (the follow bench's join_us), and are parked only after their join has opened when RANGE falls. The glitch is still above the 20 mV that the plan aims at, and is kept as a stretch row of the project's own configuration with three recorded attempts in the design notes.
+RANGE rising at the positive sine peak or falling at the negative one while driving 1 MOhm and 10 pF, with RANGE from 1 kOhm and a 1 ns edge, gives the glitch and recovery of the range_glitch and range_recovery rows above (follow bench, every corner, Gear integration; the trapezoidal rule, used before, scattered the glitch by several mV with the time step, as the design notes record). RANGE rising with OUT below mid-supply is not covered by those rows: it sags OUT several times further before the join and takes longer to recover. The 19 parts of the output devices and of the class-AB stacks join once the reference has moved its bias, within the RANGE join time of the datasheet's main table (the follow bench's join_us), and are parked only after their join has opened when RANGE falls. The glitch is still above the 20 mV that the plan aims at, and is kept as a stretch row of the project's own configuration with three recorded attempts in the design notes.
 
 ### Error-and-noise model
 
